@@ -1,0 +1,4 @@
+* cohard_fill_1
+.SUBCKT cohard_fill_1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,4 @@
+* cohard_tap_1
+.SUBCKT cohard_tap_1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,328 @@
+# Cell description reader
+
+package require Tcl 8.6
+
+namespace eval cohard::describe {
+    variable supply {n VSS p VDD}
+}
+
+# Raise an error that names the file and line
+proc cohard::describe::fail {where reason} {
+    return -code error -errorcode {COHARD DESCRIPTION} "$where: $reason"
+}
+
+# Read the port and net names of a CDL subcircuit
+proc cohard::describe::read_cdl {path cell} {
+    if {![file readable $path]} {
+        error "$path: schematic is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Join continuation lines
+    regsub -all {\n\+} $text " " text
+    set ports {}
+    set nets {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string toupper [lindex $words 0]]
+        if {$keyword eq ".SUBCKT" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set ports [lrange $words 2 end]
+            foreach port $ports {
+                dict set nets $port 1
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$keyword eq ".ENDS"} {
+            return [dict create ports $ports nets [dict keys $nets]]
+        }
+        if {[string toupper [string index $line 0]] eq "M"} {
+            foreach net [lrange $words 1 4] {
+                dict set nets $net 1
+            }
+        }
+    }
+    error "$path: no complete subcircuit $cell"
+}
+
+# Parse one strip token such as G:A:560
+proc cohard::describe::parse_token {where band text finger_max} {
+    variable supply
+    set fields [split $text :]
+    set kind [lindex $fields 0]
+    set net [lindex $fields 1]
+    if {$kind ni {B S D G}} {
+        fail $where "unknown token '$text' (expected B, S, D or G)"
+    }
+    if {$net eq ""} {
+        fail $where "token '$text' has no net"
+    }
+    if {$kind eq "G"} {
+        if {[llength $fields] != 3 || [lindex $fields 2] eq ""} {
+            fail $where "gate '$text' has no width"
+        }
+        set width [lindex $fields 2]
+        if {![string is integer -strict $width] || $width <= 0 || $width % 5 != 0} {
+            fail $where "gate '$text' needs a width in whole nm on the 5 nm grid"
+        }
+        if {$width > $finger_max} {
+            fail $where "gate '$text' is wider than the $finger_max nm finger limit of the $band band"
+        }
+        return [dict create kind G net $net width $width]
+    }
+    if {[llength $fields] != 2} {
+        fail $where "token '$text' takes a net only"
+    }
+    if {$kind in {B S} && $net ne [dict get $supply $band]} {
+        fail $where "$kind token '$text' must be on [dict get $supply $band] in the $band band"
+    }
+    if {$kind eq "D" && $net in {VDD VSS}} {
+        fail $where "D token '$text' is on a supply, use S"
+    }
+    return [dict create kind $kind net $net]
+}
+
+# Check the strip grammar: taps beside sources, diffusion and gates alternating
+proc cohard::describe::check_strip {where tokens} {
+    set kinds [lmap token $tokens {dict get $token kind}]
+    set count [llength $kinds]
+    if {$count == 1 && $kinds eq "B"} {
+        return
+    }
+    if {[lindex $kinds 0] eq "D" || [lindex $kinds end] eq "D"} {
+        fail $where "strip starts or ends on D"
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        set kind [lindex $kinds $index]
+        set before [expr {$index > 0 ? [lindex $kinds $index-1] : ""}]
+        set after [expr {$index < $count - 1 ? [lindex $kinds $index+1] : ""}]
+        switch -- $kind {
+            B {
+                if {$before ni {"" S} || $after ni {"" S} || $count == 1} {
+                    fail $where "tap at position $index must sit beside a source"
+                }
+            }
+            G {
+                if {$before ni {S D} || $after ni {S D}} {
+                    fail $where "gate at position $index needs diffusion on both sides"
+                }
+            }
+            S - D {
+                if {$before in {S D} || $after in {S D}} {
+                    fail $where "diffusions at position $index touch without a gate between"
+                }
+            }
+        }
+    }
+}
+
+# Count the transistors that join each D net in one band
+proc cohard::describe::check_degree {where band strips} {
+    set degree {}
+    foreach strip $strips {
+        set tokens [dict get $strip tokens]
+        set count [llength $tokens]
+        for {set index 0} {$index < $count} {incr index} {
+            if {[dict get [lindex $tokens $index] kind] ne "G"} {
+                continue
+            }
+            foreach side [list [expr {$index - 1}] [expr {$index + 1}]] {
+                if {$side < 0 || $side >= $count} {
+                    continue
+                }
+                set neighbour [lindex $tokens $side]
+                if {[dict get $neighbour kind] eq "D"} {
+                    dict incr degree [dict get $neighbour net]
+                }
+            }
+        }
+    }
+    dict for {net joined} $degree {
+        if {$joined % 2 != 0} {
+            fail $where "D net $net is joined by $joined transistors in the $band band, an odd number"
+        }
+    }
+}
+
+# Read a description file into a dict
+proc cohard::describe::load_file {path {finger_max {n 740 p 1120}}} {
+    if {![file readable $path]} {
+        error "$path: description is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set cell ""
+    set sites 0
+    set strips {}
+    set contacts {}
+    set wires {}
+    set pins {}
+    set lef_class CORE
+    set used {}
+    set number 0
+    set last_line {}
+    foreach line $lines {
+        incr number
+        set where "$path:$number"
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        if {[catch {set words [list {*}$text]}]} {
+            fail $where "line is not a well-formed list"
+        }
+        set command [lindex $words 0]
+        set arguments [lrange $words 1 end]
+        switch -- $command {
+            cell {
+                if {[llength $arguments] != 3 || [lindex $arguments 1] ne "-sites"} {
+                    fail $where "expected 'cell NAME -sites N'"
+                }
+                lassign $arguments cell - sites
+                if {![string is integer -strict $sites] || $sites < 1} {
+                    fail $where "site count '$sites' is not a positive integer"
+                }
+            }
+            strip {
+                if {[llength $arguments] != 2 || [lindex $arguments 0] ni {n p}} {
+                    fail $where "expected 'strip n|p {TOKENS}'"
+                }
+                lassign $arguments band body
+                set tokens {}
+                foreach item $body {
+                    lappend tokens [parse_token $where $band $item [dict get $finger_max $band]]
+                }
+                if {[llength $tokens] == 0} {
+                    fail $where "strip has no tokens"
+                }
+                check_strip $where $tokens
+                foreach token $tokens {
+                    dict set used [dict get $token net] $where
+                }
+                lappend strips [dict create band $band tokens $tokens line $where]
+            }
+            contact {
+                if {[llength $arguments] != 4 || [lindex $arguments 2] ne "-site"} {
+                    fail $where "expected 'contact NET n|p -site K'"
+                }
+                lassign $arguments net band - site
+                if {$band ni {n p} || ![string is integer -strict $site]} {
+                    fail $where "expected 'contact NET n|p -site K'"
+                }
+                lappend contacts [dict create net $net band $band site $site line $where]
+                dict set used $net $where
+            }
+            wire {
+                if {[llength $arguments] < 3} {
+                    fail $where "expected 'wire NET POINT POINT ...'"
+                }
+                set net [lindex $arguments 0]
+                set points [lrange $arguments 1 end]
+                foreach point $points {
+                    check_point $where $point
+                }
+                lappend wires [dict create net $net points $points line $where]
+                dict set used $net $where
+            }
+            pin {
+                if {[llength $arguments] != 2} {
+                    fail $where "expected 'pin NET POINT'"
+                }
+                lassign $arguments net point
+                check_point $where $point
+                lappend pins [dict create net $net point $point line $where]
+            }
+            class {
+                set lef_class [join $arguments " "]
+                if {$lef_class ni {CORE {CORE WELLTAP} {CORE SPACER}}} {
+                    fail $where "class '$lef_class' is not CORE, CORE WELLTAP or CORE SPACER"
+                }
+            }
+            default {
+                fail $where "unknown statement '$command'"
+            }
+        }
+    }
+    if {$cell eq ""} {
+        fail $path "no 'cell' statement"
+    }
+    if {[file rootname [file tail $path]] ne $cell} {
+        fail $path "describes $cell, but the file is named for [file rootname [file tail $path]]"
+    }
+
+    # Even-degree rule in each band
+    foreach band {n p} {
+        set band_strips [lsearch -all -inline -index 1 $strips $band]
+        set band_strips {}
+        foreach strip $strips {
+            if {[dict get $strip band] eq $band} {
+                lappend band_strips $strip
+            }
+        }
+        check_degree $path $band $band_strips
+    }
+
+    # Nets against the schematic
+    set schematic_path [file join [file dirname $path] $cell.cdl]
+    set schematic [read_cdl $schematic_path $cell]
+    dict for {net where} $used {
+        if {$net ni [dict get $schematic nets]} {
+            fail $where "net $net is not in the schematic $schematic_path"
+        }
+    }
+    foreach pin $pins {
+        if {[dict get $pin net] ni [dict get $schematic ports]} {
+            fail [dict get $pin line] "pin [dict get $pin net] is not a port of the schematic"
+        }
+    }
+    return [dict create cell $cell sites $sites strips $strips contacts $contacts \
+        wires $wires pins $pins ports [dict get $schematic ports] path $path lef_class $lef_class]
+}
+
+# A point is {n|p TOKEN} on a diffusion column or {n|p -site K} on a gate contact row
+proc cohard::describe::check_point {where point} {
+    if {[llength $point] == 2 && [lindex $point 0] in {n p} \
+            && [string is integer -strict [lindex $point 1]]} {
+        return
+    }
+    if {[llength $point] == 3 && [lindex $point 0] in {n p} && [lindex $point 1] eq "-site" \
+            && [string is integer -strict [lindex $point 2]]} {
+        return
+    }
+    fail $where "point '$point' is neither {n|p TOKEN} nor {n|p -site K}"
+}
+
+# Read pin directions from the schematic's PININFO line
+proc cohard::describe::pin_directions {path cell} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set directions {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string toupper [lindex $words 0]] eq ".SUBCKT"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            continue
+        }
+        if {$inside && [string toupper [lindex $words 0]] eq "*.PININFO"} {
+            foreach item [lrange $words 1 end] {
+                lassign [split $item :] pin code
+                dict set directions $pin [dict get {I input O output B inout} $code]
+            }
+        }
+    }
+    return $directions
+}
