@@ -1,0 +1,16 @@
+# Library rules
+
+The library's own limits are kept in rules/cohard.rules as expressions of the kit's rule names. Every build reads the kit's values from the PDK's sg13g2_tech_default.json, converts them to integer nanometres and recomputes each limit. A rule name that the kit file does not hold, a missing or garbled kit file, or an expression that does not parse stops the build with a message. Integers are used because floating point puts 0.16 + 2 x 0.07 above 0.30.
+
+| Limit | Expression | Value | Reason |
+|---|---|---|---|
+| bs_max_n | max(Act_b, pSD_c1 + pSD_d) | 210 nm | NMOS source to ptap1 in one strip, at the kit's least separation, keeps the base resistance of the parasitic lateral bipolar low |
+| bs_max_p | max(Act_b, pSD_c + pSD_d1) | 210 nm | PMOS source to ntap1, the same for the well tie |
+| drain_space_min | 2 Act_b + Cnt_a + 2 Cnt_c | 720 nm | drains of one net in one band, room for a contacted tap between them |
+| ring_width_min | Cnt_a + 2 Cnt_c | 300 nm | ring diffusion, wide enough to take a contact anywhere |
+
+The values are those printed by `tclsh layout/rules.tcl` with ihp-sg13g2 0.3.0.
+
+Because Act.b is also the least diffusion space, a separate tap sits exactly 210 nm from its source, so the BS window for a separate tap has no margin at all. Moving such a tap by one 5 nm grid step puts the source past the limit while the layout stays clean in the kit's DRC. A butted tie, where B touches S in one diffusion, has BS = 0. cohard draws separate taps.
+
+The reasons follow the layout-parameter study of gate-grounded NMOS devices (Influence of layout parameters on snapback characteristic for a gate-grounded NMOS device in 0.13-um silicide CMOS technology, sections 3.4 and 4) and the SEMATECH benchmarking paper, which shows the same effect of well-tie separation for PMOS devices (Characterization of a 0.16 um CMOS Technology using SEMATECH ESD Benchmarking Structures, section IV).
