@@ -9,11 +9,14 @@ UNRINGED := $(CELLS:%=%_nr)
 GENERATOR := layout/generate.tcl layout/geometry.tcl layout/template.tcl \
 	layout/describe.tcl layout/rules.tcl layout/lef.tcl rules/cohard.rules
 
-.PHONY: all views lef signoff signoff-nr test clean
+.PHONY: all setup views lef signoff signoff-nr test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views signoff
+all: setup views signoff
+
+setup:
+	@scripts/setup.sh
 
 views: $(CELLS:%=build/gds/%.gds) $(UNRINGED:%=build/gds/%.gds) \
 	build/lef/cohard.lef build/lef/cohard_nr.lef doc/template.md
@@ -53,7 +56,7 @@ signoff: views
 signoff-nr: views
 	signoff run signoff/cohard_nr.toml
 
-test:
+test: setup
 	tclsh tests/run.tcl
 
 clean:

@@ -1,0 +1,25 @@
+#!/usr/bin/env bash
+# Machine set-up
+set -euo pipefail
+
+# Install the Debian packages that the build uses
+packages=(make tcl8.6 tcllib)
+missing=()
+for package in "${packages[@]}"; do
+    dpkg -s "$package" >/dev/null 2>&1 || missing+=("$package")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+    echo "setup: installing ${missing[*]}"
+    apt-get update -q
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${missing[@]}"
+fi
+
+# Check the tools that come with the machine image
+for tool in magic netgen klayout ngspice signoff; do
+    command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
+done
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
+    echo "setup: PDK_ROOT does not hold ihp-sg13g2"
+    exit 1
+fi
+echo "setup: tools and packages present"

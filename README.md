@@ -1,0 +1,72 @@
+# cohard
+
+cohard is a standard-cell library for the IHP SG13G2 process, made for read-out arithmetic on a space payload. Every cell is closed by an ntap1 ring in NWell and a ptap1 ring in pSD, and every transistor sits in a diffusion strip whose taps stand next to its sources, at the kit's least separation. The strips follow the floorplan strings (B tap, S source, G gate, D drain) of the layout study of gate-grounded NMOS devices, so the parasitic bipolar of each source sees a low base resistance.
+
+Each cell is drawn by a Magic Tcl generator from a short description and is checked against a hand-written CDL schematic.
+
+## What you need
+
+You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib, GNU Make and the machine's `signoff` command. `signoff` is the project's sign-off tool. A run is signed off only when its last line says `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, and nothing in that state is signed off.
+
+## Building
+
+Two commands do everything, including the set-up of Debian packages on a fresh machine:
+
+```
+make        # builds every cell and its views, then runs signoff run signoff/cohard.toml
+make test   # runs the tests, which end with a line "N passed, N failed"
+```
+
+`make` writes everything to `build/`, which is never committed. The views land in these places:
+
+| Path | Contents |
+|---|---|
+| build/gds/NAME.gds, build/mag/NAME.mag | layout of each cell and of its unringed variant NAME_nr |
+| build/lef/cohard.lef | LEF abstracts of the ringed cells with the site `cohard_site` |
+| build/lef/cohard_nr.lef | LEF abstracts of the unringed variants |
+| doc/template.md | the cell stack, written from the kit's rule values |
+
+`make lef` copies the rebuilt LEF over the committed `lef/cohard.lef`, which `signoff` compares with the rebuilt one in every run. `make signoff-nr` signs the unringed variants with `signoff/cohard_nr.toml`. `make -j` builds the cells side by side, each in its own folder under `build/cells/`.
+
+## Cells
+
+| Cell | Function | Size (um) |
+|---|---|---|
+| cohard_inv_1 | Y = !A | 2.40 x 5.46 |
+| cohard_tap_1 | well and substrate ties, row end | 0.48 x 5.46 |
+| cohard_fill_1 | rings only | 0.48 x 5.46 |
+
+Every cell has the supply pins VDD and VSS and sits on `cohard_site`, which is 0.48 um wide and 5.46 um high. Because that height differs from the kit's CoreSite, a placer can't abut a cohard cell with an sg13g2_stdcell cell. `doc/template.md` gives every edge of the stack, `doc/floorplans.md` the strings and sizes of each cell, and `doc/rules.md` the library's own limits.
+
+## Adding a cell
+
+A cell is a folder `cells/NAME/` with a description `NAME.tcl` and a schematic `NAME.cdl`. Write the schematic first, by hand, with a `*.PININFO` line that gives each port's direction. The description then reads as follows.
+
+```
+cell cohard_inv_1 -sites 5
+strip n {B:VSS S:VSS G:A:560 D:Y G:A:560 S:VSS B:VSS}
+strip p {B:VDD S:VDD G:A:840 D:Y G:A:840 S:VDD B:VDD}
+contact A n -site 1
+contact A p -site 1
+wire A {n -site 1} {p -site 1}
+wire Y {n 3} {p 3}
+pin A {n -site 1}
+pin Y {n 3}
+```
+
+| Statement | Meaning |
+|---|---|
+| `cell NAME -sites N` | the cell's name and its width in sites |
+| `class CORE WELLTAP` | the LEF class where it is not CORE (also CORE SPACER) |
+| `strip n\|p {TOKENS}` | one strip of the NMOS or PMOS band; a token is KIND:NET, a gate KIND:NET:WIDTH in nm |
+| `contact NET n\|p -site K` | a gate contact of NET in the band's contact row at the centre of site K, joined by poly to every gate of NET in the strip |
+| `wire NET POINT POINT ...` | a Metal1 wire; a point is `{n\|p TOKEN}` (a diffusion column, counted from 0) or `{n\|p -site K}` (a gate contact) |
+| `pin NET POINT` | the port label, on the Metal1 at that point |
+
+The build stops with the file, line and reason on an unknown token, a gate without a width, a strip that starts or ends on D, a D net joined by an odd number of transistors in a band, a tap or source on the wrong supply, or a net that the schematic lacks. Add the new cell to `CELLS` in the Makefile and to `signoff/cohard.toml`.
+
+## Sign-off and open items
+
+`signoff/cohard.toml` includes the locked specification `signoff/cohard.limits.toml`, which holds the corners and the rows for critical charge, energy and carry lead. Both locked files are copies of the project's shared lock and must not be edited. The pending list `signoff/pending` holds every item that is not met yet, and every cell, study and fault of the plan that is not built yet. CI prints it at the end of every run, and no release is cut while it holds a row.
+
+The continuous integration script is `.ci/run`. It runs `make test`, builds every cell, runs `signoff run` on both configurations and prints the pending list and the time of each stage.
