@@ -245,9 +245,16 @@ proc cohard::template::write_doc {path stacks} {
     puts $out "|---|---|---|---|"
     foreach row $rows {
         lassign $row key text
-        set left [expr {[dict exists $ringed $key] ? [um [dict get $ringed $key]] : "-"}]
-        set tracks [expr {[dict exists $ringed $key] ? [in_tracks [dict get $ringed $key]] : "-"}]
-        set right [expr {[dict exists $unringed $key] ? [um [dict get $unringed $key]] : "-"}]
+        set left -
+        set tracks -
+        set right -
+        if {[dict exists $ringed $key]} {
+            set left [um [dict get $ringed $key]]
+            set tracks [in_tracks [dict get $ringed $key]]
+        }
+        if {[dict exists $unringed $key]} {
+            set right [um [dict get $unringed $key]]
+        }
         puts $out "| $text | $left | $tracks | $right |"
     }
     puts $out ""

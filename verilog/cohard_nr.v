@@ -1,0 +1,25 @@
+// cohard unringed functional models
+// Written by hand for now; specify blocks come with characterisation.
+
+`timescale 1ns/10ps
+
+`celldefine
+module cohard_inv_1_nr (Y, A);
+	output Y;
+	input A;
+
+	not (Y, A);
+endmodule
+`endcelldefine
+
+// Well and substrate ties, no logic
+`celldefine
+module cohard_tap_1_nr ();
+endmodule
+`endcelldefine
+
+// Rings only, no logic
+`celldefine
+module cohard_fill_1_nr ();
+endmodule
+`endcelldefine

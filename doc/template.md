@@ -6,29 +6,29 @@ Every cohard cell is 5.460 um high (13 tracks of 0.42 um) and a whole number of 
 
 | Edge | Ringed cell, um | Tracks | Unringed variant, um |
 |---|---|---|---|
-| Bottom ptap band, pSD top edge (band centred on VSS) | 0.21 | 0.5 | - |
-| Bottom ptap band, diffusion top edge | 0.18 | 0.43 | - |
-| NMOS diffusion, lower edge (fingers sit on it) | 0.51 | 1.21 | 0.46 |
-| NMOS band, upper edge for the widest finger | 1.25 | 2.98 | 1.2 |
-| NMOS gate contact poly, lower edge | 1.32 | 3.14 | 1.27 |
-| NMOS gate contact cut, lower edge | 1.39 | 3.31 | 1.34 |
-| NMOS gate contact cut, upper edge | 1.55 | 3.69 | 1.5 |
-| NMOS gate contact poly, upper edge | 1.62 | 3.86 | 1.57 |
-| Inner ptap band, pSD lower edge | 1.68 | 4 | - |
-| Inner ptap band, diffusion lower edge | 1.71 | 4.07 | - |
-| Inner ptap band, diffusion upper edge | 2.07 | 4.93 | - |
-| Inner ptap band, pSD upper edge | 2.1 | 5 | - |
-| NWell lower edge | 2.52 | 6 | 1.68 |
-| Inner ntap band, diffusion lower edge | 2.94 | 7 | - |
-| Inner ntap band, diffusion upper edge | 3.36 | 8 | - |
-| PMOS gate contact poly, lower edge | 3.43 | 8.17 | 1.75 |
-| PMOS gate contact cut, lower edge | 3.5 | 8.33 | 1.82 |
-| PMOS gate contact cut, upper edge | 3.66 | 8.71 | 1.98 |
-| PMOS gate contact poly, upper edge | 3.73 | 8.88 | 2.05 |
-| PMOS band, lower edge for the widest finger | 3.8 | 9.05 | 2.12 |
-| PMOS diffusion, upper edge (fingers hang from it) | 4.92 | 11.71 | 3.24 |
-| Top ntap band, diffusion lower edge (band centred on VDD) | 5.25 | 12.5 | - |
-| Cell height, VDD rail centre | 5.46 | 13 | 3.78 |
+| Bottom ptap band, pSD top edge (band centred on VSS) | 0.210 | 0.50 | - |
+| Bottom ptap band, diffusion top edge | 0.180 | 0.43 | - |
+| NMOS diffusion, lower edge (fingers sit on it) | 0.510 | 1.21 | 0.460 |
+| NMOS band, upper edge for the widest finger | 1.250 | 2.98 | 1.200 |
+| NMOS gate contact poly, lower edge | 1.320 | 3.14 | 1.270 |
+| NMOS gate contact cut, lower edge | 1.390 | 3.31 | 1.340 |
+| NMOS gate contact cut, upper edge | 1.550 | 3.69 | 1.500 |
+| NMOS gate contact poly, upper edge | 1.620 | 3.86 | 1.570 |
+| Inner ptap band, pSD lower edge | 1.680 | 4 | - |
+| Inner ptap band, diffusion lower edge | 1.710 | 4.07 | - |
+| Inner ptap band, diffusion upper edge | 2.070 | 4.93 | - |
+| Inner ptap band, pSD upper edge | 2.100 | 5 | - |
+| NWell lower edge | 2.520 | 6 | 1.680 |
+| Inner ntap band, diffusion lower edge | 2.940 | 7 | - |
+| Inner ntap band, diffusion upper edge | 3.360 | 8 | - |
+| PMOS gate contact poly, lower edge | 3.430 | 8.17 | 1.750 |
+| PMOS gate contact cut, lower edge | 3.500 | 8.33 | 1.820 |
+| PMOS gate contact cut, upper edge | 3.660 | 8.71 | 1.980 |
+| PMOS gate contact poly, upper edge | 3.730 | 8.88 | 2.050 |
+| PMOS band, lower edge for the widest finger | 3.800 | 9.05 | 2.120 |
+| PMOS diffusion, upper edge (fingers hang from it) | 4.920 | 11.71 | 3.240 |
+| Top ntap band, diffusion lower edge (band centred on VDD) | 5.250 | 12.50 | - |
+| Cell height, VDD rail centre | 5.460 | 13 | 3.780 |
 
 ## Rails, rings and sites
 
