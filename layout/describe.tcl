@@ -99,9 +99,6 @@ proc cohard::describe::check_strip {where tokens} {
     if {$count == 1 && $kinds eq "B"} {
         return
     }
-    if {[lindex $kinds 0] eq "D" || [lindex $kinds end] eq "D"} {
-        fail $where "strip starts or ends on D"
-    }
     for {set index 0} {$index < $count} {incr index} {
         set kind [lindex $kinds $index]
         set before [expr {$index > 0 ? [lindex $kinds $index-1] : ""}]
@@ -127,8 +124,9 @@ proc cohard::describe::check_strip {where tokens} {
 }
 
 # Count the transistors that join each D net in one band
-proc cohard::describe::check_degree {where band strips} {
+proc cohard::describe::check_degree {band strips} {
     set degree {}
+    set first_line {}
     foreach strip $strips {
         set tokens [dict get $strip tokens]
         set count [llength $tokens]
@@ -142,14 +140,19 @@ proc cohard::describe::check_degree {where band strips} {
                 }
                 set neighbour [lindex $tokens $side]
                 if {[dict get $neighbour kind] eq "D"} {
-                    dict incr degree [dict get $neighbour net]
+                    set net [dict get $neighbour net]
+                    dict incr degree $net
+                    if {![dict exists $first_line $net]} {
+                        dict set first_line $net [dict get $strip line]
+                    }
                 }
             }
         }
     }
     dict for {net joined} $degree {
         if {$joined % 2 != 0} {
-            fail $where "D net $net is joined by $joined transistors in the $band band, an odd number"
+            fail [dict get $first_line $net] \
+                "D net $net is joined by $joined transistors in the $band band, an odd number"
         }
     }
 }
@@ -262,16 +265,21 @@ proc cohard::describe::load_file {path {finger_max {n 740 p 1120}}} {
         fail $path "describes $cell, but the file is named for [file rootname [file tail $path]]"
     }
 
-    # Even-degree rule in each band
+    # Even-degree rule in each band, then strip ends
     foreach band {n p} {
-        set band_strips [lsearch -all -inline -index 1 $strips $band]
         set band_strips {}
         foreach strip $strips {
             if {[dict get $strip band] eq $band} {
                 lappend band_strips $strip
             }
         }
-        check_degree $path $band $band_strips
+        check_degree $band $band_strips
+    }
+    foreach strip $strips {
+        set tokens [dict get $strip tokens]
+        if {[dict get [lindex $tokens 0] kind] eq "D" || [dict get [lindex $tokens end] kind] eq "D"} {
+            fail [dict get $strip line] "strip starts or ends on D"
+        }
     }
 
     # Nets against the schematic

@@ -188,6 +188,12 @@ proc cohard::template::load {{json_path ""}} {
         set json_path [cohard::rules::kit_json_path]
     }
     set kit [cohard::rules::read_kit $json_path]
+    foreach name {Act_b Cnt_a Cnt_c Cnt_d Cnt_e Gat_b Gat_c Gat_d M1_b
+            NW_c NW_d NW_e NW_f pSD_c pSD_c1 pSD_d pSD_d1 pSD_i pSD_j} {
+        if {![dict exists $kit $name]} {
+            error "template: kit has no rule $name"
+        }
+    }
     return [dict create kit $kit ringed [ringed $kit] unringed [unringed $kit]]
 }
 

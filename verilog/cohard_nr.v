@@ -18,7 +18,7 @@ module cohard_tap_1_nr ();
 endmodule
 `endcelldefine
 
-// Rings only, no logic
+// Filler, no logic
 `celldefine
 module cohard_fill_1_nr ();
 endmodule

@@ -1,0 +1,477 @@
+# cohard tests
+
+package require Tcl 8.6
+package require json
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+foreach file {rules template describe geometry lef} {
+    source [file join $root layout $file.tcl]
+}
+set tclsh [info nameofexecutable]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    cohard-tests-[pid]]
+file mkdir $scratch
+
+set passed 0
+set failed 0
+
+# Run one test body at global level; an error is a failure
+proc test {title body} {
+    global passed failed
+    if {[catch {uplevel #0 $body} message]} {
+        incr failed
+        puts "FAIL $title"
+        foreach line [split $message \n] {
+            puts "     $line"
+        }
+    } else {
+        incr passed
+        puts "pass $title"
+    }
+    flush stdout
+}
+
+# Run set-up that the tests need; if it fails, stop with one failure
+proc setup {what script} {
+    global passed failed scratch
+    if {[catch {uplevel #0 $script} message]} {
+        incr failed
+        puts "FAIL setup: $what"
+        puts "     $message"
+        file delete -force $scratch
+        puts "$passed passed, $failed failed"
+        exit 1
+    }
+}
+
+proc check_equal {actual expected what} {
+    if {$actual ne $expected} {
+        error "$what: got '$actual', expected '$expected'"
+    }
+}
+
+# Run a script that must fail, and check its message holds every substring
+proc check_error {script substrings} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error; it returned '[string range $message 0 200]'"
+    }
+    foreach substring $substrings {
+        if {[string first $substring $message] < 0} {
+            error "message '$message' lacks '$substring'"
+        }
+    }
+    return $message
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Number of the first line of a file that holds a marker
+proc line_of {path marker} {
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        if {[string first $marker $line] >= 0} {
+            return $number
+        }
+    }
+    error "test input $path has no line with '$marker'"
+}
+
+# Run a Tcl script in a child tclsh; returns {exit_status output}
+proc run_script {args} {
+    global tclsh
+    if {[catch {exec $tclsh {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "could not run $args: $output"
+        }
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}
+
+# um string to integer nm
+proc nm {um} {
+    return [expr {round($um * 1000.0)}]
+}
+
+# Body of MACRO NAME in LEF text, up to its END NAME
+proc lef_macro {text name} {
+    if {![regexp -line "^MACRO $name\$" $text]} {
+        error "no MACRO $name"
+    }
+    set pattern "(?w)^MACRO $name\$(.*?)^END $name\$"
+    if {![regexp $pattern $text -> body]} {
+        error "MACRO $name has no END $name"
+    }
+    return $body
+}
+
+# SIZE of a LEF block in nm, as {width height}
+proc lef_size {body} {
+    if {![regexp {(?n)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]} {
+        error "no SIZE statement"
+    }
+    return [list [nm $width] [nm $height]]
+}
+
+# ---------------------------------------------------------------- rules
+
+setup "read the kit rule file" {
+    set kit_path [cohard::rules::kit_json_path]
+    set raw [dict get [json::json2dict [read_text $kit_path]] drc_rules]
+    set kit [cohard::rules::read_kit $kit_path]
+    set rules_path [file join $root rules cohard.rules]
+}
+
+test "rules: the kit file holds the raw values the hand calculation uses" {
+    foreach {name value} {Act_b 0.21 pSD_c1 0.03 pSD_d 0.18 pSD_c 0.18 pSD_d1 0.03
+            Cnt_a 0.16 Cnt_c 0.07 grid 0.005} {
+        if {![dict exists $raw $name]} {
+            error "kit file has no $name"
+        }
+        if {[dict get $raw $name] != $value} {
+            error "kit $name is [dict get $raw $name] um, the hand calculation uses $value um"
+        }
+    }
+}
+
+test "rules: read_kit gives the kit values in integer nm" {
+    foreach {name value} {Act_b 210 pSD_c1 30 pSD_d 180 Cnt_a 160 Cnt_c 70 grid 5} {
+        check_equal [dict get $kit $name] $value $name
+    }
+}
+
+# Hand values from the raw um values, each term written out
+setup "work the limits out by hand" {
+    set hand [dict create \
+        bs_max_n [expr {max([nm [dict get $raw Act_b]], \
+            [nm [dict get $raw pSD_c1]] + [nm [dict get $raw pSD_d]])}] \
+        bs_max_p [expr {max([nm [dict get $raw Act_b]], \
+            [nm [dict get $raw pSD_c]] + [nm [dict get $raw pSD_d1]])}] \
+        drain_space_min [expr {2 * [nm [dict get $raw Act_b]] + [nm [dict get $raw Cnt_a]] \
+            + 2 * [nm [dict get $raw Cnt_c]]}] \
+        ring_width_min [expr {[nm [dict get $raw Cnt_a]] + 2 * [nm [dict get $raw Cnt_c]]}]]
+}
+if {[catch {cohard::rules::resolve $rules_path $kit} limits]} {
+    set resolve_error $limits
+    set limits {}
+}
+foreach {name plan} {bs_max_n 210 bs_max_p 210 drain_space_min 720 ring_width_min 300} {
+    test "rules: $name resolves to $plan nm" [list apply {{name plan hand limits} {
+        check_equal [dict get $hand $name] $plan "hand value of $name"
+        if {[info exists ::resolve_error]} {
+            error "the resolver failed: $::resolve_error"
+        }
+        if {![dict exists $limits $name]} {
+            error "the resolver gave no $name"
+        }
+        check_equal [dict get $limits $name] $plan "resolved $name"
+    }} $name $plan $hand $limits]
+}
+
+# In the kit pSD_c1 equals pSD_d1 and pSD_c equals pSD_d, so a swap of those
+# terms resolves to the same value; this kit gives every rule its own value
+test "rules: with distinct kit values each limit takes its own terms" {
+    set distinct [cohard::rules::read_kit [file join $cases kit_distinct.json]]
+    set limits [cohard::rules::resolve $rules_path $distinct]
+    # bs_max_n = max(210, 35 + 190), bs_max_p = max(210, 195 + 25)
+    # drain_space_min = 2 x 210 + 160 + 2 x 75, ring_width_min = 160 + 2 x 75
+    check_equal $limits {bs_max_n 225 bs_max_p 220 drain_space_min 730 ring_width_min 310} \
+        "limits"
+}
+
+test "rules: the resolver script prints the four limits" {
+    lassign [run_script [file join $root layout rules.tcl]] status output
+    check_equal $status 0 "exit status"
+    check_equal $output "bs_max_n 210\nbs_max_p 210\ndrain_space_min 720\nring_width_min 300" output
+}
+
+# ---------------------------------------------------------------- resolver failures
+
+test "resolver: a missing kit file fails naming it" {
+    set path [file join $cases no_such_kit.json]
+    check_error {cohard::rules::read_kit $path} [list $path "missing or unreadable"]
+}
+
+test "resolver: the script stops on a missing kit file" {
+    set path [file join $cases no_such_kit.json]
+    lassign [run_script [file join $root layout rules.tcl] $path] status output
+    if {$status == 0} {
+        error "exit status 0"
+    }
+    if {[string first "missing or unreadable" $output] < 0} {
+        error "output '$output' lacks the reason"
+    }
+}
+
+test "resolver: a garbled kit file fails as not valid JSON" {
+    set path [file join $cases kit_garbled.json]
+    check_error {cohard::rules::read_kit $path} [list $path "is not valid JSON"]
+}
+
+test "resolver: a rule the kit lacks fails naming it" {
+    set path [file join $cases rules_unknown_rule.rules]
+    check_error {cohard::rules::resolve $path $kit} \
+        [list "$path:2: bs_max_n" "kit has no rule pSD_zz"]
+}
+
+test "resolver: a garbled expression 'Act_b + * 2' fails" {
+    set path [file join $cases rules_garbled_expression.rules]
+    check_error {cohard::rules::resolve $path $kit} \
+        [list "$path:4: drain_space_min" "unexpected '*'"]
+}
+
+test "resolver: an unclosed parenthesis fails" {
+    set path [file join $cases rules_unbalanced_open.rules]
+    check_error {cohard::rules::resolve $path $kit} \
+        [list "$path:5: ring_width_min" "expected ')' but found end of expression"]
+}
+
+test "resolver: a surplus closing parenthesis fails" {
+    set path [file join $cases rules_unbalanced_close.rules]
+    check_error {cohard::rules::resolve $path $kit} \
+        [list "$path:3: bs_max_p" "unexpected ')'"]
+}
+
+test "resolver: a rules file without ring_width_min fails naming it" {
+    set path [file join $cases rules_missing_limit.rules]
+    check_error {cohard::rules::resolve $path $kit} \
+        [list $path "limit ring_width_min is not defined"]
+}
+
+test "resolver: a missing rules file fails naming it" {
+    set path [file join $cases no_such.rules]
+    check_error {cohard::rules::resolve $path $kit} [list $path "missing or unreadable"]
+}
+
+# ---------------------------------------------------------------- max and min
+
+test "max: the greatest of Act_b 210 and Cnt_a 160 in both orders" {
+    check_equal [cohard::rules::evaluate "max(Act_b, Cnt_a)" $kit] 210 "max(Act_b, Cnt_a)"
+    check_equal [cohard::rules::evaluate "max(Cnt_a, Act_b)" $kit] 210 "max(Cnt_a, Act_b)"
+}
+
+test "max: the greatest of three sits in the middle" {
+    check_equal [cohard::rules::evaluate "max(Cnt_a, Act_b, Cnt_c)" $kit] 210 \
+        "max(Cnt_a, Act_b, Cnt_c)"
+}
+
+test "min: the least of Act_b 210 and Cnt_a 160 in both orders" {
+    check_equal [cohard::rules::evaluate "min(Act_b, Cnt_a)" $kit] 160 "min(Act_b, Cnt_a)"
+    check_equal [cohard::rules::evaluate "min(Cnt_a, Act_b)" $kit] 160 "min(Cnt_a, Act_b)"
+}
+
+# ---------------------------------------------------------------- template
+
+set fits_path [file join $cases kit_template_fits.json]
+set over_path [file join $cases kit_template_one_step_over.json]
+
+test "template: the kit gives 13 tracks (5460 nm) ringed" {
+    set ringed [cohard::template::ringed $kit]
+    check_equal [dict get $ringed tracks] 13 tracks
+    check_equal [dict get $ringed height] 5460 height
+}
+
+test "template: the unringed height is the one the script reports" {
+    set doc [file join $scratch template.md]
+    lassign [run_script [file join $root layout template.tcl] $kit_path $doc] status output
+    check_equal $status 0 "exit status"
+    if {![regexp {template: (\d+) tracks .* unringed (\d+) tracks} $output -> ringed_tracks tracks]} {
+        error "script output '$output' gives no track counts"
+    }
+    set unringed [cohard::template::unringed $kit]
+    check_equal $ringed_tracks 13 "ringed tracks the script reports"
+    check_equal [dict get $unringed tracks] $tracks "unringed tracks"
+    check_equal [dict get $unringed height] [expr {$tracks * 420}] "unringed height"
+    set height [cohard::template::um [dict get $unringed height]]
+    if {[string first "| Unringed height | $height um ($tracks tracks) |" [read_text $doc]] < 0} {
+        error "the written template.md does not give the unringed height $height um"
+    }
+}
+
+test "template: the small kit file holds the kit's own values" {
+    set small [cohard::rules::read_kit $fits_path]
+    dict for {name value} $small {
+        check_equal $value [dict get $kit $name] $name
+    }
+}
+
+test "template: the small kit file gives exactly 13 tracks, with no slack" {
+    set ringed [cohard::template::ringed [cohard::rules::read_kit $fits_path]]
+    check_equal [dict get $ringed tracks] 13 tracks
+    check_equal [dict get $ringed needed] 5460 "stack needed"
+}
+
+test "template: the too-tall kit file raises one rule by one 5 nm grid step" {
+    set fits [cohard::rules::read_kit $fits_path]
+    set over [cohard::rules::read_kit $over_path]
+    check_equal [lsort [dict keys $over]] [lsort [dict keys $fits]] "rule names"
+    set changed {}
+    dict for {name value} $over {
+        if {$value != [dict get $fits $name]} {
+            lappend changed $name [expr {$value - [dict get $fits $name]}]
+        }
+    }
+    check_equal $changed {pSD_j 5} "raised rules"
+}
+
+test "template: a stack one grid step too tall for 13 tracks stops" {
+    set over [cohard::rules::read_kit $over_path]
+    check_error {cohard::template::ringed $over} \
+        [list "template: the stack needs 5465 nm" "14 tracks" "13 tracks"]
+}
+
+test "template: the script stops on the too-tall kit and writes no document" {
+    set doc [file join $scratch too_tall.md]
+    lassign [run_script [file join $root layout template.tcl] $over_path $doc] status output
+    if {$status == 0} {
+        error "exit status 0"
+    }
+    if {[string first "template: the stack needs" $output] < 0} {
+        error "output '$output' lacks the template error"
+    }
+    if {[file exists $doc] || [file exists $doc.tmp]} {
+        error "a document was written"
+    }
+}
+
+test "template: a kit file without NW_e stops naming NW_e" {
+    set missing [cohard::rules::read_kit [file join $cases kit_template_no_nw_e.json]]
+    check_error {cohard::template::ringed $missing} {NW_e}
+}
+
+# ---------------------------------------------------------------- descriptions
+
+test "describe: good_inv parses" {
+    set description [cohard::describe::load_file [file join $cases good_inv good_inv.tcl]]
+    check_equal [dict get $description cell] good_inv cell
+    check_equal [dict get $description sites] 5 sites
+    check_equal [dict get $description ports] {A Y VDD VSS} ports
+    set strips [dict get $description strips]
+    check_equal [llength $strips] 2 strips
+    check_equal [lmap token [dict get [lindex $strips 0] tokens] {dict get $token kind}] \
+        {B S G D G S B} "n strip kinds"
+    check_equal [lmap token [dict get [lindex $strips 1] tokens] {
+        expr {[dict exists $token width] ? [dict get $token width] : "-"}
+    }] {- - 840 - 840 - -} "p strip gate widths"
+}
+
+# Case folder, a line marker for the bad line, and substrings of the reason
+foreach {folder marker reasons} {
+    bad_unknown_token        X:VSS          {"unknown token 'X:VSS'"}
+    bad_gate_no_width        {G:A S:VDD}    {"gate 'G:A' has no width"}
+    bad_odd_degree           {strip n}      {"D net Y" "odd number"}
+    bad_starts_on_d          {strip n}      {"strip starts or ends on D"}
+    bad_ends_on_d            {strip n}      {"strip starts or ends on D"}
+    bad_net_not_in_schematic D:Z            {"net Z is not in the schematic"}
+    bad_wrong_supply_b       {B:VDD S:VSS}  {"B token 'B:VDD' must be on VSS in the n band"}
+    bad_wrong_supply_s       {S:VSS B:VDD}  {"S token 'S:VSS' must be on VDD in the p band"}
+} {
+    set path [file join $cases $folder $folder.tcl]
+    test "describe: $folder fails at its line with [join $reasons { ... }]" [list apply {{path marker reasons} {
+        set line [line_of $path $marker]
+        check_error {cohard::describe::load_file $path} [list "$path:$line: " {*}$reasons]
+    }} $path $marker $reasons]
+}
+
+test "describe: bad_missing_schematic fails naming the schematic" {
+    set path [file join $cases bad_missing_schematic bad_missing_schematic.tcl]
+    check_error {cohard::describe::load_file $path} \
+        [list [file join $cases bad_missing_schematic bad_missing_schematic.cdl] "schematic is missing"]
+}
+
+# ---------------------------------------------------------------- LEF
+
+setup "load the template and lef/cohard.lef" {
+    set stacks [cohard::template::load]
+    set committed [read_text [file join $root lef cohard.lef]]
+}
+set descriptions {}
+foreach folder [lsort [glob -nocomplain -type d -directory [file join $root cells] *]] {
+    lappend descriptions [file join $folder [file tail $folder].tcl]
+}
+
+test "lef: cells/ holds cell descriptions" {
+    if {[llength $descriptions] == 0} {
+        error "no cell folders found under cells/"
+    }
+    foreach path $descriptions {
+        if {![file exists $path]} {
+            error "[file dirname $path] has no [file tail $path]"
+        }
+    }
+}
+
+test "lef: the committed SITE cohard_site is 480 nm by the template height" {
+    if {![regexp {(?w)^SITE cohard_site$(.*?)^END cohard_site$} $committed -> body]} {
+        error "no SITE cohard_site"
+    }
+    check_equal [lef_size $body] [list 480 [dict get $stacks ringed height]] "site SIZE"
+}
+
+# Build one variant's geometry and LEF macro; returns {geometry macro_text}
+proc build_macro {path variant} {
+    global stacks
+    set description [cohard::describe::load_file $path]
+    set cell [cohard::geometry::build $description $stacks $variant]
+    set name [dict get $description cell]
+    set directions [cohard::describe::pin_directions \
+        [file join [file dirname $path] $name.cdl] $name]
+    set class [expr {$variant eq "ringed" ? [dict get $description lef_class] : "BLOCK"}]
+    return [list $description $cell [cohard::lef::macro $cell $directions $class]]
+}
+
+foreach path $descriptions {
+    set name [file rootname [file tail $path]]
+    foreach variant {ringed unringed} {
+        set macro_name [expr {$variant eq "ringed" ? $name : "${name}_nr"}]
+        test "lef: $macro_name SIZE is sites x 480 nm by the $variant template height" \
+            [list apply {{path variant macro_name} {
+                lassign [build_macro $path $variant] description cell text
+                set size [list [expr {[dict get $description sites] * 480}] \
+                    [dict get $::stacks $variant height]]
+                check_equal [list [dict get $cell width] [dict get $cell height]] $size \
+                    "geometry width and height"
+                check_equal [lef_size [lef_macro $text $macro_name]] $size "macro SIZE"
+            }} $path $variant $macro_name]
+    }
+    test "lef: lef/cohard.lef holds MACRO $name with that SIZE and SITE cohard_site" \
+        [list apply {{path name} {
+            set description [cohard::describe::load_file $path]
+            set body [lef_macro $::committed $name]
+            set size [list [expr {[dict get $description sites] * 480}] \
+                [dict get $::stacks ringed height]]
+            check_equal [lef_size $body] $size "committed SIZE"
+            if {![regexp {(?n)^\s*SITE cohard_site ;} $body]} {
+                error "MACRO $name has no SITE cohard_site"
+            }
+        }} $path $name]
+}
+
+test "lef: every MACRO of lef/cohard.lef has a cell description" {
+    set names [lmap path $descriptions {file rootname [file tail $path]}]
+    foreach {- macro} [regexp -all -inline -line {^MACRO (\S+)$} $committed] {
+        if {$macro ni $names} {
+            error "MACRO $macro has no cells/$macro/$macro.tcl"
+        }
+    }
+}
+
+test "lef: the macro check fails on a library LEF without MACRO cohard_tap_1" {
+    set text [read_text [file join $cases lef_missing_macro.lef]]
+    lef_macro $text cohard_inv_1
+    check_error {lef_macro $text cohard_tap_1} {"no MACRO cohard_tap_1"}
+}
+
+# ---------------------------------------------------------------- end
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
