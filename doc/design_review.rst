@@ -35,8 +35,7 @@ been simulated.
        ``signoff run``, together with the floorplan checker (step 2). If LVS
        misses ``drop_tap``, that half stays pending with a ``tool:`` reason.
        Kept open by ``library:fault:drop_tap``,
-       ``library:fault:source_past_bs``, ``library:check:floorplan`` and
-       ``cohard:faults:*``.
+       ``library:fault:source_past_bs`` and ``library:check:floorplan``.
      - not built yet
    * - 2
      - Swapping P and CI is not reliably caught by simulation.
@@ -53,8 +52,8 @@ been simulated.
        than P at 18.6 ps and 1 fF on the CO rising edge.
      - ``swap_p_ci_lvs`` against LVS (step 2). The ``carry_lead`` bench and
        row, with ``swap_p_ci_sim`` against that row (step 3). Kept open by
-       ``library:fault:swap_p_ci_lvs``, ``library:fault:swap_p_ci_sim``,
-       ``cohard:spec:carry_lead`` and ``cohard:faults:*``.
+       ``library:fault:swap_p_ci_lvs``, ``library:fault:swap_p_ci_sim`` and
+       ``cohard:spec:carry_lead``.
      - not built yet
    * - 3
      - The AO21 pull-up cannot be drawn as legal strips.
@@ -103,7 +102,7 @@ been simulated.
        for the energy comparison.
      - medium
      - The generator draws every B as the strip's own tap in both variants.
-       In the ringed cell the tap is butted to the ring.
+       In the ringed cell a strip-end tap overlaps the ring's side band.
      - drc and lvs of ``signoff run signoff/cohard_nr.toml`` in CI on
        ``cohard_inv_1_nr``, ``cohard_tap_1_nr`` and ``cohard_fill_1_nr``.
        The variants of later cells come with their own steps.
@@ -132,11 +131,12 @@ been simulated.
        would fail DRC as well as the checker.
      - medium
      - The patch moves the tap 5 nm away from its source instead.
-       ``doc/rules.md`` will state that a separate tap has no BS margin.
+       ``doc/rules.md`` states that a separate tap has no BS margin.
      - The ``source_past_bs`` fault and its test, which runs the patched copy
        through ``signoff run --only drc,lvs`` and expects both to pass while
        the checker fails (step 2). Kept open by
-       ``library:fault:source_past_bs`` and ``cohard:faults:*``.
+       ``library:fault:source_past_bs``. Every tap of ``cohard_inv_1`` is
+       already a separate tap at exactly 210 nm, which the fault needs.
      - not built yet
    * - 8
      - The template stack needs 12.6 tracks, not 13.6.
@@ -148,6 +148,9 @@ been simulated.
      - The template is 13 tracks (5.46 um). ``layout/template.tcl``
        recomputes the stack from the kit values at every build, writes every
        edge to ``doc/template.md`` and stops if 13 tracks no longer fit.
+       With the inner band edges and the NWell edge snapped up to track
+       lines and the pSD enclosure of PMOS gates (pSD.j), the script's stack
+       needs exactly 5.46 um, so 13 tracks hold it with no spare room.
      - The template test in ``make test``, and drc and abutment of
        ``signoff run signoff/cohard.toml`` on ``cohard_inv_1``,
        ``cohard_tap_1`` and ``cohard_fill_1``.
@@ -214,8 +217,9 @@ been simulated.
    * - S2
      - Liberty pin capacitance, internal power and leakage have no
        independent check.
-     - The arcs check compares delays only, and the rebuilt check compares
-       the characteriser with another run of itself. If the characteriser
+     - The second-opinion table of the plan names no comparison for these
+       figures, and the rebuilt check only compares the characteriser with
+       another run of itself. If the characteriser
        wrote the whole VDD integral of ``cohard_inv_1`` driving 100 fF (about
        144 fJ of load energy and a few fJ inside the cell) as internal power,
        a power tool would count the load twice, while the energy bench's
@@ -226,6 +230,10 @@ been simulated.
        internal power each get one comparison with a hand calculation or a
        separate simulation that catches a factor of 2. Internal power
        excludes the energy delivered to the external load.
-     - The comparisons come with the characteriser (step 3). Kept open by
-       ``cohard:liberty:*`` and ``cohard:arcs:*``.
+     - Once Liberty exists, the arcs check of ``signoff run`` simulates pin
+       capacitance, three leakage states and each pin's energy (less leakage
+       and the load's CV\ :sup:`2`) again and allows a factor of 1.35, which a
+       factor of 2 exceeds. The characteriser's own comparisons come with it
+       (step 3). Kept open by ``cohard:liberty:*`` and ``cohard:arcs:*``,
+       whose pending reason carries the rule.
      - not built yet
