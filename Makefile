@@ -9,17 +9,17 @@ UNRINGED := $(CELLS:%=%_nr)
 GENERATOR := layout/generate.tcl layout/geometry.tcl layout/template.tcl \
 	layout/describe.tcl layout/rules.tcl layout/lef.tcl rules/cohard.rules
 
-.PHONY: all setup views lef signoff signoff-nr test clean
+.PHONY: all setup views views-commit signoff signoff-nr test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup views signoff
+all: setup views signoff signoff-nr
 
 setup:
 	@scripts/setup.sh
 
 views: $(CELLS:%=build/gds/%.gds) $(UNRINGED:%=build/gds/%.gds) \
-	build/lef/cohard.lef build/lef/cohard_nr.lef doc/template.md
+	$(UNRINGED:%=build/cdl/%.cdl) build/lef/cohard.lef build/lef/cohard_nr.lef build/doc/template.md
 
 # Unringed variants, from the same description
 build/gds/%_nr.gds: cells/$$*/$$*.tcl cells/$$*/$$*.cdl $(GENERATOR)
@@ -38,17 +38,24 @@ build/gds/%.gds: cells/$$*/$$*.tcl cells/$$*/$$*.cdl $(GENERATOR)
 	@grep "^generate:" build/cells/$*/magic.log
 
 build/lef/cohard.lef: $(CELLS:%=build/gds/%.gds) layout/library_lef.tcl
-	tclsh layout/library_lef.tcl $@ $(CELLS:%=build/lef/%.lef)
+	tclsh layout/library_lef.tcl ringed $@ $(CELLS:%=build/lef/%.lef)
 
 build/lef/cohard_nr.lef: $(UNRINGED:%=build/gds/%.gds) layout/library_lef.tcl
-	tclsh layout/library_lef.tcl $@ $(UNRINGED:%=build/lef/%.lef)
+	tclsh layout/library_lef.tcl unringed $@ $(UNRINGED:%=build/lef/%.lef)
 
-doc/template.md: layout/template.tcl layout/rules.tcl rules/cohard.rules
-	tclsh layout/template.tcl
+# Unringed schematics, the ringed CDL under the variant's name
+build/cdl/%_nr.cdl: cells/$$*/$$*.cdl
+	@mkdir -p build/cdl
+	sed -e 's/\<$*\>/$*_nr/g' $< > $@.tmp && mv $@.tmp $@
 
-# Copy the rebuilt LEF over the committed one
-lef: build/lef/cohard.lef
+build/doc/template.md: layout/template.tcl layout/rules.tcl rules/cohard.rules
+	@mkdir -p build/doc
+	tclsh layout/template.tcl "" $@
+
+# Copy the rebuilt views over the committed ones
+views-commit: build/lef/cohard.lef build/doc/template.md
 	cp build/lef/cohard.lef lef/cohard.lef
+	cp build/doc/template.md doc/template.md
 
 signoff: views
 	signoff run signoff/cohard.toml

@@ -147,6 +147,17 @@ proc cohard::geometry::place_strip {strip origin} {
                 set height [expr {max($height, [dict get [lindex $result $side] height])}]
             }
         }
+
+        # Grow a lone ptap island until its pSD meets pSD.k, which the kit
+        # file gives in um2, so the value read in thousandths is scaled by 1000
+        if {[dict get $strip band] eq "n"} {
+            set grow [expr {2 * [k pSD_c1]}]
+            set length [expr {[dict get $token high] - [dict get $token low] + $grow}]
+            set area [expr {[k pSD_k] * 1000}]
+            set least [expr {($area + $length - 1) / $length - $grow}]
+            set least [expr {(($least + 4) / 5) * 5}]
+            set height [expr {max($height, $least)}]
+        }
         lset result $index [dict set token height $height]
     }
 

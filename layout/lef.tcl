@@ -61,17 +61,12 @@ proc cohard::lef::macro {cell directions lef_class} {
     return [join $lines \n]
 }
 
-# The site and header of the library file
+# The header of the library file, with the site where one is given
 proc cohard::lef::header {site height} {
-    return [join [list \
-        "VERSION 5.7 ;" \
-        "BUSBITCHARS \"\[\]\" ;" \
-        "DIVIDERCHAR \"/\" ;" \
-        "" \
-        "SITE cohard_site" \
-        "  CLASS CORE ;" \
-        "  SYMMETRY Y ;" \
-        "  SIZE [um $site] BY [um $height] ;" \
-        "END cohard_site" \
-    ] \n]
+    set lines [list "VERSION 5.7 ;" "BUSBITCHARS \"\[\]\" ;" "DIVIDERCHAR \"/\" ;"]
+    if {$site ne ""} {
+        lappend lines "" "SITE cohard_site" "  CLASS CORE ;" "  SYMMETRY Y ;" \
+            "  SIZE [um $site] BY [um $height] ;" "END cohard_site"
+    }
+    return [join $lines \n]
 }

@@ -13,7 +13,7 @@ You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLa
 Two commands do everything, including the set-up of Debian packages on a fresh machine:
 
 ```
-make        # builds every cell and its views, then runs signoff run signoff/cohard.toml
+make        # builds every cell and its views, then runs signoff on the library and on the unringed variants
 make test   # runs the tests, which end with a line "N passed, N failed"
 ```
 
@@ -24,9 +24,9 @@ make test   # runs the tests, which end with a line "N passed, N failed"
 | build/gds/NAME.gds, build/mag/NAME.mag | layout of each cell and of its unringed variant NAME_nr |
 | build/lef/cohard.lef | LEF abstracts of the ringed cells with the site `cohard_site` |
 | build/lef/cohard_nr.lef | LEF abstracts of the unringed variants |
-| doc/template.md | the cell stack, written from the kit's rule values |
+| build/doc/template.md | the cell stack, written from the kit's rule values |
 
-`make lef` copies the rebuilt LEF over the committed `lef/cohard.lef`, which `signoff` compares with the rebuilt one in every run. `make signoff-nr` signs the unringed variants with `signoff/cohard_nr.toml`. `make -j` builds the cells side by side, each in its own folder under `build/cells/`.
+`make views-commit` copies the rebuilt LEF and template document over the committed `lef/cohard.lef` and `doc/template.md`, which `signoff` compares with the rebuilt ones in every run. `make signoff-nr` signs the unringed variants with `signoff/cohard_nr.toml`. `make -j` builds the cells side by side, each in its own folder under `build/cells/`.
 
 ## Cells
 
