@@ -149,7 +149,7 @@ test "rules: read_kit gives the kit values in integer nm" {
 }
 
 # Hand values from the raw um values, each term written out
-setup "work the limits out by hand" {
+setup "work the limits out from the raw kit values" {
     set hand [dict create \
         bs_max_n [expr {max([nm [dict get $raw Act_b]], \
             [nm [dict get $raw pSD_c1]] + [nm [dict get $raw pSD_d]])}] \

@@ -1,5 +1,5 @@
 // cohard functional models
-// Written by hand for now; specify blocks come with characterisation.
+// Functional models without timing, specify blocks come with characterisation
 
 `timescale 1ns/10ps
 

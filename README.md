@@ -40,7 +40,7 @@ Every cell has the supply pins VDD and VSS and sits on `cohard_site`, which is 0
 
 ## Adding a cell
 
-A cell is a folder `cells/NAME/` with a description `NAME.tcl` and a schematic `NAME.cdl`. Write the schematic first, by hand, with a `*.PININFO` line that gives each port's direction. The description then reads as follows.
+A cell is a folder `cells/NAME/` with a description `NAME.tcl` and a schematic `NAME.cdl`. Write the schematic first, apart from the layout, with a `*.PININFO` line that gives each port's direction. The description then reads as follows.
 
 ```
 cell cohard_inv_1 -sites 5
