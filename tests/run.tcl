@@ -193,6 +193,68 @@ test "rules: the resolver script prints the four limits" {
     check_equal $output "bs_max_n 210\nbs_max_p 210\ndrain_space_min 720\nring_width_min 300" output
 }
 
+# ---------------------------------------------------------------- supply benches
+
+# Run a supply deck on a stand-in cell, returning its printed figures
+proc run_supply {deck cell stand_in} {
+    global scratch
+    set lines [split [read_text $deck] \n]
+    set body [join [lrange $lines 1 end] \n]
+    set text [string map [list CELL $cell] [read_text $stand_in]]
+    set path [file join $scratch [file rootname [file tail $stand_in]]_$cell.sp]
+    set channel [open $path w]
+    puts $channel "[lindex $lines 0] on [file tail $stand_in]"
+    puts $channel ".param vdd=1.2"
+    puts $channel $text
+    puts $channel $body
+    close $channel
+    if {[catch {exec ngspice -b $path 2>@1} output]} {
+        error "ngspice failed on [file tail $stand_in]: [string range $output end-300 end]"
+    }
+    if {[regexp -nocase {error|could not find} $output]} {
+        error "ngspice reported an error on [file tail $stand_in]"
+    }
+    set figures {}
+    foreach name {idd cap} {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+            error "the deck printed no $name"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc check_near {actual expected tolerance what} {
+    if {abs($actual - $expected) > $tolerance * abs($expected)} {
+        error "$what: got $actual, expected $expected within [expr {$tolerance * 100}] %"
+    }
+}
+
+foreach {deck cell} {char/supply_tap.sp cohard_tap_1 char/supply_fill.sp cohard_fill_1} {
+    test "supply: $cell deck reads 1 Mohm as 1198.8 nA into VSS" [list apply {{deck cell} {
+        set figures [run_supply [file join $::root $deck] $cell [file join $::cases supply resistor.cir]]
+        check_near [dict get $figures idd] 1198.80 0.001 idd
+    }} $deck $cell]
+
+    test "supply: $cell deck reads 100 fF as 100 fF and no current" [list apply {{deck cell} {
+        set figures [run_supply [file join $::root $deck] $cell [file join $::cases supply capacitor.cir]]
+        check_near [dict get $figures cap] 100.0 0.001 cap
+        if {abs([dict get $figures idd]) > 0.001} {
+            error "idd [dict get $figures idd] nA through a capacitor"
+        }
+    }} $deck $cell]
+
+    test "supply: $cell deck reads a short far past the 10 nA row" [list apply {{deck cell} {
+        set figures [run_supply [file join $::root $deck] $cell [file join $::cases supply short.cir]]
+        check_near [dict get $figures idd] 1.2e6 0.001 idd
+    }} $deck $cell]
+
+    test "supply: $cell deck fails without the cell" [list apply {{deck cell} {
+        check_error {run_supply [file join $::root $deck] $cell [file join $::cases supply missing.cir]} \
+            [list "ngspice"]
+    }} $deck $cell]
+}
+
 # ---------------------------------------------------------------- resolver failures
 
 test "resolver: a missing kit file fails naming it" {

@@ -1,0 +1,1 @@
+* no subcircuit, so the deck's instance has nothing to call
