@@ -12,11 +12,11 @@ A strip is laid out from the left in this order of lengths, all in nm. The lengt
 | S or D between two gates | 380 | Cnt.f, Cnt.a, Cnt.f |
 | G | 130 | Gat.a, the drawn channel length |
 
-A ptap island that stands alone must meet the least pSD area (pSD.k, 0.25 um2), so the generator makes it taller than its source where needed: 0.635 um for the 0.30 um island, which gives 0.36 um x 0.695 um of pSD. In a ringed cell such islands merge with the side bands.
-
 Every tap is drawn as a separate diffusion at exactly Act.b from its source, so BS is 210 nm wherever a B stands next to an S. That meets bs_max_n and bs_max_p (both 210 nm) with no margin, which is the tightest tie that the kit allows without butting. The first tap's cut lies 100 nm from the left cell edge, which keeps its Metal1 half a Metal1 space from the neighbour. In a ringed cell the strip-end taps overlap the side bands of the rings, and in the unringed variant they stand alone, so both variants keep every tie.
 
-Contacts in a column are placed from the rail side, and the column's Metal1 stays 50 nm (M1.c1) short of the band edge on the gate side, so its end cap clears the gate contact row. Gate poly runs from the strip into the gate contact row, where a poly bar joins the fingers of one net to a contact at a site centre.
+A ptap island that stands alone must meet the least pSD area (pSD.k, 0.25 um2), so the generator makes it taller than its source where needed: 0.635 um for the 0.30 um island, which gives 0.36 um x 0.695 um of pSD.
+
+Contacts in a column are placed from the rail side, and the column's Metal1, with its 50 nm end cap (M1.c1), ends at least Cnt.c inside the diffusion on the gate side, so it clears the Metal1 of the gate contact row by M1.b. Gate poly runs from the strip into the gate contact row, where a poly bar joins the fingers of one net to a contact at a site centre.
 
 ## Sizing for the critical-charge target
 
