@@ -449,6 +449,40 @@ test "describe: bad_missing_schematic fails naming the schematic" {
         [list [file join $cases bad_missing_schematic bad_missing_schematic.cdl] "schematic is missing"]
 }
 
+# ---------------------------------------------------------------- geometry
+
+setup "load the template for the geometry cases" {
+    set templates [cohard::template::load]
+}
+
+test "geometry: good_inv builds at 2400 x 5460 nm ringed and 2400 x 3780 nm unringed" {
+    set description [cohard::describe::load_file [file join $cases good_inv good_inv.tcl]]
+    set ringed [cohard::geometry::build $description $templates ringed]
+    set unringed [cohard::geometry::build $description $templates unringed]
+    check_equal [list [dict get $ringed width] [dict get $ringed height]] {2400 5460} ringed
+    check_equal [list [dict get $unringed width] [dict get $unringed height]] {2400 3780} unringed
+    check_equal [dict get $unringed name] good_inv_nr "unringed name"
+}
+
+test "geometry: a strip one site too long for its cell fails" {
+    set path [file join $cases bad_too_narrow bad_too_narrow.tcl]
+    set description [cohard::describe::load_file $path]
+    check_error {cohard::geometry::build $description $templates ringed} \
+        [list "$path:[line_of $path {strip n}]" "past the 1920 nm cell"]
+}
+
+test "geometry: a poly bar that would cross another gate fails" {
+    set path [file join $cases bad_bar_crosses_gate bad_bar_crosses_gate.tcl]
+    set description [cohard::describe::load_file $path]
+    check_error {cohard::geometry::build $description $templates ringed} \
+        [list "$path:[line_of $path {contact A n}]" "poly bar of A would touch gate B"]
+}
+
+test "geometry: the cut column of a 560 nm finger holds one cut, of a 1120 nm finger three" {
+    check_equal [llength [cohard::geometry::cut_rows n 510 1070]] 1 "560 nm"
+    check_equal [llength [cohard::geometry::cut_rows p 3800 4920]] 3 "1120 nm"
+}
+
 # ---------------------------------------------------------------- LEF
 
 setup "load the template and lef/cohard.lef" {
