@@ -20,7 +20,7 @@ Contacts in a column are placed from the rail side, and the column's Metal1, wit
 
 ## Sizing for the critical-charge target
 
-The hardening study holds every drain node to 20 fC at both corners with a 4 fF load. A kit-sized inverter reaches about 17 fC at the typical corner and 15 fC at the slow corner, so every restoring path is sized at about 1.5 times sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um), and more in series stacks. The restoring current of a struck node grows about linearly with the width of the device that holds it, while the collected charge needed to flip it grows with that current times the pulse's fall time constant, so 1.5 times the width is expected to lift 15 fC to about 20 fC at the slow corner. The bench that measures it comes with the hardening study.
+The hardening study holds every drain node to 20 fC at both corners with a 4 fF load. A kit-sized inverter is estimated to reach about 17 fC at the typical corner and 15 fC at the slow corner (cohard architecture, section Hardening study, not yet simulated in this project), so every restoring path is sized at about 1.5 times sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um), and more in series stacks. The restoring current of a struck node grows about linearly with the width of the device that holds it, while the collected charge needed to flip it grows with that current times the pulse's fall time constant, so 1.5 times the width is expected to lift 15 fC to about 20 fC at the slow corner. The bench that measures it comes with the hardening study.
 
 ## cohard_inv_1
 
