@@ -24,14 +24,27 @@ proc cohard::describe::read_cdl {path cell} {
     regsub -all {\n\+} $text " " text
     set ports {}
     set nets {}
+    set directions {}
     set inside 0
     foreach line [split $text \n] {
         set line [string trim $line]
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string toupper [lindex $words 0]]
+
+        # Port directions from the PININFO comment
+        if {$inside && $keyword eq "*.PININFO"} {
+            foreach item [lrange $words 1 end] {
+                lassign [split $item :] pin code
+                if {$code ni {I O B}} {
+                    error "$path: PININFO entry '$item' is not PIN:I, PIN:O or PIN:B"
+                }
+                dict set directions $pin [dict get {I input O output B inout} $code]
+            }
+            continue
+        }
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string toupper [lindex $words 0]]
         if {$keyword eq ".SUBCKT" && [lindex $words 1] eq $cell} {
             set inside 1
             set ports [lrange $words 2 end]
@@ -44,7 +57,12 @@ proc cohard::describe::read_cdl {path cell} {
             continue
         }
         if {$keyword eq ".ENDS"} {
-            return [dict create ports $ports nets [dict keys $nets]]
+            foreach port $ports {
+                if {![dict exists $directions $port]} {
+                    error "$path: port $port of $cell has no direction on a *.PININFO line"
+                }
+            }
+            return [dict create ports $ports nets [dict keys $nets] directions $directions]
         }
         if {[string toupper [string index $line 0]] eq "M"} {
             foreach net [lrange $words 1 4] {
@@ -296,7 +314,8 @@ proc cohard::describe::load_file {path {finger_max {n 740 p 1120}}} {
         }
     }
     return [dict create cell $cell sites $sites strips $strips contacts $contacts \
-        wires $wires pins $pins ports [dict get $schematic ports] path $path lef_class $lef_class]
+        wires $wires pins $pins ports [dict get $schematic ports] \
+        directions [dict get $schematic directions] path $path lef_class $lef_class]
 }
 
 # A point is {n|p TOKEN} on a diffusion column or {n|p -site K} on a gate contact row
@@ -312,25 +331,3 @@ proc cohard::describe::check_point {where point} {
     fail $where "point '$point' is neither {n|p TOKEN} nor {n|p -site K}"
 }
 
-# Read pin directions from the schematic's PININFO line
-proc cohard::describe::pin_directions {path cell} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set directions {}
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string toupper [lindex $words 0]] eq ".SUBCKT"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            continue
-        }
-        if {$inside && [string toupper [lindex $words 0]] eq "*.PININFO"} {
-            foreach item [lrange $words 1 end] {
-                lassign [split $item :] pin code
-                dict set directions $pin [dict get {I input O output B inout} $code]
-            }
-        }
-    }
-    return $directions
-}

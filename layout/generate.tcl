@@ -28,9 +28,7 @@ if {[catch {
     stop $message
 }
 set name [dict get $cell name]
-set directions [cohard::describe::pin_directions \
-    [file join [file dirname $description_path] [dict get $description cell].cdl] \
-    [dict get $description cell]]
+set directions [dict get $description directions]
 
 # Give coordinates to Magic in um, after a grid check in nm
 proc um {value} {

@@ -393,6 +393,7 @@ proc cohard::geometry::build {description templates variant} {
     variable kit [dict get $templates kit]
     variable stack [dict get $templates [expr {$variant eq "ringed" ? "ringed" : "unringed"}]]
     variable wire_width
+    variable first_cut
     set ringed [expr {$variant eq "ringed"}]
     set width [expr {[dict get $description sites] * [s site]}]
     set height [s height]
@@ -431,7 +432,6 @@ proc cohard::geometry::build {description templates variant} {
             dict set columns $band {}
             continue
         }
-        variable first_cut
         set placed [place_strip $strip [expr {$first_cut - [k Cnt_c]}]]
         set right [dict get [lindex $placed end] high]
         if {$right > $width - [k pSD_c1]} {

@@ -26,7 +26,7 @@ proc cohard::lef::macro {cell directions lef_class} {
         lappend ports [lindex $label 0] [lindex $label 7]
     }
     foreach {net use} $ports {
-        set direction [expr {[dict exists $directions $net] ? [dict get $directions $net] : "inout"}]
+        set direction [dict get $directions $net]
         lappend lines "  PIN $net"
         lappend lines "    DIRECTION [string toupper $direction] ;"
         lappend lines "    USE [string toupper $use] ;"

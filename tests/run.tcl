@@ -443,6 +443,17 @@ foreach {folder marker reasons} {
     }} $path $marker $reasons]
 }
 
+test "describe: bad_no_direction fails naming the port without PININFO direction" {
+    set path [file join $cases bad_no_direction bad_no_direction.tcl]
+    check_error {cohard::describe::load_file $path} \
+        [list [file join $cases bad_no_direction bad_no_direction.cdl] "port Y of bad_no_direction has no direction"]
+}
+
+test "describe: good_inv reads its port directions" {
+    set description [cohard::describe::load_file [file join $cases good_inv good_inv.tcl]]
+    check_equal [dict get $description directions] {A input Y output VDD inout VSS inout} directions
+}
+
 test "describe: bad_missing_schematic fails naming the schematic" {
     set path [file join $cases bad_missing_schematic bad_missing_schematic.tcl]
     check_error {cohard::describe::load_file $path} \
@@ -517,9 +528,7 @@ proc build_macro {path variant} {
     global stacks
     set description [cohard::describe::load_file $path]
     set cell [cohard::geometry::build $description $stacks $variant]
-    set name [dict get $description cell]
-    set directions [cohard::describe::pin_directions \
-        [file join [file dirname $path] $name.cdl] $name]
+    set directions [dict get $description directions]
     set class [expr {$variant eq "ringed" ? [dict get $description lef_class] : "BLOCK"}]
     return [list $description $cell [cohard::lef::macro $cell $directions $class]]
 }
