@@ -98,8 +98,8 @@ proc cohard::describe::parse_token {where band text finger_max} {
         }
         return [dict create kind G net $net width $width]
     }
-    if {[llength $fields] != 2} {
-        fail $where "token '$text' takes a net only"
+    if {[llength $fields] > 3} {
+        fail $where "token '$text' takes a net and at most a length"
     }
     if {$kind in {B S} && $net ne [dict get $supply $band]} {
         fail $where "$kind token '$text' must be on [dict get $supply $band] in the $band band"
@@ -107,7 +107,15 @@ proc cohard::describe::parse_token {where band text finger_max} {
     if {$kind eq "D" && $net in {VDD VSS}} {
         fail $where "D token '$text' is on a supply, use S"
     }
-    return [dict create kind $kind net $net]
+    set token [dict create kind $kind net $net]
+    if {[llength $fields] == 3} {
+        set length [lindex $fields 2]
+        if {![string is integer -strict $length] || $length <= 0 || $length % 5 != 0} {
+            fail $where "token '$text' needs a length in whole nm on the 5 nm grid"
+        }
+        dict set token length $length
+    }
+    return $token
 }
 
 # Check the strip grammar: taps beside sources, diffusion and gates alternating
@@ -190,6 +198,8 @@ proc cohard::describe::load_file {path {finger_max {n 740 p 1120}}} {
     set contacts {}
     set wires {}
     set pins {}
+    set jumpers {}
+    set joins {}
     set lef_class CORE
     set used {}
     set number 0
@@ -235,14 +245,41 @@ proc cohard::describe::load_file {path {finger_max {n 740 p 1120}}} {
                 lappend strips [dict create band $band tokens $tokens line $where]
             }
             contact {
-                if {[llength $arguments] != 4 || [lindex $arguments 2] ne "-site"} {
-                    fail $where "expected 'contact NET n|p -site K'"
+                set net [lindex $arguments 0]
+                set band [lindex $arguments 1]
+                set options [lrange $arguments 2 end]
+                if {[llength $arguments] < 4 || $band ni {n p} || [llength $options] % 2 != 0} {
+                    fail $where "expected 'contact NET n|p -site K|-x X ?-gates {INDEX ...}?'"
                 }
-                lassign $arguments net band - site
-                if {$band ni {n p} || ![string is integer -strict $site]} {
-                    fail $where "expected 'contact NET n|p -site K'"
+                set contact [dict create net $net band $band line $where]
+                foreach {option value} $options {
+                    switch -- $option {
+                        -site - -x {
+                            if {![string is integer -strict $value]} {
+                                fail $where "contact $option '$value' is not an integer"
+                            }
+                            if {[dict exists $contact place]} {
+                                fail $where "contact takes one of -site and -x"
+                            }
+                            dict set contact place [list [string range $option 1 end] $value]
+                        }
+                        -gates {
+                            foreach index $value {
+                                if {![string is integer -strict $index]} {
+                                    fail $where "gate index '$index' is not an integer"
+                                }
+                            }
+                            dict set contact gates $value
+                        }
+                        default {
+                            fail $where "unknown contact option '$option'"
+                        }
+                    }
                 }
-                lappend contacts [dict create net $net band $band site $site line $where]
+                if {![dict exists $contact place]} {
+                    fail $where "contact needs -site K or -x X"
+                }
+                lappend contacts $contact
                 dict set used $net $where
             }
             wire {
@@ -255,6 +292,36 @@ proc cohard::describe::load_file {path {finger_max {n 740 p 1120}}} {
                     check_point $where $point
                 }
                 lappend wires [dict create net $net points $points line $where]
+                dict set used $net $where
+            }
+            jumper {
+                if {[llength $arguments] != 3} {
+                    fail $where "expected 'jumper NET POINT POINT'"
+                }
+                lassign $arguments net first second
+                foreach point [list $first $second] {
+                    check_point $where $point
+                    if {[lsearch -exact $point -track] < 0} {
+                        fail $where "jumper point '$point' is not on a track"
+                    }
+                }
+                lappend jumpers [dict create net $net points [list $first $second] line $where]
+                dict set used $net $where
+            }
+            join {
+                if {[llength $arguments] != 3 || [lindex $arguments 1] ni {n p}} {
+                    fail $where "expected 'join NET n|p {INDEX INDEX ...}'"
+                }
+                lassign $arguments net band indices
+                if {[llength $indices] < 2} {
+                    fail $where "a join needs two columns or more"
+                }
+                foreach index $indices {
+                    if {![string is integer -strict $index]} {
+                        fail $where "column index '$index' is not an integer"
+                    }
+                }
+                lappend joins [dict create net $net band $band columns $indices line $where]
                 dict set used $net $where
             }
             pin {
@@ -314,20 +381,32 @@ proc cohard::describe::load_file {path {finger_max {n 740 p 1120}}} {
         }
     }
     return [dict create cell $cell sites $sites strips $strips contacts $contacts \
-        wires $wires pins $pins ports [dict get $schematic ports] \
+        wires $wires pins $pins jumpers $jumpers joins $joins ports [dict get $schematic ports] \
         directions [dict get $schematic directions] path $path lef_class $lef_class]
 }
 
-# A point is {n|p TOKEN} on a diffusion column or {n|p -site K} on a gate contact row
+# A point names a diffusion column {n|p TOKEN}, a gate pad {n|p -site K} or
+# {n|p -x X}, either of them moved onto a track {... -track T}, or a free
+# channel point {-site K -track T} or {-x X -track T}
 proc cohard::describe::check_point {where point} {
-    if {[llength $point] == 2 && [lindex $point 0] in {n p} \
-            && [string is integer -strict [lindex $point 1]]} {
+    set words $point
+    if {[lindex $words end-1] eq "-track"} {
+        if {![string is integer -strict [lindex $words end]]} {
+            fail $where "point '$point' has a track that is not an integer"
+        }
+        set words [lrange $words 0 end-2]
+        if {[llength $words] == 2 && [lindex $words 0] in {-site -x} \
+                && [string is integer -strict [lindex $words 1]]} {
+            return
+        }
+    }
+    if {[llength $words] == 2 && [lindex $words 0] in {n p} \
+            && [string is integer -strict [lindex $words 1]]} {
         return
     }
-    if {[llength $point] == 3 && [lindex $point 0] in {n p} && [lindex $point 1] eq "-site" \
-            && [string is integer -strict [lindex $point 2]]} {
+    if {[llength $words] == 3 && [lindex $words 0] in {n p} && [lindex $words 1] in {-site -x} \
+            && [string is integer -strict [lindex $words 2]]} {
         return
     }
-    fail $where "point '$point' is neither {n|p TOKEN} nor {n|p -site K}"
+    fail $where "point '$point' is not {n|p TOKEN}, {n|p -site K}, {n|p -x X}, one of those with -track T, or {-site K|-x X -track T}"
 }
-

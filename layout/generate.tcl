@@ -45,7 +45,7 @@ proc place_box {x1 y1 x2 y2} {
 drc off
 load $name -silent
 box values 0 0 0 0
-set order {nwell psd nsd ndiff pdiff nfet pfet poly psc nsc ndc pdc pc m1}
+set order {nwell psd nsd ndiff pdiff nfet pfet poly psc nsc ndc pdc pc m1 m2 m2c}
 foreach type $order {
     foreach shape [dict get $cell shapes] {
         lassign $shape shape_type x1 y1 x2 y2

@@ -11,9 +11,17 @@ namespace eval cohard::geometry {
     variable stack {}
     # Width of signal wires and gate pads: a cut with Metal1 end caps on both sides
     variable wire_width 260
+    # Horizontal channel wires are narrower, so neighbouring tracks keep M1.b
+    variable track_width 240
     # First tap cut 100 nm from the cell side keeps Metal1 clear of a neighbour
     # and puts the drain of cohard_inv_1 on a site centre
     variable first_cut 100
+    # Magic draws Via1 as a 200 nm square and cuts a 190 nm via 5 nm inside it
+    variable via_box 200
+    # Magic's GDS output closes pSD gaps under 370 nm (grow 185, shrink 185)
+    # before it cuts the ntap out, which leaves pSD slivers around a short
+    # middle ntap island
+    variable psd_closing 370
 }
 
 # Add a rectangle, with its net where it is metal
@@ -22,8 +30,8 @@ proc cohard::geometry::rect {type x1 y1 x2 y2 {net ""}} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "geometry: empty $type rectangle $x1 $y1 $x2 $y2"
     }
-    if {$type eq "m1" && $net eq ""} {
-        error "geometry: Metal1 rectangle $x1 $y1 $x2 $y2 has no net"
+    if {$type in {m1 m2} && $net eq ""} {
+        error "geometry: $type rectangle $x1 $y1 $x2 $y2 has no net"
     }
     lappend shapes [list $type $x1 $y1 $x2 $y2 $net]
 }
@@ -38,12 +46,23 @@ proc cohard::geometry::s {name} {
     return [dict get $stack $name]
 }
 
-# Cut positions along a contact column, first cut on the rail side
-proc cohard::geometry::cut_rows {band low high} {
+proc cohard::geometry::snap {value} {
+    return [expr {int(floor($value / 5.0)) * 5}]
+}
+
+# Cut positions along a contact column, first cut on the rail side; a window
+# keeps the column clear of Metal1 that passes above or below it
+proc cohard::geometry::cut_rows {band low high {window_low ""} {window_high ""}} {
     set cut [k Cnt_a]
     set space [k Cnt_b]
     set inner_low [expr {$low + [k Cnt_c]}]
     set inner_high [expr {$high - [k Cnt_c]}]
+    if {$window_low ne ""} {
+        set inner_low [expr {max($inner_low, $window_low)}]
+    }
+    if {$window_high ne ""} {
+        set inner_high [expr {min($inner_high, $window_high)}]
+    }
 
     # Keep the Metal1 end cap clear of the gate contact row
     set room [expr {$inner_high - $inner_low - [k M1_c1]}]
@@ -85,7 +104,13 @@ proc cohard::geometry::place_strip {strip origin} {
                 set low $x
                 set cut_low [expr {$x + $enclosure}]
                 set high [expr {$cut_low + $cut + $enclosure}]
-                set x [expr {$high + $gap}]
+
+                # Keep the pSD of the sources on both sides of a middle ntap apart
+                if {[dict get $strip band] eq "p" && $before eq "S" && $after eq "S"} {
+                    variable psd_closing
+                    set least [expr {$psd_closing + 5 - 2 * ($gap - [k pSD_c])}]
+                    set high [expr {max($high, $low + $least)}]
+                }
             }
             S - D {
                 set low $x
@@ -96,21 +121,38 @@ proc cohard::geometry::place_strip {strip origin} {
                 }
                 if {$after eq "G"} {
                     set high [expr {$cut_low + $cut + $to_gate}]
-                    set x $high
                 } else {
                     set high [expr {$cut_low + $cut + $enclosure}]
-                    set x [expr {$high + $gap}]
                 }
             }
             G {
                 set low $x
                 set cut_low ""
                 set high [expr {$x + $length}]
-                set x $high
             }
         }
-        lappend placed [dict merge $token [dict create low $low high $high cut_low $cut_low]]
+
+        # A longer token keeps its cut beside its gate, the left one between two
+        if {$kind ne "G" && [dict exists $token length]} {
+            set extra [expr {[dict get $token length] - ($high - $low)}]
+            if {$extra < 0} {
+                error "[dict get $strip line]: token $index is [dict get $token length] nm long,\
+                    under its least length of [expr {$high - $low}] nm"
+            }
+            if {$after eq "G" && $before ne "G"} {
+                incr cut_low $extra
+            }
+            incr high $extra
+        }
+        set x [expr {$kind eq "G" || $after eq "G" ? $high : $high + $gap}]
+        lappend placed [dict merge $token [dict create low $low high $high cut_low $cut_low index $index]]
     }
+    return $placed
+}
+
+# Diffusion heights of placed tokens, after the strip ends are known
+proc cohard::geometry::size_strip {strip placed} {
+    set count [llength $placed]
 
     # Diffusion heights follow the gates beside each token
     set result {}
@@ -169,7 +211,7 @@ proc cohard::geometry::place_strip {strip origin} {
             continue
         }
         if {$run_height ne "" && [dict get $token height] != $run_height} {
-            error "geometry: gates of one diffusion run must share a width"
+            error "[dict get $strip line]: gates of one diffusion run must share a width"
         }
         set run_height [dict get $token height]
     }
@@ -186,8 +228,20 @@ proc cohard::geometry::token_span {band height} {
     return [list [expr {$high - $height}] $high]
 }
 
-# Draw one strip
-proc cohard::geometry::draw_strip {band placed} {
+# Rail-side band between a strip and its rail, where joins run; M1.e sets
+# the space because a join runs parallel to the rail for a micron or more
+proc cohard::geometry::join_span {band} {
+    set wire [k M1_a]
+    if {$band eq "n"} {
+        set low [expr {[s rail_half] + [k M1_e]}]
+        return [list $low [expr {$low + $wire}]]
+    }
+    set high [expr {[s height] - [s rail_half] - [k M1_e]}]
+    return [list [expr {$high - $wire}] $high]
+}
+
+# Draw one strip; returns each token's Metal1 column as {box net}, empty for gates
+proc cohard::geometry::draw_strip {band placed keepouts} {
     variable wire_width
     set diffusion [expr {$band eq "n" ? "ndiff" : "pdiff"}]
     set tap [expr {$band eq "n" ? "psd" : "nsd"}]
@@ -199,6 +253,7 @@ proc cohard::geometry::draw_strip {band placed} {
     set columns {}
     foreach token $placed {
         set kind [dict get $token kind]
+        set net [dict get $token net]
         lassign [token_span $band [dict get $token height]] low high
         set x1 [dict get $token low]
         set x2 [dict get $token high]
@@ -215,8 +270,28 @@ proc cohard::geometry::draw_strip {band placed} {
             continue
         }
         rect [expr {$kind eq "B" ? $tap : $diffusion}] $x1 $low $x2 $high
+
+        # Clear rail-side joins of other nets
         set cut_low [dict get $token cut_low]
-        set rows [cut_rows $band $low $high]
+        set window_low ""
+        set window_high ""
+        set margin [expr {($wire_width - $cut) / 2}]
+        foreach keepout $keepouts {
+            lassign $keepout kx1 ky1 kx2 ky2 knet
+            if {$knet eq $net || $kx2 + [k M1_b] <= $cut_low - $margin \
+                    || $kx1 - [k M1_b] >= $cut_low + $cut + $margin} {
+                continue
+            }
+            if {$kind in {B S}} {
+                error "geometry: the join of $knet crosses the $kind column of token [dict get $token index]"
+            }
+            if {$band eq "n"} {
+                set window_low [expr {$ky2 + [k M1_b]}]
+            } else {
+                set window_high [expr {$ky1 - [k M1_b]}]
+            }
+        }
+        set rows [cut_rows $band $low $high $window_low $window_high]
         foreach row $rows {
             lassign $row y1 y2
             rect [expr {$kind eq "B" ? $tap_cut : $diffusion_cut}] $cut_low $y1 [expr {$cut_low + $cut}] $y2
@@ -225,33 +300,43 @@ proc cohard::geometry::draw_strip {band placed} {
         set last [lindex $rows end 1]
         if {$kind in {B S}} {
             # Tie to the rail, end cap away from it
-            set net [dict get $token net]
             if {$band eq "n"} {
                 rect m1 $cut_low 0 [expr {$cut_low + $cut}] [expr {$last + $cap}] $net
             } else {
                 rect m1 $cut_low [expr {$first - $cap}] [expr {$cut_low + $cut}] [s height] $net
             }
-            lappend columns [list $cut_low $first [expr {$cut_low + $cut}] $last]
+            lappend columns [list [list $cut_low $first [expr {$cut_low + $cut}] $last] $net]
         } else {
-            set margin [expr {($wire_width - $cut) / 2}]
             set box [list [expr {$cut_low - $margin}] $first [expr {$cut_low + $cut + $margin}] $last]
-            rect m1 {*}$box [dict get $token net]
-            lappend columns $box
+            rect m1 {*}$box $net
+            lappend columns [list $box $net]
         }
     }
     return $columns
 }
 
-# Draw a gate contact and its poly bar
+# Centre of a gate contact from its -site or -x placement
+proc cohard::geometry::contact_centre {contact} {
+    lassign [dict get $contact place] how value
+    if {$how eq "site"} {
+        return [expr {$value * [s site] + [s site] / 2}]
+    }
+    return $value
+}
+
+# Draw a gate contact and its poly bar; returns the pad's {box net}
 proc cohard::geometry::draw_contact {contact placed} {
     variable wire_width
     set band [dict get $contact band]
     set net [dict get $contact net]
-    set site [s site]
-    set centre [expr {[dict get $contact site] * $site + $site / 2}]
+    set where [dict get $contact line]
+    set centre [contact_centre $contact]
     set cut [k Cnt_a]
     set cut_x1 [expr {$centre - $cut / 2}]
     set cut_x2 [expr {$cut_x1 + $cut}]
+    if {$cut_x1 % 5 != 0} {
+        error "$where: contact centre $centre puts its cut off the 5 nm grid"
+    }
     set prefix [expr {$band eq "n" ? "ngate" : "pgate"}]
     set cut_y1 [s ${prefix}_cut_lo]
     set cut_y2 [s ${prefix}_cut_hi]
@@ -260,19 +345,37 @@ proc cohard::geometry::draw_contact {contact placed} {
     set pad_x1 [expr {$cut_x1 - [k Cnt_d]}]
     set pad_x2 [expr {$cut_x2 + [k Cnt_d]}]
 
-    # Join every gate of this net to the pad
-    set bar_x1 $pad_x1
-    set bar_x2 $pad_x2
+    # Pick the gates that the bar joins, all gates of the net by default
+    set joined {}
     foreach token $placed {
         if {[dict get $token kind] eq "G" && [dict get $token net] eq $net} {
-            set bar_x1 [expr {min($bar_x1, [dict get $token low])}]
-            set bar_x2 [expr {max($bar_x2, [dict get $token high])}]
+            lappend joined [dict get $token index]
         }
     }
+    if {[dict exists $contact gates]} {
+        foreach index [dict get $contact gates] {
+            if {$index ni $joined} {
+                error "$where: token $index of the $band strip is not a gate of $net"
+            }
+        }
+        set joined [dict get $contact gates]
+    }
+    if {[llength $joined] == 0} {
+        error "$where: the $band strip has no gate of $net"
+    }
+
+    # Join the chosen gates to the pad
+    set bar_x1 $pad_x1
+    set bar_x2 $pad_x2
+    foreach index $joined {
+        set token [lindex $placed $index]
+        set bar_x1 [expr {min($bar_x1, [dict get $token low])}]
+        set bar_x2 [expr {max($bar_x2, [dict get $token high])}]
+    }
     foreach token $placed {
-        if {[dict get $token kind] eq "G" && [dict get $token net] ne $net} {
+        if {[dict get $token kind] eq "G" && [dict get $token index] ni $joined} {
             if {[dict get $token high] + [k Gat_b] > $bar_x1 && [dict get $token low] - [k Gat_b] < $bar_x2} {
-                error "[dict get $contact line]: the poly bar of $net would touch gate [dict get $token net]"
+                error "$where: the poly bar of $net would touch gate [dict get $token net] (token [dict get $token index])"
             }
         }
     }
@@ -281,25 +384,61 @@ proc cohard::geometry::draw_contact {contact placed} {
     set margin [expr {($wire_width - $cut) / 2}]
     set box [list [expr {$cut_x1 - $margin}] $cut_y1 [expr {$cut_x2 + $margin}] $cut_y2]
     rect m1 {*}$box $net
-    return $box
+    return [list $box $net]
 }
 
-# Metal1 box of a description point
+# Metal1 box and net of a description point; free channel points have no net
 proc cohard::geometry::point_box {where point columns pads} {
-    if {[llength $point] == 3} {
-        set key "[lindex $point 0] [lindex $point 2]"
+    variable wire_width
+    variable track_width
+    set track ""
+    if {[lindex $point end-1] eq "-track"} {
+        set track [lindex $point end]
+        set point [lrange $point 0 end-2]
+    }
+    if {[lindex $point 0] in {-site -x}} {
+        lassign $point how value
+        set centre [expr {$how eq "-site" ? $value * [s site] + [s site] / 2 : $value}]
+        set x1 [expr {$centre - $wire_width / 2}]
+        set box [list $x1 0 [expr {$x1 + $wire_width}] 0]
+        set net ""
+    } elseif {[llength $point] == 3} {
+        lassign $point band how value
+        set key "$band $how $value"
         if {![dict exists $pads $key]} {
-            error "$where: no gate contact at $point"
+            error "$where: no gate contact at {$band $how $value}"
         }
-        return [dict get $pads $key]
+        lassign [dict get $pads $key] box net
+    } else {
+        lassign $point band index
+        if {![dict exists $columns $band] || $index >= [llength [dict get $columns $band]]} {
+            error "$where: no token $index in the $band strip"
+        }
+        set column [lindex [dict get $columns $band] $index]
+        if {$column eq ""} {
+            error "$where: token $index of the $band strip is a gate, not a diffusion"
+        }
+        lassign $column box net
     }
-    lassign $point band index
-    if {![dict exists $columns $band] || $index >= [llength [dict get $columns $band]]} {
-        error "$where: no token $index in the $band strip"
+    if {$track ne ""} {
+        set channel [s channel]
+        if {$track < 1 || $track > [llength $channel]} {
+            error "$where: channel track $track is not one of the [llength $channel] tracks"
+        }
+        set y [lindex $channel $track-1]
+        lset box 1 [expr {$y - $track_width / 2}]
+        lset box 3 [expr {$y + $track_width / 2}]
+    } elseif {$net eq ""} {
+        error "$where: a free point needs -track"
     }
-    set box [lindex [dict get $columns $band] $index]
-    if {$box eq ""} {
-        error "$where: token $index of the $band strip is a gate, not a diffusion"
+    return [list $box $net]
+}
+
+# Check that a point belongs to the net of the statement that names it
+proc cohard::geometry::point_net {where point columns pads net} {
+    lassign [point_box $where $point $columns $pads] box point_net
+    if {$point_net ne "" && $point_net ne $net} {
+        error "$where: point {$point} is on net $point_net, not $net"
     }
     return $box
 }
@@ -386,14 +525,87 @@ proc cohard::geometry::draw_tap_band {band width ringed} {
     }
 }
 
+# A drain column that nothing else touches must still meet M1.d, so it is
+# stretched along its diffusion, clear of the rail and the gate contact row
+proc cohard::geometry::grow_stubs {columns} {
+    variable shapes
+    set count {}
+    foreach shape $shapes {
+        lassign $shape type x1 y1 x2 y2 net
+        if {$type in {m1 m2}} {
+            dict incr count $net
+        }
+    }
+    set least [expr {[k M1_d] * 1000}]
+    dict for {band list} $columns {
+        foreach column $list {
+            if {$column eq ""} {
+                continue
+            }
+            lassign $column box net
+            lassign $box x1 y1 x2 y2
+            if {[dict get $count $net] != 1 || ($x2 - $x1) * ($y2 - $y1) >= $least} {
+                continue
+            }
+            set need [expr {($least + ($x2 - $x1) - 1) / ($x2 - $x1)}]
+            set need [expr {(($need + 9) / 10) * 10}]
+            if {$band eq "n"} {
+                set floor [expr {[s rail_half] + [k M1_b]}]
+                set ceiling [expr {[s ngate_cut_lo] - [k M1_b]}]
+            } else {
+                set floor [expr {[s pgate_cut_hi] + [k M1_b]}]
+                set ceiling [expr {[s height] - [s rail_half] - [k M1_b]}]
+            }
+            set grow [expr {($need - ($y2 - $y1)) / 2}]
+            set low [expr {max($floor, $y1 - $grow)}]
+            set high [expr {min($ceiling, $low + $need)}]
+            set low [expr {$high - $need}]
+            if {$low < $floor} {
+                error "geometry: the lone $net column at x $x1 has no room for the least Metal1 area"
+            }
+            set index [lsearch -exact $shapes [list m1 $x1 $y1 $x2 $y2 $net]]
+            lset shapes $index [list m1 $x1 $low $x2 $high $net]
+        }
+    }
+}
+
 # Build every shape and label of a cell
 proc cohard::geometry::build {description templates variant} {
     variable shapes {}
     variable labels {}
     variable kit [dict get $templates kit]
     variable stack [dict get $templates [expr {$variant eq "ringed" ? "ringed" : "unringed"}]]
+
+    # An unringed variant takes as many channel tracks as its description uses
+    if {$variant eq "unringed"} {
+        set used 0
+        foreach statement [concat [dict get $description wires] [dict get $description jumpers] \
+                [dict get $description pins]] {
+            set points [expr {[dict exists $statement points] ? [dict get $statement points] \
+                : [list [dict get $statement point]]}]
+            foreach point $points {
+                if {[lindex $point end-1] eq "-track"} {
+                    set used [expr {max($used, [lindex $point end])}]
+                }
+            }
+        }
+        if {$used > 0} {
+            set stack [cohard::template::unringed $kit $used]
+        }
+    }
     variable wire_width
+    variable track_width
     variable first_cut
+    variable via_box
+    foreach rule {Act_b Cnt_a Cnt_b Cnt_c Cnt_d Cnt_f Gat_a Gat_b Gat_c M1_a M1_b M1_c1 M1_d M1_e
+            NW_e pSD_c1 pSD_k V1_a V1_c1} {
+        if {![dict exists $kit $rule]} {
+            error "geometry: kit has no rule $rule"
+        }
+    }
+    if {$variant ni {ringed unringed}} {
+        error "geometry: variant '$variant' is neither ringed nor unringed"
+    }
     set ringed [expr {$variant eq "ringed"}]
     set width [expr {[dict get $description sites] * [s site]}]
     set height [s height]
@@ -418,21 +630,25 @@ proc cohard::geometry::build {description templates variant} {
         draw_rings $width
     }
 
-    # Strips
-    set columns {}
+    # Place strips, stretching an end tap to the cell's right margin
     set placements {}
+    set tap_bands {}
+    set margin [expr {$first_cut - [k Cnt_c]}]
     foreach strip [dict get $description strips] {
         set band [dict get $strip band]
-        if {[dict exists $columns $band]} {
+        if {[dict exists $placements $band] || $band in $tap_bands} {
             error "[dict get $strip line]: one strip per band is supported"
         }
-        set tokens [dict get $strip tokens]
-        if {[llength $tokens] == 1} {
-            draw_tap_band $band $width $ringed
-            dict set columns $band {}
+        if {[llength [dict get $strip tokens]] == 1} {
+            lappend tap_bands $band
             continue
         }
-        set placed [place_strip $strip [expr {$first_cut - [k Cnt_c]}]]
+        set placed [place_strip $strip $margin]
+        set last [lindex $placed end]
+        if {[dict get $last kind] eq "B" && [dict get $last high] < $width - $margin} {
+            lset placed end [dict set last high [expr {$width - $margin}]]
+        }
+        set placed [size_strip $strip $placed]
         set right [dict get [lindex $placed end] high]
         if {$right > $width - [k pSD_c1]} {
             error "[dict get $strip line]: strip ends at $right nm, past the $width nm cell"
@@ -449,8 +665,60 @@ proc cohard::geometry::build {description templates variant} {
                 }
             }
         }
-        dict set placements $band $placed
-        dict set columns $band [draw_strip $band $placed]
+        dict set placements $band [list $strip $placed]
+    }
+
+    # Rail-side joins, which the other columns must clear
+    set keepouts {n {} p {}}
+    set join_wires {}
+    foreach join [dict get $description joins] {
+        set where [dict get $join line]
+        set band [dict get $join band]
+        set net [dict get $join net]
+        if {![dict exists $placements $band]} {
+            error "$where: no $band strip for this join"
+        }
+        set placed [lindex [dict get $placements $band] 1]
+        set x1 ""
+        set x2 ""
+        foreach index [dict get $join columns] {
+            set token [lindex $placed $index]
+            if {$token eq "" || [dict get $token kind] ne "D" || [dict get $token net] ne $net} {
+                error "$where: token $index of the $band strip is not a D of $net"
+            }
+            set left [expr {[dict get $token cut_low] - ($wire_width - [k Cnt_a]) / 2}]
+            set right [expr {$left + $wire_width}]
+            set x1 [expr {$x1 eq "" ? $left : min($x1, $left)}]
+            set x2 [expr {$x2 eq "" ? $right : max($x2, $right)}]
+        }
+        lassign [join_span $band] y1 y2
+        dict lappend keepouts $band [list $x1 $y1 $x2 $y2 $net]
+        lappend join_wires [list $band $net $x1 $y1 $x2 $y2 [dict get $join columns]]
+    }
+
+    # Strips
+    set columns {}
+    foreach band $tap_bands {
+        draw_tap_band $band $width $ringed
+        dict set columns $band {}
+    }
+    dict for {band entry} $placements {
+        lassign $entry strip placed
+        dict set columns $band [draw_strip $band $placed [dict get $keepouts $band]]
+    }
+
+    # Join wires, and the joined columns extended to them
+    foreach join_wire $join_wires {
+        lassign $join_wire band net x1 y1 x2 y2 indices
+        rect m1 $x1 $y1 $x2 $y2 $net
+        foreach index $indices {
+            lassign [lindex [dict get $columns $band] $index 0] cx1 cy1 cx2 cy2
+            if {$band eq "n"} {
+                rect m1 $cx1 $y1 $cx2 $cy2 $net
+            } else {
+                rect m1 $cx1 $cy1 $cx2 $y2 $net
+            }
+        }
     }
 
     # Gate contacts
@@ -460,22 +728,31 @@ proc cohard::geometry::build {description templates variant} {
         if {![dict exists $placements $band]} {
             error "[dict get $contact line]: no $band strip for this contact"
         }
-        dict set pads "$band [dict get $contact site]" \
-            [draw_contact $contact [dict get $placements $band]]
+        lassign [dict get $contact place] how value
+        set key "$band -$how $value"
+        if {[dict exists $pads $key]} {
+            error "[dict get $contact line]: a second gate contact at {$key}"
+        }
+        dict set pads $key [draw_contact $contact [lindex [dict get $placements $band] 1]]
     }
-    foreach band [dict keys $placements] {
-        foreach token [dict get $placements $band] {
-            if {[dict get $token kind] ne "G"} {
+    dict for {band entry} $placements {
+        set contacted {}
+        foreach contact [dict get $description contacts] {
+            if {[dict get $contact band] ne $band} {
                 continue
             }
-            set found 0
-            foreach contact [dict get $description contacts] {
-                if {[dict get $contact band] eq $band && [dict get $contact net] eq [dict get $token net]} {
-                    set found 1
+            set placed [lindex $entry 1]
+            foreach token $placed {
+                if {[dict get $token kind] eq "G" && [dict get $token net] eq [dict get $contact net]} {
+                    if {![dict exists $contact gates] || [dict get $token index] in [dict get $contact gates]} {
+                        lappend contacted [dict get $token index]
+                    }
                 }
             }
-            if {!$found} {
-                error "[dict get $description path]: gate [dict get $token net] in the $band band has no contact"
+        }
+        foreach token [lindex $entry 1] {
+            if {[dict get $token kind] eq "G" && [dict get $token index] ni $contacted} {
+                error "[dict get $description path]: gate [dict get $token net] (token [dict get $token index]) in the $band band has no contact"
             }
         }
     }
@@ -484,7 +761,7 @@ proc cohard::geometry::build {description templates variant} {
     foreach wire [dict get $description wires] {
         set where [dict get $wire line]
         set net [dict get $wire net]
-        set boxes [lmap point [dict get $wire points] {point_box $where $point $columns $pads}]
+        set boxes [lmap point [dict get $wire points] {point_net $where $point $columns $pads $net}]
         for {set index 1} {$index < [llength $boxes]} {incr index} {
             lassign [lindex $boxes $index-1] ax1 ay1 ax2 ay2
             lassign [lindex $boxes $index] bx1 by1 bx2 by2
@@ -498,11 +775,41 @@ proc cohard::geometry::build {description templates variant} {
         }
     }
 
+    # Metal2 jumpers, landed on Metal1 with end caps over each via
+    foreach jumper [dict get $description jumpers] {
+        set where [dict get $jumper line]
+        set net [dict get $jumper net]
+        set ends {}
+        foreach point [dict get $jumper points] {
+            lassign [point_net $where $point $columns $pads $net] x1 y1 x2 y2
+            lappend ends [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] $x1 $x2]
+        }
+        lassign $ends first second
+        if {[lindex $first 1] != [lindex $second 1]} {
+            error "$where: jumper ends are on different tracks"
+        }
+        set y [lindex $first 1]
+        set half [expr {$via_box / 2}]
+        set cap [expr {[k V1_c1] - ($via_box - [k V1_a]) / 2}]
+        set left [expr {min([lindex $first 0], [lindex $second 0])}]
+        set right [expr {max([lindex $first 0], [lindex $second 0])}]
+        rect m2 [expr {$left - $half - $cap}] [expr {$y - $half}] [expr {$right + $half + $cap}] \
+            [expr {$y + $half}] $net
+        foreach end $ends {
+            lassign $end x - x1 x2
+            rect m2c [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+            rect m1 $x1 [expr {$y - $half - $cap}] $x2 [expr {$y + $half + $cap}] $net
+        }
+    }
+
+    # Grow lone drain columns to the least Metal1 area
+    grow_stubs $columns
+
     # Ports, in schematic order
     set ports [dict get $description ports]
     foreach pin [dict get $description pins] {
         set net [dict get $pin net]
-        set box [point_box [dict get $pin line] [dict get $pin point] $columns $pads]
+        set box [point_net [dict get $pin line] [dict get $pin point] $columns $pads $net]
         lappend labels [list $net m1 {*}$box [expr {[lsearch $ports $net] + 1}] signal]
     }
     foreach supply {VSS VDD} y [list 0 $height] use {ground power} {

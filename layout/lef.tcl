@@ -44,16 +44,22 @@ proc cohard::lef::macro {cell directions lef_class} {
         lappend lines "    END"
         lappend lines "  END $net"
     }
+    # Internal Metal1 and every Metal2 jumper are obstructions
     set obstructions {}
-    foreach shape [dict get $cell shapes] {
-        lassign $shape type x1 y1 x2 y2 shape_net
-        if {$type eq "m1" && ![dict exists $ports $shape_net]} {
-            lappend obstructions "      RECT [um $x1] [um $y1] [um $x2] [um $y2] ;"
+    foreach {type layer} {m1 Metal1 m2 Metal2} {
+        set rects {}
+        foreach shape [dict get $cell shapes] {
+            lassign $shape shape_type x1 y1 x2 y2 shape_net
+            if {$shape_type eq $type && ($type eq "m2" || ![dict exists $ports $shape_net])} {
+                lappend rects "      RECT [um $x1] [um $y1] [um $x2] [um $y2] ;"
+            }
+        }
+        if {[llength $rects] > 0} {
+            lappend obstructions "    LAYER $layer ;" {*}$rects
         }
     }
     if {[llength $obstructions] > 0} {
         lappend lines "  OBS"
-        lappend lines "    LAYER Metal1 ;"
         lappend lines {*}$obstructions
         lappend lines "  END"
     }

@@ -9,6 +9,8 @@ namespace eval cohard::template {
     variable tracks_planned 13
     variable nmos_finger_max 740
     variable pmos_finger_max 1120
+    # Horizontal Metal1 wires in the channel between the gate-contact rows
+    variable channel_wire 240
 }
 
 # Round up to the next track line
@@ -95,15 +97,30 @@ proc cohard::template::ringed {kit} {
         [expr {$pmos_hi + $Gat_c + $Gat_d}] [expr {$pmos_hi + $Act_b}] \
         [expr {$pmos_hi - $Cnt_c + $M1_b}]]
     set needed [expr {$ntap_lo + $half}]
-    return [finish $edges $needed $tracks_planned]
+    set edges [finish $edges $needed $tracks_planned]
+
+    # Channel tracks are the track lines whose wires clear both pad rows
+    variable channel_wire
+    set channel {}
+    for {set line 0} {$line <= $tracks_planned} {incr line} {
+        set y [expr {$line * $track}]
+        if {$y - $channel_wire / 2 >= [dict get $edges ngate_cut_hi] + $M1_b
+                && $y + $channel_wire / 2 <= [dict get $edges pgate_cut_lo] - $M1_b} {
+            lappend channel $y
+        }
+    }
+    dict set edges channel $channel
+    return $edges
 }
 
-# Work out the unringed stack, which keeps the strips and drops the bands
-proc cohard::template::unringed {kit} {
+# Work out the unringed stack, which keeps the strips and drops the bands; a
+# cell that routes on channel tracks gets just enough channel for them
+proc cohard::template::unringed {kit {channel_tracks 0}} {
     variable track
     variable site
     variable nmos_finger_max
     variable pmos_finger_max
+    variable channel_wire
     dict with kit {}
     set half [expr {$track / 2}]
     set edges [dict create track $track site $site ringed 0 \
@@ -128,9 +145,18 @@ proc cohard::template::unringed {kit} {
     set nwell_lo [snap [expr {$nmos_hi + $NW_d}]]
     dict set edges nwell_lo $nwell_lo
 
+    # Channel tracks, each a wire and a Metal1 space above the NMOS pad row
+    set channel {}
+    set pitch [expr {$channel_wire + $M1_b}]
+    for {set index 0} {$index < $channel_tracks} {incr index} {
+        lappend channel [expr {[dict get $edges ngate_cut_hi] + $M1_b + $channel_wire / 2 + $index * $pitch}]
+    }
+    dict set edges channel $channel
+    set channel_top [expr {$channel_tracks > 0 ? [lindex $channel end] + $channel_wire / 2 + $M1_b : 0}]
+
     # PMOS gate contacts
     set poly_lo [max_of [expr {$ngate_poly_hi + $Gat_b}] \
-        [expr {$ngate_poly_hi - $Cnt_d + $M1_b + $Cnt_d}]]
+        [expr {$ngate_poly_hi - $Cnt_d + $M1_b + $Cnt_d}] [expr {$channel_top - $Cnt_d}]]
     set cut_lo [expr {$poly_lo + $Cnt_d}]
     set cut_hi [expr {$cut_lo + $Cnt_a}]
     dict set edges pgate_poly_lo $poly_lo

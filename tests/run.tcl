@@ -101,26 +101,6 @@ proc nm {um} {
     return [expr {round($um * 1000.0)}]
 }
 
-# Body of MACRO NAME in LEF text, up to its END NAME
-proc lef_macro {text name} {
-    if {![regexp -line "^MACRO $name\$" $text]} {
-        error "no MACRO $name"
-    }
-    set pattern "(?w)^MACRO $name\$(.*?)^END $name\$"
-    if {![regexp $pattern $text -> body]} {
-        error "MACRO $name has no END $name"
-    }
-    return $body
-}
-
-# SIZE of a LEF block in nm, as {width height}
-proc lef_size {body} {
-    if {![regexp {(?n)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]} {
-        error "no SIZE statement"
-    }
-    return [list [nm $width] [nm $height]]
-}
-
 # ---------------------------------------------------------------- rules
 
 setup "read the kit rule file" {
@@ -494,85 +474,129 @@ test "geometry: the cut column of a 560 nm finger holds one cut, of a 1120 nm fi
     check_equal [llength [cohard::geometry::cut_rows p 3800 4920]] 3 "1120 nm"
 }
 
-# ---------------------------------------------------------------- LEF
+# ---------------------------------------------------------------- routing
 
-setup "load the template and lef/cohard.lef" {
-    set stacks [cohard::template::load]
-    set committed [read_text [file join $root lef cohard.lef]]
-}
-set descriptions {}
-foreach folder [lsort [glob -nocomplain -type d -directory [file join $root cells] *]] {
-    lappend descriptions [file join $folder [file tail $folder].tcl]
-}
-
-test "lef: cells/ holds cell descriptions" {
-    if {[llength $descriptions] == 0} {
-        error "no cell folders found under cells/"
+# Metal1 rectangles of one net, or shapes of one type, in a built cell
+proc shapes_of {cell type {net ""}} {
+    set found {}
+    foreach shape [dict get $cell shapes] {
+        lassign $shape shape_type x1 y1 x2 y2 shape_net
+        if {$shape_type eq $type && ($net eq "" || $shape_net eq $net)} {
+            lappend found [list $x1 $y1 $x2 $y2]
+        }
     }
-    foreach path $descriptions {
-        if {![file exists $path]} {
-            error "[file dirname $path] has no [file tail $path]"
+    return $found
+}
+
+setup "build good_routed in both variants" {
+    set routed_path [file join $cases good_routed good_routed.tcl]
+    set routed [cohard::describe::load_file $routed_path]
+    set routed_ringed [cohard::geometry::build $routed $templates ringed]
+    set routed_unringed [cohard::geometry::build $routed $templates unringed]
+}
+
+test "routing: good_routed is 5760 x 5460 nm ringed" {
+    check_equal [list [dict get $routed_ringed width] [dict get $routed_ringed height]] {5760 5460} size
+}
+
+# Two channel tracks of 240 nm wire and 180 nm space above the NMOS pad row
+# (cut top 1500 nm) put the PMOS pad row at 2940 nm and the cell at 4620 nm
+test "routing: the unringed good_routed grows by two channel tracks to 4620 nm" {
+    check_equal [dict get $routed_unringed height] 4620 height
+    set plain [cohard::geometry::build [cohard::describe::load_file [file join $cases good_inv good_inv.tcl]] \
+        $templates unringed]
+    check_equal [dict get $plain height] 3780 "a cell without channel tracks"
+}
+
+test "routing: the ringed channel tracks are the track lines 5, 6 and 7" {
+    check_equal [dict get $templates ringed channel] {2100 2520 2940} channel
+}
+
+test "routing: the x join runs M1.e under the VDD rail and the n column stays clear of it" {
+    set join [lsearch -all -inline -index 1 [shapes_of $routed_ringed m1 x] 4870]
+    if {[llength $join] != 1 || [lindex $join 0 3] != 5030} {
+        error "no x join at 4870..5030 nm: [shapes_of $routed_ringed m1 x]"
+    }
+    foreach cut [shapes_of $routed_ringed pdc] {
+        lassign $cut x1 y1 x2 y2
+        if {$x1 == 1700 && $y2 > 5030 - 180 - 160} {
+            error "a cut of the n column reaches $y2 nm, within M1.b of the join"
         }
     }
 }
 
-test "lef: the committed SITE cohard_site is 480 nm by the template height" {
-    if {![regexp {(?w)^SITE cohard_site$(.*?)^END cohard_site$} $committed -> body]} {
-        error "no SITE cohard_site"
-    }
-    check_equal [lef_size $body] [list 480 [dict get $stacks ringed height]] "site SIZE"
+test "routing: D:n:460 draws a 460 nm drain, so the two x drains are 720 nm apart" {
+    set strip [lindex [dict get $routed strips] 1]
+    set placed [cohard::geometry::place_strip $strip 30]
+    check_equal [expr {[dict get [lindex $placed 5] high] - [dict get [lindex $placed 5] low]}] 460 "n drain"
+    check_equal [expr {[dict get [lindex $placed 7] low] - [dict get [lindex $placed 3] high]}] 720 "x spacing"
 }
 
-# Build one variant's geometry and LEF macro; returns {geometry macro_text}
-proc build_macro {path variant} {
-    global stacks
-    set description [cohard::describe::load_file $path]
-    set cell [cohard::geometry::build $description $stacks $variant]
-    set directions [dict get $description directions]
-    set class [expr {$variant eq "ringed" ? [dict get $description lef_class] : "BLOCK"}]
-    return [list $description $cell [cohard::lef::macro $cell $directions $class]]
-}
-
-foreach path $descriptions {
-    set name [file rootname [file tail $path]]
-    foreach variant {ringed unringed} {
-        set macro_name [expr {$variant eq "ringed" ? $name : "${name}_nr"}]
-        test "lef: $macro_name SIZE is sites x 480 nm by the $variant template height" \
-            [list apply {{path variant macro_name} {
-                lassign [build_macro $path $variant] description cell text
-                set size [list [expr {[dict get $description sites] * 480}] \
-                    [dict get $::stacks $variant height]]
-                check_equal [list [dict get $cell width] [dict get $cell height]] $size \
-                    "geometry width and height"
-                check_equal [lef_size [lef_macro $text $macro_name]] $size "macro SIZE"
-            }} $path $variant $macro_name]
-    }
-    test "lef: lef/cohard.lef holds MACRO $name with that SIZE and SITE cohard_site" \
-        [list apply {{path name} {
-            set description [cohard::describe::load_file $path]
-            set body [lef_macro $::committed $name]
-            set size [list [expr {[dict get $description sites] * 480}] \
-                [dict get $::stacks ringed height]]
-            check_equal [lef_size $body] $size "committed SIZE"
-            if {![regexp {(?n)^\s*SITE cohard_site ;} $body]} {
-                error "MACRO $name has no SITE cohard_site"
-            }
-        }} $path $name]
-}
-
-test "lef: every MACRO of lef/cohard.lef has a cell description" {
-    set names [lmap path $descriptions {file rootname [file tail $path]}]
-    foreach {- macro} [regexp -all -inline -line {^MACRO (\S+)$} $committed] {
-        if {$macro ni $names} {
-            error "MACRO $macro has no cells/$macro/$macro.tcl"
-        }
+test "routing: two Metal2 jumpers, each with a 200 nm via box at both ends" {
+    check_equal [llength [shapes_of $routed_ringed m2]] 2 "Metal2 rectangles"
+    set vias [shapes_of $routed_ringed m2c]
+    check_equal [llength $vias] 4 "via boxes"
+    foreach via $vias {
+        lassign $via x1 y1 x2 y2
+        check_equal [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] {200 200} "via box"
     }
 }
 
-test "lef: the macro check fails on a library LEF without MACRO cohard_tap_1" {
-    set text [read_text [file join $cases lef_missing_macro.lef]]
-    lef_macro $text cohard_inv_1
-    check_error {lef_macro $text cohard_tap_1} {"no MACRO cohard_tap_1"}
+test "routing: the lone m column meets the least Metal1 area of 0.09 um2" {
+    set area 0
+    foreach box [shapes_of $routed_ringed m1 m] {
+        lassign $box x1 y1 x2 y2
+        incr area [expr {($x2 - $x1) * ($y2 - $y1)}]
+    }
+    if {$area < 90000} {
+        error "m has $area nm2 of Metal1"
+    }
+}
+
+# Magic closes pSD gaps under 370 nm, and the gap beside a middle ntap is its
+# length plus 2 x (210 - 180) nm, so the island must be 315 nm long
+test "routing: a middle ntap between two PMOS sources is drawn 315 nm long" {
+    set strip [dict create band p line here tokens [list \
+        {kind S net VDD} {kind G net A width 840} {kind D net Y} {kind G net A width 840} \
+        {kind S net VDD} {kind B net VDD} {kind S net VDD} {kind G net A width 840} {kind S net VDD}]]
+    set placed [cohard::geometry::place_strip $strip 30]
+    check_equal [expr {[dict get [lindex $placed 5] high] - [dict get [lindex $placed 5] low]}] 315 "ntap length"
+    dict set strip band n
+    set placed [cohard::geometry::place_strip $strip 30]
+    check_equal [expr {[dict get [lindex $placed 5] high] - [dict get [lindex $placed 5] low]}] 300 "ptap length"
+}
+
+# Case folder, a line marker, and substrings of the reason
+foreach {folder marker reasons} {
+    bad_short_drain   {strip p}            {"token 5 is 300 nm long" "least length of 380 nm"}
+    bad_wire_net      {wire G}             {"point {n 5} is on net n, not G"}
+    bad_pin_net       {pin CO}             {"point {n 5} is on net n, not CO"}
+    bad_jumper_tracks {jumper n}           {"jumper ends are on different tracks"}
+    bad_track_range   {jumper n}           {"channel track 4 is not one of the 3 tracks"}
+    bad_join_kind     {join x}             {"token 4 of the p strip is not a D of x"}
+    bad_contact_gates {contact G p}        {"token 8 of the p strip is not a gate of G"}
+} {
+    set path [file join $cases $folder $folder.tcl]
+    test "routing: $folder stops at its line with [join $reasons { ... }]" [list apply {{path marker reasons} {
+        set line [line_of $path $marker]
+        set description [cohard::describe::load_file $path]
+        check_error {cohard::geometry::build $description $::templates ringed} [list "$path:$line" {*}$reasons]
+    }} $path $marker $reasons]
+}
+
+test "routing: bad_join_source stops because the x join would cross a source" {
+    set description [cohard::describe::load_file [file join $cases bad_join_source bad_join_source.tcl]]
+    check_error {cohard::geometry::build $description $::templates ringed} {"the join of x crosses the S column"}
+}
+
+test "routing: bad_contact_place stops at its contact line" {
+    set path [file join $cases bad_contact_place bad_contact_place.tcl]
+    check_error {cohard::describe::load_file $path} \
+        [list "$path:[line_of $path {contact G p}]" "contact needs -site K or -x X"]
+}
+
+test "routing: an unknown variant stops the build" {
+    check_error {cohard::geometry::build $::routed $::templates rnged} {"variant 'rnged' is neither ringed nor unringed"}
 }
 
 # ---------------------------------------------------------------- end

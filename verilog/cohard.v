@@ -12,6 +12,26 @@ module cohard_inv_1 (Y, A);
 endmodule
 `endcelldefine
 
+`celldefine
+module cohard_xor2_1 (Y, A, B);
+	output Y;
+	input A, B;
+
+	xor (Y, A, B);
+endmodule
+`endcelldefine
+
+`celldefine
+module cohard_ao21_1 (CO, G, P, CI);
+	output CO;
+	input G, P, CI;
+	wire carry;
+
+	and (carry, P, CI);
+	or (CO, G, carry);
+endmodule
+`endcelldefine
+
 // Well and substrate ties, no logic
 `celldefine
 module cohard_tap_1 ();
