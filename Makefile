@@ -3,17 +3,18 @@
 SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON := $(or $(PYTHON_EXE),python3)
 
 CELLS := cohard_inv_1 cohard_xor2_1 cohard_ao21_1 cohard_tap_1 cohard_fill_1
 UNRINGED := $(CELLS:%=%_nr)
 GENERATOR := layout/generate.tcl layout/geometry.tcl layout/template.tcl \
 	layout/describe.tcl layout/rules.tcl layout/lef.tcl rules/cohard.rules
 
-.PHONY: all setup views views-commit signoff signoff-nr test clean
+.PHONY: all setup views floorplan views-commit signoff signoff-nr test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup views signoff signoff-nr
+all: setup views floorplan signoff signoff-nr
 
 setup:
 	@scripts/setup.sh
@@ -52,10 +53,24 @@ build/doc/template.md: layout/template.tcl layout/rules.tcl rules/cohard.rules
 	@mkdir -p build/doc
 	tclsh layout/template.tcl "" $@
 
+# Library limits, resolved from the kit's rule values
+build/limits.txt: layout/rules.tcl rules/cohard.rules
+	@mkdir -p build
+	tclsh layout/rules.tcl > $@.tmp && mv $@.tmp $@
+
+# Floorplan check of every ringed cell, which fails the build on any invariant
+floorplan: build/reports/floorplan.md
+
+build/reports/floorplan.md: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl) \
+		check/floorplan.py build/limits.txt
+	@mkdir -p build/reports
+	$(PYTHON) check/floorplan.py --limits build/limits.txt --report $@ $(CELLS)
+
 # Copy the rebuilt views over the committed ones
-views-commit: build/lef/cohard.lef build/doc/template.md
+views-commit: build/lef/cohard.lef build/doc/template.md build/reports/floorplan.md
 	cp build/lef/cohard.lef lef/cohard.lef
 	cp build/doc/template.md doc/template.md
+	cp build/reports/floorplan.md reports/floorplan.md
 
 signoff: views
 	signoff run signoff/cohard.toml

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 # Install the Debian packages that the build uses
-packages=(make tcl8.6 tcllib)
+packages=(make tcl8.6 tcllib patch)
 missing=()
 for package in "${packages[@]}"; do
     dpkg -s "$package" >/dev/null 2>&1 || missing+=("$package")
@@ -18,6 +18,8 @@ fi
 for tool in magic netgen klayout ngspice signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
+python="${PYTHON_EXE:-python3}"
+"$python" -c 'import klayout.db' 2>/dev/null || { echo "setup: $python has no klayout module"; exit 1; }
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
     echo "setup: PDK_ROOT does not hold ihp-sg13g2"
     exit 1

@@ -599,6 +599,8 @@ test "routing: an unknown variant stops the build" {
     check_error {cohard::geometry::build $::routed $::templates rnged} {"variant 'rnged' is neither ringed nor unringed"}
 }
 
+source [file join $root tests floorplan.tcl]
+
 # ---------------------------------------------------------------- end
 
 file delete -force $scratch

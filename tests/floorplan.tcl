@@ -1,0 +1,365 @@
+# Floorplan checker tests
+
+# ---------------------------------------------------------------- floorplan checker
+
+setup "find Magic, the kit's magicrc, the checker's Python and the limits" {
+    if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
+        error "PYTHON_EXE is not set, so check/floorplan.py cannot run"
+    }
+    set floorplan_python $env(PYTHON_EXE)
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on the PATH"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {![file readable $magicrc]} {
+        error "the kit has no $magicrc"
+    }
+    set floorplan_cases [file join $cases floorplan]
+    set floorplan_scratch [file join $scratch floorplan]
+    file mkdir $floorplan_scratch
+    set floorplan_runs 0
+
+    # Write the limits as the Makefile will
+    lassign [run_script [file join $root layout rules.tcl]] status output
+    if {$status != 0} {
+        error "layout/rules.tcl failed: $output"
+    }
+    set floorplan_limits [file join $floorplan_scratch limits]
+    set channel [open $floorplan_limits w]
+    puts $channel $output
+    close $channel
+}
+
+# Build one ringed cell in its own scratch folder as the Makefile does; returns the GDS
+proc floorplan_build {description {layout_folder ""}} {
+    global root floorplan_scratch magicrc
+    set source generator
+    if {$layout_folder eq ""} {
+        set layout_folder [file join $root layout]
+    } else {
+        set source [file tail [file dirname $layout_folder]]
+    }
+    set name [file rootname [file tail $description]]
+    set folder [file join $floorplan_scratch build $source $name]
+    file delete -force $folder
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set failed [catch {
+        exec env COHARD_DESCRIPTION=$description COHARD_VARIANT=ringed COHARD_OUT=[file join $folder out] \
+            magic -dnull -noconsole -rcfile $magicrc [file join $layout_folder generate.tcl] \
+            < /dev/null >& magic.log
+    }]
+    cd $here
+    set gds [file join $folder out gds $name.gds]
+    if {$failed || ![file exists $gds]} {
+        set log [split [string trim [read_text [file join $folder magic.log]]] \n]
+        error "Magic did not build $name: [join [lrange $log end-2 end] { / }]"
+    }
+    return $gds
+}
+
+# Copy layout/ and rules/ to scratch and patch the copy; returns the copy's layout folder
+proc floorplan_patched {patch} {
+    global root floorplan_scratch
+    set copy [file join $floorplan_scratch patched [file rootname [file tail $patch]]]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder {layout rules} {
+        file copy [file join $root $folder] $copy
+    }
+    if {[catch {exec patch -p1 --batch --forward --no-backup-if-mismatch -d $copy -i $patch 2>@1} output]} {
+        error "[file tail $patch] does not apply to a copy of layout/: $output"
+    }
+    return [file join $copy layout]
+}
+
+# Run the checker in a folder; returns {exit_status output}
+proc floorplan_run {folder args} {
+    global root floorplan_python
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec $floorplan_python [file join $root check floorplan.py] {*}$args 2>@1} output options]
+    cd $here
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "could not run the checker: $output"
+        }
+
+        # Drop the line that exec adds for a non-zero status
+        regsub {\n?child process exited abnormally$} $output {} output
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}
+
+# Check one cell from explicit paths; returns {exit_status output report_text}
+proc floorplan_check {gds description {limits ""}} {
+    global floorplan_scratch floorplan_limits floorplan_runs
+    if {$limits eq ""} {
+        set limits $floorplan_limits
+    }
+    set report [file join $floorplan_scratch report-[incr floorplan_runs].md]
+    lassign [floorplan_run $floorplan_scratch --limits $limits --report $report \
+        --gds $gds --description $description] status output
+    set text [expr {[file exists $report] ? [read_text $report] : ""}]
+    return [list $status $output $text]
+}
+
+# Return the section of one cell in a report
+proc floorplan_section {text cell} {
+    if {![regexp "(?s)\n## $cell\n(.*?)(?=\n## |\$)" $text -> body]} {
+        error "the report has no section for $cell"
+    }
+    return $body
+}
+
+# Return the declared, read, least BS, greatest BS and drain spacing of one band
+proc floorplan_band {section band} {
+    set title [dict get {n NMOS p PMOS} $band]
+    foreach line [split $section \n] {
+        if {[string match "| $title |*" $line]} {
+            return [lmap cell [lrange [split [string trim $line |] |] 1 end] {string trim $cell}]
+        }
+    }
+    error "the report has no $title row"
+}
+
+# Return the least width and closure of one ring
+proc floorplan_ring {section name} {
+    if {![regexp -line "^\\| $name \\| (\\d+) nm at \[^|\]* \\| (yes|no) \\|$" $section -> width closed]} {
+        error "the report has no $name ring row"
+    }
+    return [list $width $closed]
+}
+
+# Return the verdicts of invariants 1 to 5
+proc floorplan_verdicts {section} {
+    set verdicts {}
+    foreach number {1 2 3 4 5} {
+        if {![regexp -line "^\\| $number \[^|\]* \\| (pass|fail) \\|" $section -> verdict]} {
+            error "the report has no verdict for invariant $number"
+        }
+        lappend verdicts $verdict
+    }
+    return $verdicts
+}
+
+# Check the exit status, then return the cell's section of the report
+proc floorplan_expect {result cell status} {
+    lassign $result actual output text
+    if {$actual != $status} {
+        error "exit status $actual, expected $status; output: $output"
+    }
+    return [floorplan_section $text $cell]
+}
+
+# Expect an input error, with status 2, a one-line message holding every substring and no report
+proc floorplan_refuses {result substrings} {
+    lassign $result status output text
+    check_equal $status 2 "exit status"
+    foreach substring $substrings {
+        if {[string first $substring $output] < 0} {
+            error "output '$output' lacks '$substring'"
+        }
+    }
+    if {[llength [split [string trim $output] \n]] != 1} {
+        error "the message is not one line: $output"
+    }
+    if {$text ne ""} {
+        error "a report was written"
+    }
+}
+
+# ---------------------------------------------------------------- library cells
+
+setup "build cohard_inv_1, cohard_tap_1 and cohard_fill_1 in scratch" {
+    set floorplan_tree [file join $floorplan_scratch tree]
+    file mkdir [file join $floorplan_tree build gds]
+    foreach cell {cohard_inv_1 cohard_tap_1 cohard_fill_1} {
+        puts "floorplan: building $cell"
+        set gds [floorplan_build [file join $root cells $cell $cell.tcl]]
+        file copy -force $gds [file join $floorplan_tree build gds]
+        file mkdir [file join $floorplan_tree cells $cell]
+        file copy -force [file join $root cells $cell $cell.tcl] [file join $floorplan_tree cells $cell]
+    }
+
+    # Check them by name, as the Makefile will
+    set library_report [file join $floorplan_scratch library.md]
+    lassign [floorplan_run $floorplan_tree --limits $floorplan_limits --report $library_report \
+        cohard_inv_1 cohard_tap_1 cohard_fill_1] library_status library_output
+    set library_text [expr {[file exists $library_report] ? [read_text $library_report] : ""}]
+}
+
+test "floorplan: cohard_inv_1, cohard_tap_1 and cohard_fill_1 pass every invariant by name" {
+    check_equal $library_status 0 "exit status ($library_output)"
+    foreach cell {cohard_inv_1 cohard_tap_1 cohard_fill_1} {
+        if {![regexp -line "^floorplan: $cell pass$" $library_output]} {
+            error "no progress line 'floorplan: $cell pass' in '$library_output'"
+        }
+        check_equal [floorplan_verdicts [floorplan_section $library_text $cell]] \
+            {pass pass pass pass pass} "$cell verdicts"
+    }
+}
+
+test "floorplan: the report says which script and command wrote it" {
+    set lines [split $library_text \n]
+    check_equal [lindex $lines 0] "# Floorplan check" "title"
+    if {[string first "written by check/floorplan.py" [lindex $lines 2]] < 0} {
+        error "line 3 '[lindex $lines 2]' does not name check/floorplan.py"
+    }
+    if {[string first "cohard_inv_1 cohard_tap_1 cohard_fill_1" [lindex $lines 4]] < 0} {
+        error "line 5 '[lindex $lines 4]' does not give the command"
+    }
+}
+
+test "floorplan: cohard_inv_1 reads back both strings with BS 210 nm and rings of 360 and 420 nm" {
+    set section [floorplan_section $library_text cohard_inv_1]
+    check_equal [floorplan_band $section n] [list \
+        "B:VSS S:VSS G:A D:Y G:A S:VSS B:VSS" "B:VSS S:VSS G:A D:Y G:A S:VSS B:VSS" \
+        "210 nm (S 1 to B 0)" "210 nm (S 1 to B 0)" "Y: one drain"] "NMOS row"
+    check_equal [floorplan_band $section p] [list \
+        "B:VDD S:VDD G:A D:Y G:A S:VDD B:VDD" "B:VDD S:VDD G:A D:Y G:A S:VDD B:VDD" \
+        "210 nm (S 1 to B 0)" "210 nm (S 1 to B 0)" "Y: one drain"] "PMOS row"
+    check_equal [floorplan_ring $section ptap] {360 yes} "ptap ring"
+    check_equal [floorplan_ring $section ntap] {420 yes} "ntap ring"
+}
+
+test "floorplan: cohard_tap_1 reads one B per band, cohard_fill_1 none, both in solid closed rings" {
+    set tap [floorplan_section $library_text cohard_tap_1]
+    check_equal [lrange [floorplan_band $tap n] 0 1] {B:VSS B:VSS} "tap NMOS strings"
+    check_equal [lrange [floorplan_band $tap p] 0 1] {B:VDD B:VDD} "tap PMOS strings"
+    set fill [floorplan_section $library_text cohard_fill_1]
+    check_equal [lrange [floorplan_band $fill n] 0 1] {{no strip} nothing} "fill NMOS strings"
+    foreach section [list $tap $fill] {
+        check_equal [lindex [floorplan_ring $section ptap] 1] yes "ptap closed"
+        check_equal [lindex [floorplan_ring $section ntap] 1] yes "ntap closed"
+    }
+}
+
+# ---------------------------------------------------------------- hand values
+
+# From B 300, Act.b 210, S or D beside one gate 340, between two gates 380, G 130
+# and the first tap from x 30: B0 30..330, S1 540..880, S5 1520..1900,
+# D7 2030..2410, D9 2540..2920, S11 3050..3390, B12 3600..3900.
+# S5 lies 1520 - 330 = 1190 nm from B0 and 3600 - 1900 = 1700 nm from B12.
+test "floorplan: spacing_left gives the hand values, 1190 nm from S 5 to the left tap, Z drains 130 nm" {
+    set description [file join $floorplan_cases spacing_left spacing_left.tcl]
+    set section [floorplan_expect [floorplan_check [floorplan_build $description] $description] \
+        spacing_left 1]
+    check_equal [lrange [floorplan_band $section n] 2 4] \
+        {{210 nm (S 1 to B 0)} {1190 nm (S 5 to B 0)} {Y: one drain; Z: 130 nm (D 7 and D 9)}} \
+        "NMOS figures"
+    check_equal [lrange [floorplan_band $section p] 2 4] \
+        {{210 nm (S 1 to B 0)} {210 nm (S 1 to B 0)} {Y: one drain}} "PMOS figures"
+    check_equal [floorplan_verdicts $section] {fail pass pass pass fail} verdicts
+}
+
+# The same strip mirrored: S7 2030..2410 lies 1700 nm from B0 and 1190 nm from B12
+test "floorplan: spacing_right gives the mirrored hand values, 1190 nm from S 7 to the right tap" {
+    set description [file join $floorplan_cases spacing_right spacing_right.tcl]
+    set section [floorplan_expect [floorplan_check [floorplan_build $description] $description] \
+        spacing_right 1]
+    check_equal [lrange [floorplan_band $section n] 2 4] \
+        {{210 nm (S 1 to B 0)} {1190 nm (S 7 to B 12)} {Z: 130 nm (D 3 and D 5); Y: one drain}} \
+        "NMOS figures"
+    check_equal [floorplan_band $section p] {{no strip} nothing {no source} {no source} none} "PMOS row"
+    check_equal [floorplan_verdicts $section] {fail pass pass pass fail} verdicts
+}
+
+# ---------------------------------------------------------------- drain spacing
+
+# Place the Y drains D3 and D7 a drain of n and two gates (130 nm each) apart
+foreach {spacing status verdict} {720 0 pass 715 1 fail} {
+    test "floorplan: same-node drains $spacing nm apart $verdict invariant 5" \
+        [list apply {{spacing status verdict} {
+            set name drain_$spacing
+            set description [file join $::floorplan_cases $name $name.tcl]
+            set section [floorplan_expect [floorplan_check [floorplan_build $description] $description] \
+                $name $status]
+            check_equal [lindex [floorplan_band $section n] 4] "Y: $spacing nm (D 3 and D 7); n: one drain" \
+                "drain spacing"
+            check_equal [floorplan_verdicts $section] [list pass pass pass pass $verdict] verdicts
+        }} $spacing $status $verdict]
+}
+
+# ---------------------------------------------------------------- rings without strips
+
+test "floorplan: fill_wide, with no strips, has closed rings of 360 and 420 nm" {
+    set description [file join $floorplan_cases fill_wide fill_wide.tcl]
+    set section [floorplan_expect [floorplan_check [floorplan_build $description] $description] fill_wide 0]
+    check_equal [floorplan_ring $section ptap] {360 yes} "ptap ring"
+    check_equal [floorplan_ring $section ntap] {420 yes} "ntap ring"
+    check_equal [lrange [floorplan_band $section p] 0 1] {{no strip} nothing} "PMOS strings"
+}
+
+# ---------------------------------------------------------------- inputs
+
+setup "pick the inputs of the error cases" {
+    set inverter_gds [file join $floorplan_tree build gds cohard_inv_1.gds]
+    set inverter [file join $root cells cohard_inv_1 cohard_inv_1.tcl]
+}
+
+test "floorplan: a missing GDS stops the checker naming it" {
+    set gds [file join $floorplan_scratch no_such.gds]
+    floorplan_refuses [floorplan_check $gds $inverter] [list $gds "GDS is missing"]
+}
+
+test "floorplan: a GDS that holds only a Metal1 box stops the checker naming Activ" {
+    set gds [file join $floorplan_scratch metal1_only.gds]
+    exec $floorplan_python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("cohard_inv_1")
+cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 2400, 5460))
+layout.write(sys.argv[1])
+} $gds
+    floorplan_refuses [floorplan_check $gds $inverter] [list $gds "no Activ shapes on layer 1/0"]
+}
+
+test "floorplan: a missing description stops the checker naming it" {
+    set description [file join $floorplan_scratch no_such.tcl]
+    floorplan_refuses [floorplan_check $inverter_gds $description] [list $description "description is missing"]
+}
+
+test "floorplan: a strip line without braces stops the checker at its line" {
+    set description [file join $floorplan_cases bad_strip bad_strip.tcl]
+    floorplan_refuses [floorplan_check $inverter_gds $description] \
+        [list "$description:[line_of $description {strip n}]:" "expected 'strip n|p {TOKENS}'"]
+}
+
+test "floorplan: a description without strips, for a GDS with gates, stops the checker" {
+    set description [file join $root cells cohard_fill_1 cohard_fill_1.tcl]
+    floorplan_refuses [floorplan_check $inverter_gds $description] \
+        [list $description "no parseable strip for the n band"]
+}
+
+test "floorplan: a garbled limits line stops the checker at its line" {
+    set limits [file join $floorplan_cases limits_garbled.txt]
+    floorplan_refuses [floorplan_check $inverter_gds $inverter $limits] \
+        [list "$limits:2:" "expected 'name value' in integer nm"]
+}
+
+test "floorplan: a limits file without drain_space_min stops the checker naming it" {
+    set limits [file join $floorplan_cases limits_no_drain_space.txt]
+    floorplan_refuses [floorplan_check $inverter_gds $inverter $limits] \
+        [list $limits "limit drain_space_min is missing"]
+}
+
+# ---------------------------------------------------------------- patched generator
+
+test "floorplan: with every ptap cut moved onto the rail, cohard_inv_1 fails invariants 1 and 4" {
+    set layout_folder [floorplan_patched [file join $floorplan_cases ptap_cuts_on_rail.patch]]
+    set description [file join $root cells cohard_inv_1 cohard_inv_1.tcl]
+    set section [floorplan_expect [floorplan_check [floorplan_build $description $layout_folder] $description] \
+        cohard_inv_1 1]
+    check_equal [lindex [floorplan_band $section n] 1] "S:VSS G:A D:Y G:A S:VSS" "NMOS read back"
+    check_equal [lindex [floorplan_band $section p] 1] "B:VDD S:VDD G:A D:Y G:A S:VDD B:VDD" "PMOS read back"
+    check_equal [floorplan_verdicts $section] {fail pass pass fail pass} verdicts
+}

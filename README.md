@@ -33,6 +33,8 @@ make test   # runs the tests, which end with a line "N passed, N failed"
 | Cell | Function | Size (um) |
 |---|---|---|
 | cohard_inv_1 | Y = !A | 2.40 x 5.46 |
+| cohard_xor2_1 | Y = A ^ B | 6.72 x 5.46 |
+| cohard_ao21_1 | CO = G \| (P & CI), CI the fast input | 5.76 x 5.46 |
 | cohard_tap_1 | well and substrate ties, row end | 0.48 x 5.46 |
 | cohard_fill_1 | rings only | 0.48 x 5.46 |
 
@@ -58,12 +60,16 @@ pin Y {n 3}
 |---|---|
 | `cell NAME -sites N` | the cell's name and its width in sites |
 | `class CORE WELLTAP` | the LEF class where it is not CORE (also CORE SPACER) |
-| `strip n\|p {TOKENS}` | one strip of the NMOS or PMOS band; a token is KIND:NET, a gate KIND:NET:WIDTH in nm |
-| `contact NET n\|p -site K` | a gate contact of NET in the band's contact row at the centre of site K, joined by poly to every gate of NET in the strip |
-| `wire NET POINT POINT ...` | a Metal1 wire; a point is `{n\|p TOKEN}` (a diffusion column, counted from 0) or `{n\|p -site K}` (a gate contact) |
+| `strip n\|p {TOKENS}` | one strip of the NMOS or PMOS band; a token is KIND:NET, a gate KIND:NET:WIDTH in nm, and a B, S or D may add its drawn length in nm (`D:n:460`) |
+| `contact NET n\|p -site K` | a gate contact of NET in the band's contact row at the centre of site K, joined by poly to every gate of NET in the strip; `-x X` places it at X nm, and `-gates {2 8}` joins only those gate tokens |
+| `wire NET POINT POINT ...` | a Metal1 wire through points that line up in x or y |
+| `jumper NET POINT POINT` | a Metal2 crossing between two points on one channel track, with Via1 at both ends |
+| `join NET n\|p {INDEX INDEX ...}` | a Metal1 wire on the rail side of the strip that joins drain columns of NET |
 | `pin NET POINT` | the port label, on the Metal1 at that point |
 
-The build stops with the file, line and reason on an unknown token, a gate without a width, a strip that starts or ends on D, a D net joined by an odd number of transistors in a band, a tap or source on the wrong supply, or a net that the schematic lacks. Add the new cell to `CELLS` in the Makefile and to `signoff/cohard.toml`.
+A point is a diffusion column `{n|p TOKEN}` (tokens counted from 0), a gate contact `{n|p -site K}` or `{n|p -x X}`, either of them moved onto a channel track with `-track T`, or a free point `{-site K -track T}` or `{-x X -track T}`. The channel tracks 1 to 3 are the horizontal Metal1 tracks between the two gate contact rows. `doc/floorplans.md` explains the routing and why crossings go on Metal2.
+
+The build stops with the file, line and reason on an unknown token, a gate without a width, a token drawn shorter than its least length, a strip that starts or ends on D, a D net joined by an odd number of transistors in a band, a tap or source on the wrong supply, a net that the schematic lacks, a wire, jumper or pin whose point lies on another net, a contact whose poly bar would touch another gate, or a join that would cross a source. Add the new cell to `CELLS` in the Makefile and to `signoff/cohard.toml`.
 
 ## Sign-off and open items
 

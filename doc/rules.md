@@ -1,6 +1,6 @@
 # Library rules
 
-The library's own limits are kept in rules/cohard.rules as expressions of the kit's rule names. Every build reads the kit's values from the PDK's sg13g2_tech_default.json, converts them to integer nanometres and recomputes each limit. A rule name that the kit file does not hold, a missing or garbled kit file, or an expression that does not parse stops the build with a message. Integers are used because floating point puts 0.16 + 2 x 0.07 above 0.30.
+The library's own limits are kept in rules/cohard.rules as expressions of the kit's rule names. The resolver, layout/rules.tcl, reads the kit's values from the PDK's sg13g2_tech_default.json, converts them to integer nanometres and computes each limit. `make floorplan`, which `make` runs, writes the limits to build/limits.txt this way, and the floorplan checker reads them from there. A rule name that the kit file does not hold, a missing or garbled kit file, or an expression that does not parse stops that step with a message. The cell generator does not read rules/cohard.rules, so `make views` alone builds the layouts even when the rules file is garbled. Integers are used because floating point puts 0.16 + 2 x 0.07 above 0.30.
 
 | Limit | Expression | Value | Reason |
 |---|---|---|---|
