@@ -363,3 +363,233 @@ test "floorplan: with every ptap cut moved onto the rail, cohard_inv_1 fails inv
     check_equal [lindex [floorplan_band $section p] 1] "B:VDD S:VDD G:A D:Y G:A S:VDD B:VDD" "PMOS read back"
     check_equal [floorplan_verdicts $section] {fail pass pass fail pass} verdicts
 }
+
+# Return the findings of one invariant, empty when it passes
+proc floorplan_findings {section number} {
+    if {![regexp -line "^\\| $number \[^|\]* \\| (?:pass|fail) \\| (.*) \\|$" $section -> findings]} {
+        error "the report has no findings for invariant $number"
+    }
+    return $findings
+}
+
+# Reduce a read-back string to its token kinds
+proc floorplan_kinds {text} {
+    regsub { \(.*\)$} $text {} text
+    regsub -all {:[^ ]+} $text {} text
+    return $text
+}
+
+# Build cohard_inv_1 from a copy of layout/ with one case patch; returns the cell's section
+proc floorplan_inverter {patch status} {
+    global root floorplan_cases
+    set layout_folder [floorplan_patched [file join $floorplan_cases $patch]]
+    set description [file join $root cells cohard_inv_1 cohard_inv_1.tcl]
+    return [floorplan_expect [floorplan_check [floorplan_build $description $layout_folder] $description] \
+        cohard_inv_1 $status]
+}
+
+# ---------------------------------------------------------------- BS limit
+
+# The unpatched cell puts every source exactly 210 nm from its tap, and each
+# patch moves the left tap of one band 5 nm away from its source
+foreach {band other title} {n p {an NMOS} p n {a PMOS}} {
+    test "floorplan: $title source exactly 210 nm from its tap passes invariant 1" [list apply {{band} {
+        set section [floorplan_section $::library_text cohard_inv_1]
+        check_equal [lrange [floorplan_band $section $band] 2 3] {{210 nm (S 1 to B 0)} {210 nm (S 1 to B 0)}} \
+            "least and greatest BS"
+        check_equal [lindex [floorplan_verdicts $section] 0] pass "invariant 1"
+    }} $band]
+
+    test "floorplan: $title source 215 nm from its tap fails invariant 1 with BS 215 nm" \
+        [list apply {{band other} {
+            set section [floorplan_inverter bs_215_$band.patch 1]
+            check_equal [lrange [floorplan_band $section $band] 2 3] {{210 nm (S 5 to B 6)} {215 nm (S 1 to B 0)}} \
+                "least and greatest BS in the patched band"
+            check_equal [lrange [floorplan_band $section $other] 2 3] {{210 nm (S 1 to B 0)} {210 nm (S 1 to B 0)}} \
+                "least and greatest BS in the other band"
+            check_equal [floorplan_findings $section 1] \
+                "$band band: S 1 lies 215 nm from B 0, over bs_max_$band 210 nm" findings
+            check_equal [floorplan_verdicts $section] {fail pass pass pass pass} verdicts
+        }} $band $other]
+}
+
+# ---------------------------------------------------------------- least BS per band
+
+# A tap 5 nm closer to its source gives 205 nm, under Act.b, so the kit's DRC
+# would refuse the cell, but the checker must still measure it. The report
+# gives the least BS of each band and none over the cell, so both rows are
+# checked with the smaller figure in either band.
+foreach {band other title} {n p NMOS p n PMOS} {
+    test "floorplan: with the $title tap 5 nm closer, its row gives least BS 205 nm and the other row 210 nm" \
+        [list apply {{band other} {
+            set section [floorplan_inverter bs_205_$band.patch 0]
+            check_equal [lrange [floorplan_band $section $band] 2 3] {{205 nm (S 1 to B 0)} {210 nm (S 5 to B 6)}} \
+                "least and greatest BS in the patched band"
+            check_equal [lrange [floorplan_band $section $other] 2 3] {{210 nm (S 1 to B 0)} {210 nm (S 1 to B 0)}} \
+                "least and greatest BS in the other band"
+            check_equal [floorplan_verdicts $section] {pass pass pass pass pass} verdicts
+        }} $band $other]
+}
+
+# ---------------------------------------------------------------- ring width and closure
+
+# The patches raise the lower edge of the 360 nm inner ptap band by 60 and 65 nm
+foreach {width status verdict verb} {300 0 pass passes 295 1 fail fails} {
+    test "floorplan: an inner ptap band $width nm wide $verb invariant 3" [list apply {{width status verdict} {
+        set section [floorplan_inverter ring_$width.patch $status]
+        check_equal [floorplan_ring $section ptap] [list $width yes] "ptap ring"
+        check_equal [floorplan_ring $section ntap] {420 yes} "ntap ring"
+        check_equal [floorplan_verdicts $section] [list pass pass $verdict pass pass] verdicts
+        set findings [floorplan_findings $section 3]
+        if {$verdict eq "pass"} {
+            check_equal $findings "" findings
+        } elseif {![string match "ptap ring is $width nm wide at x *, y *, under ring_width_min 300 nm" $findings]} {
+            error "findings '$findings' do not give the $width nm width"
+        }
+    }} $width $status $verdict]
+}
+
+# Each patch leaves a 160 nm gap from x 400 to 560 nm in one band of one ring
+foreach {ring band width place patch} {
+    ptap NMOS 360 bottom ring_gap_ptap
+    ntap PMOS 420 inner ring_gap_ntap
+} {
+    test "floorplan: a gap in the $place $ring band fails invariant 3 as an open ring" \
+        [list apply {{ring band width patch} {
+            set section [floorplan_inverter $patch.patch 1]
+            check_equal [floorplan_ring $section $ring] [list $width no] "$ring ring"
+            check_equal [lindex [floorplan_ring $section [dict get {ptap ntap ntap ptap} $ring]] 1] yes \
+                "the other ring closed"
+            check_equal [floorplan_findings $section 3] "$ring ring is open around the $band band" findings
+            check_equal [floorplan_verdicts $section] {pass pass fail pass pass} verdicts
+        }} $ring $band $width $patch]
+}
+
+# ---------------------------------------------------------------- read-back strings
+
+test "floorplan: a PMOS gate left off the A bar fails invariant 4 and the report shows both strings" {
+    set section [floorplan_inverter gate_off_bar.patch 1]
+    check_equal [lrange [floorplan_band $section p] 0 1] [list \
+        "B:VDD S:VDD G:A D:Y G:A S:VDD B:VDD" "B:VDD S:VDD G:A D:Y G:#1 S:VDD B:VDD (#1 unlabelled)"] \
+        "PMOS declared and read back"
+    check_equal [floorplan_findings $section 4] "p band G 4: declared A, read an unlabelled net" findings
+    check_equal [floorplan_verdicts $section] {pass pass pass fail pass} verdicts
+}
+
+# The short merges the labels VDD and Y on one net, so the PMOS sources no
+# longer read as S
+test "floorplan: a PMOS Y drain joined to the VDD rail fails invariant 4 and the report shows both strings" {
+    set section [floorplan_inverter drain_on_rail.patch 1]
+    set row [floorplan_band $section p]
+    check_equal [lindex $row 0] "B:VDD S:VDD G:A D:Y G:A S:VDD B:VDD" "PMOS declared"
+    check_equal [floorplan_kinds [lindex $row 1]] "B D G D G D B" "PMOS kinds read back"
+    set findings [floorplan_findings $section 4]
+    if {[string first "p band: declared 'B S G D G S B', read 'B D G D G D B'" $findings] < 0} {
+        error "findings '$findings' do not give both PMOS strings"
+    }
+    check_equal [lindex [floorplan_verdicts $section] 3] fail "invariant 4"
+}
+
+# ---------------------------------------------------------------- planted faults
+
+# Copy the whole project without build/ and plant one fault in the copy; returns the copy
+proc floorplan_project {patch} {
+    global root floorplan_scratch
+    set copy [file join $floorplan_scratch project [file rootname [file tail $patch]]]
+    file delete -force $copy
+    file mkdir $copy
+    foreach entry [glob -nocomplain -directory $root -tails * .*] {
+        if {$entry ni {. .. build}} {
+            file copy [file join $root $entry] $copy
+        }
+    }
+    if {[catch {exec patch -p1 --batch --forward --no-backup-if-mismatch -d $copy -i $patch 2>@1} output]} {
+        error "[file tail $patch] does not apply to a copy of the project: $output"
+    }
+    return $copy
+}
+
+# Run a command in a folder; returns {exit_status output}
+proc floorplan_exec {folder args} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec {*}$args 2>@1} output options]
+    cd $here
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "could not run [lindex $args 0]: $output"
+        }
+        regsub {\n?child process exited abnormally$} $output {} output
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}
+
+# make views needs every cell's description and schematic, so the fault is
+# planted in a whole copy of the project
+test "floorplan: source_past_bs builds every view in a copy of the project" {
+    puts "floorplan: copying the project and planting source_past_bs"
+    set fault_copy [floorplan_project [file join $root tests faults source_past_bs.patch]]
+    puts "floorplan: make views in the copy"
+    lassign [floorplan_exec $fault_copy make views] status output
+    if {$status != 0} {
+        error "make views exited $status: [join [lrange [split [string trim $output] \n] end-4 end] { / }]"
+    }
+}
+
+test "floorplan: source_past_bs leaves signoff drc and lvs passing, SIGNOFF PARTIAL" {
+    puts "floorplan: signoff drc and lvs in the copy"
+    lassign [floorplan_exec $fault_copy signoff run signoff/cohard.toml --only drc,lvs] status output
+    set last [lindex [split [string trim $output] \n] end]
+    if {![string match "SIGNOFF PARTIAL*" $last]} {
+        error "last line '$last' (exit status $status); output: $output"
+    }
+    foreach check {drc lvs} {
+        if {![regexp -line "^PASS +$check " $output]} {
+            error "no passing $check group; output: $output"
+        }
+    }
+}
+
+test "floorplan: source_past_bs fails invariant 1 in the copy with BS 215 nm for cohard_inv_1" {
+    lassign [run_script [file join $fault_copy layout rules.tcl]] status output
+    if {$status != 0} {
+        error "layout/rules.tcl in the copy failed: $output"
+    }
+    set limits [file join $floorplan_scratch source_past_bs.limits]
+    set channel [open $limits w]
+    puts $channel $output
+    close $channel
+    set report [file join $floorplan_scratch source_past_bs.md]
+    lassign [floorplan_exec $fault_copy $floorplan_python check/floorplan.py --limits $limits --report $report \
+        cohard_inv_1] status output
+    check_equal $status 1 "exit status ($output)"
+    if {![regexp -line {^floorplan: cohard_inv_1 FAIL \(invariant 1\)$} $output]} {
+        error "no line 'floorplan: cohard_inv_1 FAIL (invariant 1)' in '$output'"
+    }
+    set section [floorplan_section [read_text $report] cohard_inv_1]
+    check_equal [lindex [floorplan_band $section n] 3] "215 nm (S 1 to B 0)" "NMOS greatest BS"
+    check_equal [floorplan_findings $section 1] "n band: S 1 lies 215 nm from B 0, over bs_max_n 210 nm" findings
+    check_equal [floorplan_verdicts $section] {fail pass pass pass pass} verdicts
+}
+
+# drop_tap touches only layout/, so a copy of layout/ and rules/ is enough.
+# Hand values: S 5 (2030..2370 nm) lies 1700 nm from B 0 (to 330 nm), and the
+# source after the missing tap (3615..3955 nm) 1770 nm from the last tap
+# (from 5725 nm), the 450 nm k drain included
+test "floorplan: drop_tap fails invariants 1 and 4 for cohard_xor2_1" {
+    set layout_folder [floorplan_patched [file join $root tests faults drop_tap.patch]]
+    set description [file join $root cells cohard_xor2_1 cohard_xor2_1.tcl]
+    set section [floorplan_expect [floorplan_check [floorplan_build $description $layout_folder] $description] \
+        cohard_xor2_1 1]
+    check_equal [floorplan_kinds [lindex [floorplan_band $section n] 1]] "B S G D G S S G D G D G S B" \
+        "NMOS kinds read back"
+    check_equal [floorplan_findings $section 1] [join {
+        "n band: S 5 lies 1700 nm from B 0, over bs_max_n 210 nm"
+        "n band: S 6 lies 1770 nm from B 13, over bs_max_n 210 nm"} "; "] "invariant 1 findings"
+    check_equal [floorplan_findings $section 4] \
+        "n band: declared 'B S G D G S B S G D G D G S B', read 'B S G D G S S G D G D G S B'" \
+        "invariant 4 findings"
+    check_equal [floorplan_verdicts $section] {fail pass pass fail pass} verdicts
+}
