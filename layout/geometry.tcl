@@ -525,6 +525,80 @@ proc cohard::geometry::draw_tap_band {band width ringed} {
     }
 }
 
+# Least distance between two rectangles, zero where they touch or overlap
+proc cohard::geometry::distance {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0, max($bx1 - $ax2, $ax1 - $bx2))}]
+    set dy [expr {max(0, max($by1 - $ay2, $ay1 - $by2))}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# True when Metal1 of the net covers the box, slab by slab along y
+proc cohard::geometry::covered {box net} {
+    variable shapes
+    lassign $box x1 y1 x2 y2
+    set edges [list $y1 $y2]
+    set pieces {}
+    foreach shape $shapes {
+        lassign $shape type sx1 sy1 sx2 sy2 shape_net
+        if {$type eq "m1" && $shape_net eq $net && $sx1 <= $x1 && $sx2 >= $x2 && $sy2 > $y1 && $sy1 < $y2} {
+            lappend pieces [list $sy1 $sy2]
+            lappend edges [expr {max($sy1, $y1)}] [expr {min($sy2, $y2)}]
+        }
+    }
+    set edges [lsort -integer -unique $edges]
+    for {set index 1} {$index < [llength $edges]} {incr index} {
+        set middle [expr {([lindex $edges $index-1] + [lindex $edges $index]) / 2.0}]
+        set found 0
+        foreach piece $pieces {
+            if {[lindex $piece 0] <= $middle && [lindex $piece 1] >= $middle} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# True when no Metal1 of another net comes within M1.b of the box
+proc cohard::geometry::clear {box net} {
+    variable shapes
+    foreach shape $shapes {
+        lassign $shape type x1 y1 x2 y2 shape_net
+        if {$type eq "m1" && $shape_net ne $net && [distance $box [list $x1 $y1 $x2 $y2]] < [k M1_b]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Give a via its Metal1 end caps: none where the wire runs through it, else
+# a landing along the wire, else one across it where that keeps M1.b
+proc cohard::geometry::land_via {where net x y x1 x2} {
+    variable via_box
+    variable track_width
+    set reach [expr {$via_box / 2 + [k V1_c1] - ($via_box - [k V1_a]) / 2}]
+    set along [list $x1 [expr {$y - $reach}] $x2 [expr {$y + $reach}]]
+    if {[covered $along $net]} {
+        return
+    }
+    if {[clear $along $net]} {
+        rect m1 {*}$along $net
+        return
+    }
+    set across [list [expr {$x - $reach}] [expr {$y - $track_width / 2}] [expr {$x + $reach}] \
+        [expr {$y + $track_width / 2}]]
+    if {[clear $across $net]} {
+        rect m1 {*}$across $net
+        return
+    }
+    error "$where: no room for the Metal1 landing of the via at $x $y"
+}
+
 # A drain column that nothing else touches must still meet M1.d, so it is
 # stretched along its diffusion, clear of the rail and the gate contact row
 proc cohard::geometry::grow_stubs {columns} {
@@ -798,7 +872,7 @@ proc cohard::geometry::build {description templates variant} {
         foreach end $ends {
             lassign $end x - x1 x2
             rect m2c [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-            rect m1 $x1 [expr {$y - $half - $cap}] $x2 [expr {$y + $half + $cap}] $net
+            land_via $where $net $x $y $x1 $x2
         }
     }
 

@@ -239,6 +239,7 @@ proc cohard::template::in_tracks {value} {
 
 # Write doc/template.md
 proc cohard::template::write_doc {path stacks} {
+    variable channel_wire
     set ringed [dict get $stacks ringed]
     set unringed [dict get $stacks unringed]
     set rows {
@@ -307,6 +308,10 @@ proc cohard::template::write_doc {path stacks} {
     puts $out "## Pin tracks"
     puts $out ""
     puts $out "Signal pins are vertical Metal1 bars centred on site centres, (k + 0.5) x 0.48 um, which are the Metal2 pin tracks. In the ringed cell each bar crosses the horizontal Metal1 track lines [join [dict get $ringed pin_tracks] {, }] (counted from the VSS rail centre), between the inner ring bands and over them, where the bands carry no contacts."
+    puts $out ""
+    puts $out "## Channel tracks"
+    puts $out ""
+    puts $out "Horizontal Metal1 wires between the two gate contact rows are [um $channel_wire] um wide and lie on the channel tracks, the track lines whose wires clear both pad rows by M1.b. In the ringed cell these are the track lines [join [lmap y [dict get $ringed channel] {expr {$y / [dict get $ringed track]}}] {, }] ([join [lmap y [dict get $ringed channel] {um $y}] {, }] um), which a description names channel tracks 1 to [llength [dict get $ringed channel]]. An unringed variant that routes on channel tracks gets as many as it uses, [um $channel_wire] um wires at a [um [expr {$channel_wire + [dict get $stacks kit M1_b]}]] um pitch from M1.b above its NMOS pad row, so it is taller than the stack above."
     puts $out ""
     puts $out "## Tap policy"
     puts $out ""

@@ -5,11 +5,11 @@
 MN1 n G VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MN2 n CI m VSS sg13_lv_nmos w=0.74u l=0.13u
 MN3 m P VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-* AOI21 pull-up, P and CI from VDD to x, G split in two fingers from x to n
-MP1 x P VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP2 x CI VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP3 n G x VDD sg13_lv_pmos w=1.12u l=0.13u
-MP4 n G x VDD sg13_lv_pmos w=1.12u l=0.13u
+* AOI21 pull-up, G split in two fingers from VDD to x, P and CI from x to n
+MP1 x G VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP2 x G VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP3 n P x VDD sg13_lv_pmos w=1.12u l=0.13u
+MP4 n CI x VDD sg13_lv_pmos w=1.12u l=0.13u
 * Output inverter
 MN4 CO n VSS VSS sg13_lv_nmos w=0.58u l=0.13u
 MN5 CO n VSS VSS sg13_lv_nmos w=0.58u l=0.13u

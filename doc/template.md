@@ -48,6 +48,10 @@ Every cohard cell is 5.460 um high (13 tracks of 0.42 um) and a whole number of 
 
 Signal pins are vertical Metal1 bars centred on site centres, (k + 0.5) x 0.48 um, which are the Metal2 pin tracks. In the ringed cell each bar crosses the horizontal Metal1 track lines 4, 5, 6, 7, 8 (counted from the VSS rail centre), between the inner ring bands and over them, where the bands carry no contacts.
 
+## Channel tracks
+
+Horizontal Metal1 wires between the two gate contact rows are 0.240 um wide and lie on the channel tracks, the track lines whose wires clear both pad rows by M1.b. In the ringed cell these are the track lines 5, 6, 7 (2.100, 2.520, 2.940 um), which a description names channel tracks 1 to 3. An unringed variant that routes on channel tracks gets as many as it uses, 0.240 um wires at a 0.420 um pitch from M1.b above its NMOS pad row, so it is taller than the stack above.
+
 ## Tap policy
 
 Every cell, cohard_fill_1 included, carries both rings contacted to its rails, so no cell is tapless. cohard_tap_1 adds contacted ties over its whole width and is placed at each row end and wherever the flow asks for a tap.

@@ -70,7 +70,7 @@ Layout `build/gds/cohard_ao21_1.gds`, description `cells/cohard_ao21_1/cohard_ao
 | Band | Declared | Read back | Least BS | Greatest BS | Same-node drain spacing |
 |---|---|---|---|---|---|
 | NMOS | B:VSS S:VSS G:P D:m G:CI D:n G:G S:VSS B:VSS S:VSS G:n D:CO G:n S:VSS B:VSS | B:VSS S:VSS G:P D:m G:CI D:n G:G S:VSS B:VSS S:VSS G:n D:CO G:n S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | m: one drain; n: one drain; CO: one drain |
-| PMOS | B:VDD S:VDD G:P D:x G:G D:n G:G D:x G:CI S:VDD B:VDD S:VDD G:n D:CO G:n S:VDD B:VDD | B:VDD S:VDD G:P D:x G:G D:n G:G D:x G:CI S:VDD B:VDD S:VDD G:n D:CO G:n S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | x: 720 nm (D 3 and D 7); n: one drain; CO: one drain |
+| PMOS | B:VDD S:VDD G:G D:x G:P D:n G:CI D:x G:G S:VDD B:VDD S:VDD G:n D:CO G:n S:VDD B:VDD | B:VDD S:VDD G:G D:x G:P D:n G:CI D:x G:G S:VDD B:VDD S:VDD G:n D:CO G:n S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | x: 720 nm (D 3 and D 7); n: one drain; CO: one drain |
 
 | Ring | Least diffusion width | Closed |
 |---|---|---|
