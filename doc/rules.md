@@ -14,3 +14,21 @@ The values are those printed by `tclsh layout/rules.tcl` with ihp-sg13g2 0.3.0.
 Because Act.b is also the least diffusion space, a separate tap sits exactly 210 nm from its source, so the BS window for a separate tap has no margin at all. Moving such a tap by one 5 nm grid step puts the source past the limit while the layout stays clean in the kit's DRC. A butted tie, where B touches S in one diffusion, has BS = 0. cohard draws separate taps.
 
 The reasons follow the layout-parameter study of gate-grounded NMOS devices (Influence of layout parameters on snapback characteristic for a gate-grounded NMOS device in 0.13-um silicide CMOS technology, sections 3.4 and 4) and the SEMATECH benchmarking paper, which shows the same effect of well-tie separation for PMOS devices (Characterization of a 0.16 um CMOS Technology using SEMATECH ESD Benchmarking Structures, section IV).
+
+## Floorplan checker
+
+`make floorplan` runs check/floorplan.py on the GDS of every ringed cell and writes build/reports/floorplan.md, which `make views-commit` copies to reports/floorplan.md. `signoff` compares the committed report with the rebuilt one in every run. The checker reads nothing from a description but its strip strings, and it fails on any of these invariants:
+
+1. Every S lies within the BS limit of a B in its strip.
+2. No strip starts or ends on D.
+3. The cell sits inside closed ptap and ntap rings whose diffusion is no narrower than ring_width_min.
+4. The floorplan string read back from the layout equals the declared one.
+5. Drains of one net in one band are at least drain_space_min apart, edge to edge.
+
+A B is a tap diffusion in the band that holds a contact there, and its net is read through that contact. A tap without a contact on the cell side is ring only, and any other tap without a contact reads as a B whose net cannot be read. Nets come from contacts, Metal1, Via1 and Metal2, named by the Metal1 labels, and unlabelled internal nets are matched to the declared ones one to one. S and D are told apart by the net read back (VDD or VSS for S). BS and drain spacing are measured along x, edge to edge. The report gives both the least and the greatest BS of each band, because invariant 1 fails on the greatest. The checker exits with 0 when every cell passes, 1 on a failed invariant and 2 when an input is missing, garbled or unreadable.
+
+The checker has these known limits:
+
+- The band windows (y 180 to 1710 nm and 3360 to 5250 nm) and the 5460 nm cell height are written into the checker from doc/template.md. A template that moved the bands without changing the height would be read wrongly without a warning.
+- A port net that carries no label is matched like an internal net, so invariant 4 does not catch a missing port label. LVS does.
+- Once invariant 4 fails, the figures for invariants 1 and 5 can be wrong. A drain shorted to a supply, for example, turns the sources on that supply into drains in the read string, so they are not measured.
