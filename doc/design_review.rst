@@ -1,14 +1,17 @@
 Design review table
 ===================
 
-This table lists the faults that the design review of the plan found in the
-architecture, and the two cases that the second review of the plan raised
-later, each with the test or run that covers it. Where a part is not built
-yet, you will find the step of the order of work in the architecture that
-will bring it and the row of ``signoff/pending`` that keeps it open. Rows 1 to
-11 are numbered as in the design review of the plan, and rows S1 and S2 are the
-cases of the second review, which were found by reading the plan and have not
-been simulated.
+This table lists the faults that the design reviews found, each with the fix
+and the test or run that covers it. Rows 1 to 16 are numbered as in the design
+review of the plan (rows 12 to 16 come from its review of the hardening
+change). Rows S1 and S2 are the cases of a second review of the plan, which
+were found by reading and have not been simulated. Rows R1 to R12 come from
+the fresh review of the changes made while drawing cohard_xor2_1 and
+cohard_ao21_1 (Metal2 jumpers, channel tracks, rail-side joins and the order
+of the AO21 pull-up), described in ``doc/floorplans.md``. That reviewer saw
+only the requirements and the plan, and simulated schematics in decks of its
+own, which are not kept in the project. Where a part is not built yet, the row
+names the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -32,11 +35,14 @@ been simulated.
      - Both layout faults are patches to the generator. The declared string
        stays as it was, so the checker fails invariants 1 and 4.
      - The ``[[fault]]`` entries ``drop_tap`` and ``source_past_bs`` in
-       ``signoff run``, together with the floorplan checker (step 2). If LVS
-       misses ``drop_tap``, that half stays pending with a ``tool:`` reason.
-       Kept open by ``library:fault:drop_tap``,
-       ``library:fault:source_past_bs`` and ``library:check:floorplan``.
-     - not built yet
+       ``signoff run``: the floorplan checker fails invariants 1 and 4 on the
+       patched ``cohard_xor2_1`` and invariant 1 on the patched
+       ``cohard_inv_1``. ``make test`` runs ``source_past_bs`` through
+       ``signoff run --only drc,lvs``, which ends PARTIAL with drc and lvs
+       passing, while the checker fails. LVS misses ``drop_tap``
+       (``drop_tap_lvs``), which stays on the pending list as the ``tool:``
+       row ``cohard:faults:drop_tap_lvs``.
+     - built, LVS half open
    * - 2
      - Swapping P and CI is not reliably caught by simulation.
      - P and CI play the same part in the function, so the logic check cannot
@@ -50,11 +56,11 @@ been simulated.
        ``swap_p_ci_sim`` swaps schematic and layout and must fail the
        ``carry_lead`` row, which requires CI to reach CO at least 5 % sooner
        than P at 18.6 ps and 1 fF on the CO rising edge.
-     - ``swap_p_ci_lvs`` against LVS (step 2). The ``carry_lead`` bench and
-       row, with ``swap_p_ci_sim`` against that row (step 3). Kept open by
-       ``library:fault:swap_p_ci_lvs``, ``library:fault:swap_p_ci_sim`` and
-       ``cohard:spec:carry_lead``.
-     - not built yet
+     - ``swap_p_ci_lvs`` fails LVS in the ``faults`` check of ``signoff
+       run``. The ``carry_lead`` bench and row, with ``swap_p_ci_sim``
+       against that row, come with the characterisation step. Kept open by
+       ``library:fault:swap_p_ci_sim`` and ``cohard:spec:carry_lead``.
+     - partly built
    * - 3
      - The AO21 pull-up cannot be drawn as legal strips.
      - A strip walks its band's transistor graph and may not end on D, so
@@ -67,13 +73,13 @@ been simulated.
        of ``cohard_xor2_1``, ``cohard_ao21_1`` and ``cohard_fa_1`` are worked
        out on paper against every limit in ``doc/floorplans.md`` before their
        descriptions are written, and the middle drain is drawn long enough.
-     - The description parser's tests in ``make test``, which must reject a
-       D net with an odd number of transistors and a strip that starts or
-       ends on D. The strings of ``cohard_xor2_1`` and ``cohard_ao21_1`` and
-       the checker's drain-spacing invariant come with step 2, and
-       ``cohard_fa_1`` with step 3. Kept open by
-       ``library:cell:cohard_xor2_1``, ``library:cell:cohard_ao21_1``,
-       ``library:cell:cohard_fa_1`` and ``library:check:floorplan``.
+     - The strings of ``cohard_xor2_1`` and ``cohard_ao21_1`` and their
+       paper checks in ``doc/floorplans.md``. The floorplan checker measures
+       the x drains of both cells at 720 nm (``reports/floorplan.md``), and
+       its tests pass drains at exactly 720 nm and fail them at 715 nm. The
+       description tests reject a D net with an odd number of transistors
+       and a strip that starts or ends on D. ``cohard_fa_1`` comes with its
+       own step, kept open by ``library:cell:cohard_fa_1``.
      - partly built
    * - 4
      - CI does not fit 60 minutes on 2 cores, and the studies ran twice.
@@ -103,9 +109,8 @@ been simulated.
      - medium
      - The generator draws every B as the strip's own tap in both variants.
        In the ringed cell a strip-end tap overlaps the ring's side band.
-     - drc and lvs of ``signoff run signoff/cohard_nr.toml`` in CI on
-       ``cohard_inv_1_nr``, ``cohard_tap_1_nr`` and ``cohard_fill_1_nr``.
-       The variants of later cells come with their own steps.
+     - drc and lvs of ``signoff run signoff/cohard_nr.toml`` in CI on the
+       unringed variants of all five cells drawn so far.
      - built
    * - 6
      - ``ring_width_min`` fails at its own limit.
@@ -117,12 +122,10 @@ been simulated.
      - Limits and measured distances are integers in nanometres on the 5 nm
        grid, and ring width is measured on diffusion. The resolver of
        ``rules/cohard.rules`` reads the kit's JSON values this way.
-     - The resolver tests in ``make test`` at each limit's exact value
-       (210 nm, 210 nm, 720 nm and 300 nm), and the template test that
-       must stop on kit values one grid step too tall for the track count.
-       The checker's ring-width cases at 300 nm and 295 nm of diffusion come
-       with step 2. Kept open by ``library:check:floorplan``.
-     - partly built
+     - The resolver tests in ``make test`` at each limit's exact value, and
+       the floorplan checker's tests, which pass a ring of exactly 300 nm of
+       diffusion and fail one of 295 nm.
+     - built
    * - 7
      - ``source_past_bs`` cannot keep DRC clean by moving the source.
      - ``bs_max_n`` equals Act.b, so a separate tap already sits exactly
@@ -132,12 +135,11 @@ been simulated.
      - medium
      - The patch moves the tap 5 nm away from its source instead.
        ``doc/rules.md`` states that a separate tap has no BS margin.
-     - The ``source_past_bs`` fault and its test, which runs the patched copy
-       through ``signoff run --only drc,lvs`` and expects both to pass while
-       the checker fails (step 2). Kept open by
-       ``library:fault:source_past_bs``. Every tap of ``cohard_inv_1`` is
-       already a separate tap at exactly 210 nm, which the fault needs.
-     - not built yet
+     - The ``source_past_bs`` fault in ``signoff run``, and its test in
+       ``make test``, which runs the patched copy through ``signoff run
+       --only drc,lvs`` and expects both to pass while the checker fails
+       invariant 1 at 215 nm.
+     - built
    * - 8
      - The template stack needs 12.6 tracks, not 13.6.
      - With the kit's spacings, Magic's pSD growth, the boundary-centred bands
@@ -165,11 +167,12 @@ been simulated.
      - The target stands. Restoring paths are sized from this budget in
        ``doc/floorplans.md``, and energy is also compared with the kit cell of
        matching drive.
-     - ``cohard_inv_1`` is sized at 1.5 times ``sg13g2_inv_1`` for each
-       restoring path. The critical-charge bench and its rows at both corners
-       come with the hardening study (step 6), and the matching-drive energy
-       comparison with the energy study (step 5). Kept open by
-       ``cohard:spec:qcrit_*``, ``library:study:qcrit`` and
+     - The output inverter of ``cohard_ao21_1`` is sized for 20 fC by the
+       slopes of the hardening section of the architecture. The stacks of
+       both new cells are at the largest finger, and their expected misses
+       are listed with the cost of a further round in ``doc/floorplans.md``.
+       The critical-charge bench and its rows come with the hardening study.
+       Kept open by ``cohard:spec:qcrit_*``, ``library:study:qcrit`` and
        ``library:study:energy``.
      - partly built
    * - 10
@@ -195,6 +198,66 @@ been simulated.
        that feeds them comes with the energy study (step 5). Kept open by
        ``library:study:energy``.
      - partly built
+   * - 12
+     - The sizing widened the wrong device.
+     - An NMOS-drain strike hits a high node, which the PMOS restores, and a
+       PMOS-drain strike a low node, which the NMOS restores. Scaling both
+       widths by one factor can't tell the two slopes apart (about 8 fC per
+       um of PMOS and 13 fC per um of NMOS at the slow corner).
+     - high
+     - Name the devices that restore each state, confirm each width by
+       varying it alone, and take the widths from the bench.
+     - ``doc/floorplans.md`` names the restoring devices of every state of
+       ``cohard_xor2_1`` and ``cohard_ao21_1``. The bench that confirms each
+       width comes with the hardening study. Kept open by
+       ``library:study:qcrit`` and ``cohard:spec:qcrit_*``.
+     - partly built
+   * - 13
+     - Stacks blow up area and stall the work.
+     - A two-device stack needs about twice the width per device, and a
+       three-device stack six NMOS fingers, so a sizing loop until every node
+       passes would hold up the full adder, Liberty and the block.
+     - high
+     - At most two devices in series in a restoring path, one sizing round
+       per cell, widths and area written down before drawing, and misses
+       listed with the cost of a further round.
+     - Both new cells keep to two devices in series. Their widths, areas,
+       expected misses and the cost of a further round are in
+       ``doc/floorplans.md``. The measured round comes with the hardening
+       study (``library:study:qcrit``).
+     - partly built
+   * - 14
+     - A node that can't be upset passes as 128 fC.
+     - A tie-high output has only a PMOS drain and stays high, so a bisection
+       never flips it and settles at 128 fC.
+     - medium
+     - Strike a node only through the drains it has in each state, report
+       'no upset' for a state with no such drain, and pass 128 fC only where
+       the node moved towards the opposite rail.
+     - The critical-charge bench and its separate strike deck, with the
+       hardening study. Kept open by ``library:study:qcrit``.
+     - not built yet
+   * - 15
+     - The hardening study has no budget of its own.
+     - About 230 node and vector pairs at 10 steps and two corners are 4,600
+       transients, about 16 minutes on 2 cores at schematic level.
+     - medium
+     - A 12-minute budget, strikes only in the states that a node's drains
+       can upset, and 8 steps (0.5 fC).
+     - ``reports/ci_time.md`` once the study runs in CI. Kept open by
+       ``library:study:qcrit``.
+     - not built yet
+   * - 16
+     - The arcs check does not separate edges or all leakage states.
+     - ``signoff`` compares energy only as rise plus fall and only three
+       leakage states, so swapped rise and fall power tables or swapped
+       leakage states pass.
+     - medium
+     - The characteriser checks each edge's energy and every leakage state
+       once against a separately written simulation.
+     - The characteriser's second-opinion test, with the characterisation
+       step. Kept open by ``cohard:liberty:*`` and ``cohard:arcs:*``.
+     - not built yet
    * - S1
      - A strike of the wrong polarity passes the critical-charge row and both
        of its cross-checks.
@@ -237,3 +300,146 @@ been simulated.
        (step 3). Kept open by ``cohard:liberty:*`` and ``cohard:arcs:*``,
        whose pending reason carries the rule.
      - not built yet
+   * - R1
+     - Putting G inside P and CI in the AO21 pull-up puts the carry lead at
+       the 5 % bar.
+     - The first drawing of ``cohard_ao21_1`` used VDD, P parallel to CI, x,
+       then G split around n. With G on, as on every carry edge, x hangs on
+       n and must be discharged with it. The reviewer's schematic decks gave
+       a lead of 5.3 % at tt and 4.96 % at the slow corner, against 6.9 % and
+       6.5 % for the architecture's order, VDD, G, x, then P parallel to CI.
+     - high
+     - The pull-up is back in the architecture's order, with the outer G
+       finger joined to the inner one on a Metal2 jumper. Because the
+       extracted lead also depends on how much CI couples onto n, the CI
+       wire runs 320 nm from the n wire. A scratch ngspice deck on the
+       extracted cell, written while drawing and not kept, gave 6.1 % at tt
+       and 5.8 % at the slow corner after this change.
+     - The ``carry_lead`` bench and row of the characterisation step. Kept
+       open by ``cohard:spec:carry_lead``.
+     - fixed, not yet measured by the project
+   * - R2
+     - A checker that reads nets from Metal1 alone fails the clean cells.
+     - The n drains and the inverter input of ``cohard_ao21_1``, and A, B
+       and t of ``cohard_xor2_1``, are joined only through Metal2 jumpers.
+     - medium
+     - The checker builds nets from contacts, Metal1, Via1 and Metal2.
+     - ``reports/floorplan.md`` passes both cells, and a checker test removes
+       the Via1 boxes of the n jumper of ``cohard_ao21_1`` and expects
+       invariant 4 to fail.
+     - built
+   * - R3
+     - A jumper that ends flush with its via box has three short Metal2
+       sides.
+     - A 200 nm Metal2 wire ending at a 200 nm Via1 box leaves 5 nm of Metal2
+       on three sides of the cut, which M2.c1 does not allow.
+     - medium
+     - No change: the generator already runs the Metal2 45 nm past each via
+       box, 50 nm past the cut, and puts the whole wire in the LEF
+       obstruction.
+     - drc and lef of ``signoff run`` on both cells.
+     - no fault in the cells
+   * - R4
+     - Metal2 inside a cell meets the block's straps and pin access.
+     - A Metal2 supply strap over ``cohard_ao21_1`` would short VDD to CI at
+       the jumper, because the grid generator does not cut stripes around
+       cell obstructions. The platform's Metal2 tracks run at a 0.42 um
+       pitch from x = 0, not on site centres, and a pin crossed by jumpers
+       has fewer access points.
+     - medium
+     - The block's straps go on a layer above Metal2 or over
+       ``cohard_tap_1`` columns only, the generated platform sets the Metal2
+       tracks to a 0.48 um pitch at a 0.24 um offset, and the block step
+       checks that every pin has an access point.
+     - The routed block, with its own step. Kept open by
+       ``library:block:adder4`` and ``cohard:routed:*``.
+     - open
+   * - R5
+     - The sizing estimates are off, and the XOR output is the worst node.
+     - The series-width model ignores the inverter gate on n and the
+       filtering by the inverter, so the reviewer's decks gave 15 fC to
+       22 fC on n where the slopes give 10 fC to 15 fC. Y of
+       ``cohard_xor2_1`` drives the load directly and gave 11.9 fC to
+       16.8 fC.
+     - medium
+     - ``doc/floorplans.md`` says that the slopes are pessimistic for n,
+       names Y as the worst node and gives the options for a further round
+       (more fingers, or an output inverter after an XNOR core). The
+       hardening study sizes both cells from the bench.
+     - The critical-charge rows of both cells. Kept open by
+       ``cohard:spec:qcrit_*`` and ``library:study:qcrit``.
+     - open
+   * - R6
+     - A via landing can come within M1.b of a wire on the next channel
+       track.
+     - A 290 nm landing box centred on a track reaches 155 nm from a 240 nm
+       wire on the neighbouring track. The first ``cohard_ao21_1`` rework
+       had exactly this case where the outer G finger lands next to the P
+       jog.
+     - medium
+     - The generator lands each via with no box where the wire runs through
+       it, else with a box along the wire, else with one across it,
+       whichever keeps M1.b from other nets, and stops when none does.
+     - The landing tests in ``make test``, and drc of ``signoff run`` on
+       both cells.
+     - built
+   * - R7
+     - Magic's LEF writer puts a port's jumper into its PIN.
+     - ``lef write`` takes a port's whole connected geometry into the PIN.
+     - low
+     - No change: the project writes its own LEF, which puts every Metal2
+       shape in the obstruction and pins only on Metal1.
+     - lef of ``signoff run``.
+     - no fault in the cells
+   * - R8
+     - The 315 nm rule for a middle ntap only holds for separate taps.
+     - For a butted S B S the pSD gap is the island's length itself, so
+       315 nm would leave pSD slivers.
+     - low
+     - No change: cohard draws only separate taps, and
+       ``doc/floorplans.md`` states the rule for an island that stands Act.b
+       from each source.
+     - drc of ``signoff run`` on ``cohard_xor2_1`` and ``cohard_ao21_1``.
+     - no fault in the cells
+   * - R9
+     - A P and CI swap in the PMOS strip alone passes LVS.
+     - P and CI are in parallel in the PMOS network.
+     - low
+     - ``swap_p_ci_lvs`` renames P and CI in the whole layout, so the pin P
+       drives the NMOS device next to n. The hand-written CDL follows the
+       layout's series order.
+     - The ``swap_p_ci_lvs`` fault, caught by lvs in ``signoff run``.
+     - built
+   * - R10
+     - Strings written without their end taps break invariant 1 when read
+       literally.
+     - A string that starts on S has no tap for its first source.
+     - low
+     - The strings in ``doc/floorplans.md`` and the descriptions start and
+       end on B, and ``drop_tap`` removes the middle NMOS tap of
+       ``cohard_xor2_1``, whose two sources then have no tap.
+     - The floorplan checker on every cell and the ``drop_tap`` fault.
+     - built
+   * - R11
+     - The unringed channel must count the highest track a cell names.
+     - A cell that uses only tracks 1 and 3 still needs three tracks.
+     - low
+     - The generator gives an unringed variant as many tracks as the highest
+       one its description names, and places landings relative to the
+       tracks.
+     - The routing tests of the unringed variant in ``make test``, and drc of
+       ``signoff run signoff/cohard_nr.toml``.
+     - built
+   * - R12
+     - Channel wires over the inner ring bands leave no room for inner-band
+       contacts in a wide cell.
+     - Track lines 5 and 7 lie over the inner ptap and ntap bands, so no
+       contact fits there where those tracks are used, and a wide
+       ``cohard_fa_1`` could break LU.d.
+     - low
+     - No change for the cells drawn so far, which are at most 6.72 um wide
+       and tie every ring point through the rail contacts. Check it on
+       ``cohard_fa_1``.
+     - drc of ``signoff run`` on each cell. ``cohard_fa_1`` comes with its
+       own step (``library:cell:cohard_fa_1``).
+     - open for cohard_fa_1

@@ -593,3 +593,16 @@ test "floorplan: drop_tap fails invariants 1 and 4 for cohard_xor2_1" {
         "invariant 4 findings"
     check_equal [floorplan_verdicts $section] {fail pass pass fail pass} verdicts
 }
+
+# The n jumper is the only link between the AOI output and the inverter input
+test "floorplan: cohard_ao21_1 without the Via1 of its n jumper fails invariant 4 on n" {
+    set layout_folder [floorplan_patched [file join $cases floorplan jumper_without_via.patch]]
+    set description [file join $root cells cohard_ao21_1 cohard_ao21_1.tcl]
+    set section [floorplan_expect [floorplan_check [floorplan_build $description $layout_folder] $description] \
+        cohard_ao21_1 1]
+    check_equal [floorplan_verdicts $section] {pass pass pass fail pass} verdicts
+    if {[string first "n is read on more than one net" [floorplan_findings $section 4]] < 0} {
+        error "invariant 4 does not name n: [floorplan_findings $section 4]"
+    }
+}
+

@@ -599,6 +599,33 @@ test "routing: an unknown variant stops the build" {
     check_error {cohard::geometry::build $::routed $::templates rnged} {"variant 'rnged' is neither ringed nor unringed"}
 }
 
+# Via landings on synthetic shapes: a 260 nm wire at x 1000..1260 and a via
+# at x 1130 on a track at y 2100
+proc land_case {shapes} {
+    set cohard::geometry::shapes $shapes
+    cohard::geometry::land_via here A 1130 2100 1000 1260
+    return [lrange $cohard::geometry::shapes [llength $shapes] end]
+}
+
+test "routing: a via on a wire that runs through it gets no landing" {
+    check_equal [land_case {{m1 1000 1500 1260 2800 A}}] {} "added shapes"
+}
+
+test "routing: a via at a wire end gets a 290 nm landing along the wire" {
+    check_equal [land_case {{m1 1000 1500 1260 2220 A}}] {{m1 1000 1955 1260 2245 A}} "added shapes"
+}
+
+# A wire of another net on the next track 155 nm above the landing forces it across
+test "routing: a landing that would come within M1.b of another net turns across the wire" {
+    check_equal [land_case {{m1 1000 1500 1260 2220 A} {m1 700 2400 1500 2640 B}}] \
+        {{m1 985 1980 1275 2220 A}} "added shapes"
+}
+
+test "routing: a via with no room for a landing either way stops the build" {
+    check_error {land_case {{m1 1000 1500 1260 2220 A} {m1 700 2400 1500 2640 B} {m1 1440 1500 1700 2800 C}}} \
+        {"here: no room for the Metal1 landing of the via at 1130 2100"}
+}
+
 source [file join $root tests floorplan.tcl]
 
 # ---------------------------------------------------------------- end

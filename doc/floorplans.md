@@ -16,7 +16,7 @@ A B, S or D token may be drawn longer by giving its length, such as `D:n:460`. A
 
 Every tap is drawn as a separate diffusion at exactly Act.b from its source, so BS is 210 nm wherever a B stands next to an S. That meets bs_max_n and bs_max_p (both 210 nm) with no margin, which is the tightest tie that the kit allows without butting. The first tap's cut lies 100 nm from the left cell edge, which keeps its Metal1 half a Metal1 space from the neighbour. In a ringed cell the strip-end taps overlap the side bands of the rings, and in the unringed variant they stand alone, so both variants keep every tie.
 
-A ptap island that stands alone must meet the least pSD area (pSD.k, 0.25 um2), so the generator makes it taller than its source where needed: 0.635 um for the 0.30 um island, which gives 0.36 um x 0.695 um of pSD. A middle ntap island is drawn at least 315 nm long. Magic's GDS output closes pSD gaps under 370 nm (grow 185 nm, shrink 185 nm) before it cuts the ntap out, and the gap between the pSD of the two sources beside a 300 nm island is only 360 nm, which left 270 nm slivers of pSD above and below the island (pSD.a).
+A ptap island that stands alone must meet the least pSD area (pSD.k, 0.25 um2), so the generator makes it taller than its source where needed: 0.635 um for the 0.30 um island, which gives 0.36 um x 0.695 um of pSD. A middle ntap island, which stands Act.b from the sources on both sides, is drawn at least 315 nm long. Magic's GDS output closes pSD gaps under 370 nm (grow 185 nm, shrink 185 nm) before it cuts the ntap out, and the gap between the pSD of the two sources beside a 300 nm island is only 360 nm, which left 270 nm slivers of pSD above and below the island (pSD.a).
 
 Contacts in a column are placed from the rail side, and the column's Metal1, with its 50 nm end cap (M1.c1), ends at least Cnt.c inside the diffusion on the gate side, so it clears the Metal1 of the gate contact row by M1.b. A drain column that no other Metal1 touches (an internal node of a stack) is stretched along its diffusion to the least Metal1 area, M1.d (0.09 um2).
 
@@ -72,22 +72,24 @@ CO = G | (P & CI), built as an AOI21 with output n followed by an inverter. In t
 | Band | String | Nets |
 |---|---|---|
 | NMOS | B S G D G D G S B S G D G S B | VSS VSS P m CI n G VSS VSS VSS n CO n VSS VSS |
-| PMOS | B S G D G D G D G S B S G D G S B | VDD VDD P x G n G x CI VDD VDD VDD n CO n VDD VDD |
+| PMOS | B S G D G D G D G S B S G D G S B | VDD VDD G x P n CI x G VDD VDD VDD n CO n VDD VDD |
 
-The pull-up is VDD, P in parallel with CI, x, then G to n, with G split into two fingers around n. This differs from the example in the architecture (S G D(x) G(P) D(n) G(CI) D(x) G S), which puts the two G fingers at the ends of the run. Their pads would then enclose the pads of P and CI and the n column, which all must reach the NMOS band, while in the string used here the two G fingers flank n and share one poly bar under the n column. The two x drains are joined on the rail side, and the middle drain n is drawn 460 nm long, so the x drains lie exactly drain_space_min apart.
+The pull-up follows the architecture: G, split into two fingers, runs from VDD to x, and P and CI run in parallel from x to n. The two x drains are joined on the rail side, and the middle drain n is drawn 460 nm long, so the x drains lie exactly drain_space_min apart. A pull-up with P and CI at the ends and G split around n routes with one jumper less, but with G on, its x node hangs on n, and the fresh review of this change measured a carry lead of only 4.96 % for it at the slow corner in its own schematic decks, against 6.5 % for this order.
 
 | Device | Width | Restores |
 |---|---|---|
 | NMOS G | 0.74 um | n low (when G is 1) |
 | NMOS CI, P | 0.74 um each, in series | n low (when P and CI are 1) |
-| PMOS P, CI | 1.12 um each, in parallel | n high, with G in series |
 | PMOS G | 2 x 1.12 um | n high, with P or CI in series |
+| PMOS P, CI | 1.12 um each, in parallel | n high, with G in series |
 | NMOS inverter | 2 x 0.58 um = 1.16 um | CO low |
 | PMOS inverter | 2 x 1.04 um = 2.08 um | CO high |
 
-The inverter is sized for the target: 20.5 fC (CO high) and 20.4 fC (CO low) by the slopes above. Every AOI device is at the largest finger of its band, because one run holds only one P and one CI finger between VDD and x. The node n is then estimated at 9.8 fC when it is high and only P or CI conducts (1.12 um in series with 2.24 um), 14.9 fC when it is low with G alone and 10.0 fC with the P and CI stack. These states are expected to miss the target. A further round would need about 4 um of PMOS for each of P, CI and G and 2.3 um of NMOS for each of P and CI. That takes a second pull-up run with x joined across the channel and a second pull-down run, about 8 more sites (to about 52 um2) and more than twice the gate capacitance of the AOI stage, against energy, which is the library's figure of merit. The hardening study decides it from the bench.
+The inverter is sized for the target: 20.5 fC (CO high) and 20.4 fC (CO low) by the slopes above. Every AOI device is at the largest finger of its band and appears once in the strip, except G. The node n is then estimated at 9.8 fC when it is high and only P or CI conducts (1.12 um in series with 2.24 um), 14.9 fC when it is low with G alone and 10.0 fC with the P and CI stack. These estimates ignore that n also carries the 3.24 um of inverter gate and reaches CO only through the inverter. The fresh review of this change simulated the schematic at the slow corner in its own decks and found 15.2 fC for the worst state of n in this order, so the misses there are smaller than the slopes say. A further round would add a second pull-up run for P and CI, with x joined across the channel, and a second pull-down run for the stack, about 8 more sites and more than twice the gate capacitance of the AOI stage, against energy, which is the library's figure of merit. The hardening study decides it from the bench.
 
-The cell is 12 sites (5.76 um x 5.46 um = 31.45 um2, sg13g2_a21o_1 is 3.36 um x 3.78 um = 12.70 um2). The inverter runs of both bands are lined up by a 1.04 um middle ptap and a 0.45 um middle ntap, so CO drops straight through the channel. P and G cross the channel straight. CI crosses n and G on a Metal2 jumper on channel track 1, and n crosses G and CI on a Metal2 jumper on channel track 2 to the inverter's gate contacts.
+The cell is 12 sites (5.76 um x 5.46 um = 31.45 um2, sg13g2_a21o_1 is 3.36 um x 3.78 um = 12.70 um2). The inverter runs of both bands are lined up, so CO and the inverter input drop straight through the channel. CI and G cross the channel straight, and P with a Metal1 jog on channel track 2. The outer G finger reaches the inner one on a Metal2 jumper on channel track 3, and n crosses CI and G to the inverter's gate contacts on a Metal2 jumper on channel track 1.
+
+The NMOS drain n is drawn 1.10 um long, so that the NMOS CI contact sits between n and G, under the PMOS one, and the CI wire runs 320 nm from the n wire. The coupling of CI onto n delays n exactly when CI switches, so it eats into the carry lead, while the coupling of P onto n adds to it. The carry-lead bench of the characterisation step measures the lead on the extracted cell.
 
 | Limit | Value | cohard_ao21_1 |
 |---|---|---|
@@ -117,7 +119,7 @@ The NOR pull-up stacks are separate (j1 and j2 are separate nets), because both 
 | PMOS A, B (AOI) | 1.12 um each, in parallel | Y high, with t in series |
 | PMOS t | 2 x 1.12 um | Y high, with A or B in series |
 
-Every device is at the largest finger of its band, for the reason given for cohard_ao21_1. By the slopes above, Y is estimated at 9.8 fC when high, 14.9 fC when low with t alone and 10.0 fC when low through the A and B stack, and t at 12.8 fC when high and 14.9 fC when low with one input high. All of these states are expected to miss the target, and a further round costs about as much as for cohard_ao21_1.
+Every device is at the largest finger of its band. By the slopes above, Y is estimated at 9.8 fC when high, 14.9 fC when low with t alone and 10.0 fC when low through the A and B stack, and t at 12.8 fC when high and 14.9 fC when low with one input high. All of these states are expected to miss the target. Y drives the load directly, so it is the worst node of the two cells: the fresh review's schematic decks gave 12.9 fC, 11.9 fC and 16.8 fC for its three states at the slow corner (9.7 fC, 11.1 fC and 16.4 fC for sg13g2_xor2_1). A further round costs about as much as for cohard_ao21_1, or an output inverter after an XNOR core, which the hardening study weighs.
 
 The cell is 14 sites (6.72 um x 5.46 um = 36.69 um2, sg13g2_xor2_1 is 3.84 um x 3.78 um = 14.52 um2). A, B and t each cross the channel once on Metal2 jumpers on channel tracks 2, 1 and 3, and the second A contact (the bar over the middle tap, which joins the NOR's right A finger to the AOI's A finger) reaches the NMOS AOI A gate by a Metal1 jog on channel track 1.
 
