@@ -77,24 +77,27 @@ proc floorplan_patched {patch} {
     return [file join $copy layout]
 }
 
-# Run the checker in a folder; returns {exit_status output}
-proc floorplan_run {folder args} {
-    global root floorplan_python
+# Run a command in a folder; returns {exit_status output}
+proc floorplan_exec {folder args} {
     set here [pwd]
     cd $folder
-    set failed [catch {exec $floorplan_python [file join $root check floorplan.py] {*}$args 2>@1} output options]
+    set failed [catch {exec {*}$args 2>@1} output options]
     cd $here
     if {$failed} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "could not run the checker: $output"
+            error "could not run [lindex $args 0]: $output"
         }
-
-        # Drop the line that exec adds for a non-zero status
         regsub {\n?child process exited abnormally$} $output {} output
         return [list [lindex $code 2] $output]
     }
     return [list 0 $output]
+}
+
+# Run the checker in a folder; returns {exit_status output}
+proc floorplan_run {folder args} {
+    global root floorplan_python
+    return [floorplan_exec $folder $floorplan_python [file join $root check floorplan.py] {*}$args]
 }
 
 # Check one cell from explicit paths; returns {exit_status output report_text}
@@ -507,23 +510,6 @@ proc floorplan_project {patch} {
         error "[file tail $patch] does not apply to a copy of the project: $output"
     }
     return $copy
-}
-
-# Run a command in a folder; returns {exit_status output}
-proc floorplan_exec {folder args} {
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec {*}$args 2>@1} output options]
-    cd $here
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "could not run [lindex $args 0]: $output"
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-        return [list [lindex $code 2] $output]
-    }
-    return [list 0 $output]
 }
 
 # make views needs every cell's description and schematic, so the fault is
