@@ -12,7 +12,7 @@ namespace eval cohard::geometry {
     # Width of signal wires and gate pads: a cut with Metal1 end caps on both sides
     variable wire_width 260
     # Horizontal channel wires are narrower, so neighbouring tracks keep M1.b
-    variable track_width 240
+    variable track_width $::cohard::template::channel_wire
     # First tap cut 100 nm from the cell side keeps Metal1 clear of a neighbour
     # and puts the drain of cohard_inv_1 on a site centre
     variable first_cut 100
@@ -44,10 +44,6 @@ proc cohard::geometry::k {name} {
 proc cohard::geometry::s {name} {
     variable stack
     return [dict get $stack $name]
-}
-
-proc cohard::geometry::snap {value} {
-    return [expr {int(floor($value / 5.0)) * 5}]
 }
 
 # Cut positions along a contact column, first cut on the rail side; a window

@@ -13,7 +13,7 @@ You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLa
 Two commands do everything, including the set-up of Debian packages on a fresh machine:
 
 ```
-make        # builds every cell and its views, then runs signoff on the library and on the unringed variants
+make        # builds every cell and its views, checks their floorplans, then runs signoff on the library and on the unringed variants
 make test   # runs the tests, which end with a line "N passed, N failed"
 ```
 
@@ -25,8 +25,9 @@ make test   # runs the tests, which end with a line "N passed, N failed"
 | build/lef/cohard.lef | LEF abstracts of the ringed cells with the site `cohard_site` |
 | build/lef/cohard_nr.lef | LEF abstracts of the unringed variants |
 | build/doc/template.md | the cell stack, written from the kit's rule values |
+| build/reports/floorplan.md | the floorplan check of every ringed cell: strings declared and read back, BS, same-node drain spacing and ring widths |
 
-`make views-commit` copies the rebuilt LEF and template document over the committed `lef/cohard.lef` and `doc/template.md`, which `signoff` compares with the rebuilt ones in every run. `make signoff-nr` signs the unringed variants with `signoff/cohard_nr.toml`. `make -j` builds the cells side by side, each in its own folder under `build/cells/`.
+`make floorplan` runs the floorplan checker, `check/floorplan.py`, on every ringed cell and fails when a cell breaks one of the library's floorplan invariants (see `doc/rules.md`). `make views-commit` copies the rebuilt LEF, template document and floorplan report over the committed `lef/cohard.lef`, `doc/template.md` and `reports/floorplan.md`, which `signoff` compares with the rebuilt ones in every run. `make signoff-nr` signs the unringed variants with `signoff/cohard_nr.toml`. `make -j` builds the cells side by side, each in its own folder under `build/cells/`.
 
 ## Cells
 
@@ -75,4 +76,6 @@ The build stops with the file, line and reason on an unknown token, a gate witho
 
 `signoff/cohard.toml` includes the locked specification `signoff/cohard.limits.toml`, which holds the corners and the rows for critical charge, energy and carry lead. Both locked files are copies of the project's shared lock and must not be edited. The pending list `signoff/pending` holds every item that is not met yet, and every cell, study and fault of the plan that is not built yet. CI prints it at the end of every run, and no release is cut while it holds a row.
 
-The continuous integration script is `.ci/run`. It runs `make test`, builds every cell, runs `signoff run` on both configurations and prints the pending list and the time of each stage.
+The continuous integration script is `.ci/run`. It runs `make test`, builds every cell, runs the floorplan check, runs `signoff run` on both configurations and prints the pending list and the time of each stage.
+
+The planted faults of `signoff/cohard.toml` are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: `drop_tap` and `source_past_bs` change the generator and must fail the floorplan check, and `swap_p_ci_lvs` swaps P and CI in the layout of cohard_ao21_1 and must fail LVS.
