@@ -8,9 +8,9 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 CELLS := cohard_inv_1 cohard_xor2_1 cohard_ao21_1 cohard_tap_1 cohard_fill_1
 UNRINGED := $(CELLS:%=%_nr)
 GENERATOR := layout/generate.tcl layout/geometry.tcl layout/template.tcl \
-	layout/describe.tcl layout/rules.tcl layout/lef.tcl rules/cohard.rules
+	layout/describe.tcl layout/rules.tcl layout/lef.tcl build/limits.txt
 
-.PHONY: all setup views floorplan views-commit signoff signoff-nr test clean
+.PHONY: all setup views floorplan views-commit signoff signoff-nr test clean FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -26,17 +26,17 @@ views: $(CELLS:%=build/gds/%.gds) $(UNRINGED:%=build/gds/%.gds) \
 build/gds/%_nr.gds: cells/$$*/$$*.tcl cells/$$*/$$*.cdl $(GENERATOR)
 	@mkdir -p build/cells/$*_nr
 	cd build/cells/$*_nr && COHARD_DESCRIPTION=$(CURDIR)/$< COHARD_VARIANT=unringed \
-		COHARD_OUT=$(CURDIR)/build $(MAGIC) $(CURDIR)/layout/generate.tcl > magic.log 2>&1 \
+		COHARD_OUT=$(CURDIR)/build $(MAGIC) $(CURDIR)/layout/generate.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -n 5 magic.log; exit 1; }
-	@grep "^generate:" build/cells/$*_nr/magic.log
+	@sed -n "s/^generate: //p" build/cells/$*_nr/magic.log
 
 # Ringed cells, each in its own folder
 build/gds/%.gds: cells/$$*/$$*.tcl cells/$$*/$$*.cdl $(GENERATOR)
 	@mkdir -p build/cells/$*
 	cd build/cells/$* && COHARD_DESCRIPTION=$(CURDIR)/$< COHARD_VARIANT=ringed \
-		COHARD_OUT=$(CURDIR)/build $(MAGIC) $(CURDIR)/layout/generate.tcl > magic.log 2>&1 \
+		COHARD_OUT=$(CURDIR)/build $(MAGIC) $(CURDIR)/layout/generate.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -n 5 magic.log; exit 1; }
-	@grep "^generate:" build/cells/$*/magic.log
+	@sed -n "s/^generate: //p" build/cells/$*/magic.log
 
 build/lef/cohard.lef: $(CELLS:%=build/gds/%.gds) layout/library_lef.tcl
 	tclsh layout/library_lef.tcl ringed $@ $(CELLS:%=build/lef/%.lef)
@@ -53,10 +53,12 @@ build/doc/template.md: layout/template.tcl layout/rules.tcl rules/cohard.rules
 	@mkdir -p build/doc
 	tclsh layout/template.tcl "" $@
 
-# Library limits, resolved from the kit's rule values
-build/limits.txt: layout/rules.tcl rules/cohard.rules
+# Library limits, resolved from the kit's rule values on every make so that a
+# garbled rules file stops the build; the file is replaced only when it changes
+build/limits.txt: FORCE
 	@mkdir -p build
-	tclsh layout/rules.tcl > $@.tmp && mv $@.tmp $@
+	@tclsh layout/rules.tcl > $@.tmp
+	@if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; echo "rules: wrote $@"; fi
 
 # Floorplan check of every ringed cell, which fails the build on any invariant
 floorplan: build/reports/floorplan.md

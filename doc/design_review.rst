@@ -10,8 +10,11 @@ the fresh review of the changes made while drawing cohard_xor2_1 and
 cohard_ao21_1 (Metal2 jumpers, channel tracks, rail-side joins and the order
 of the AO21 pull-up), described in ``doc/floorplans.md``. That reviewer saw
 only the requirements and the plan, and simulated schematics in decks of its
-own, which are not kept in the project. Where a part is not built yet, the row
-names the row of ``signoff/pending`` that keeps it open.
+own, which are not kept in the project. Rows C1 to C6 come from a review of
+the project's own checks and readers on the library as landed after its first
+cells, which ran the generator and the tests on copies with one defect each.
+Where a part is not built yet, the row names the row of ``signoff/pending``
+that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +96,8 @@ names the row of ``signoff/pending`` that keeps it open.
        Liberty uses one ngspice process per cell and corner, and critical
        charge one per node and corner with 10 bisection steps. Budgets are set
        for 2 cores and measured with ``taskset -c 0,1`` on a clean clone.
-     - ``reports/ci_time.md`` holds the 2-core stage times and commit of the
-       current landing (tests, cell builds and signoff runs). The
+     - ``reports/ci_time.md`` holds the 2-core stage times (tests, cell
+       builds and signoff runs) of a clean clone of the commit it names. The
        characterisation, block and study budgets can be measured only when
        steps 3 to 6 bring those stages. Kept open by ``cohard:liberty:*``,
        ``library:block:adder4``, ``library:study:energy`` and
@@ -443,3 +446,68 @@ names the row of ``signoff/pending`` that keeps it open.
      - drc of ``signoff run`` on each cell. ``cohard_fa_1`` comes with its
        own step (``library:cell:cohard_fa_1``).
      - open for cohard_fa_1
+   * - C1
+     - Nothing checked that a tap ties its well.
+     - A generator that draws no ntap cut leaves the NWell of
+       ``cohard_tap_1`` floating. Its extracted netlist is one wiring
+       capacitor, so lvs and the supply rows still pass.
+     - high
+     - The floorplan checker reads a B only through a contact, so a tap
+       without cuts cannot read back as B:VDD. The comment on the supply rows
+       now says what the extracted netlist holds.
+     - The ``[[fault]]`` ``untied_tap`` in ``signoff run``, which must make
+       ``make floorplan`` say ``cohard_tap_1 FAIL (invariant 4)``.
+     - built
+   * - C2
+     - No build step read the rules file.
+     - With ``rules/cohard.rules`` replaced by junk, ``make views`` wrote
+       every layout.
+     - medium
+     - Every ``make`` resolves the limits into ``build/limits.txt``, which
+       every layout depends on, so a bad rules file stops the build first.
+     - The build test of a garbled rules file in ``make test``.
+     - built
+   * - C3
+     - Tests of the LEF's content judged what ``signoff`` already checks.
+     - The size test compared a width computed from 480 nm with 480, so it
+       could not fail.
+     - low
+     - The LEF parser and its tests were removed while drawing
+       ``cohard_xor2_1``. The writer now refuses a port without a direction
+       and a pin without Metal1, and those refusals are tested.
+     - The LEF writer tests in ``make test``, and the lef and rebuilt checks
+       of ``signoff run``.
+     - built
+   * - C4
+     - The reader and generator accepted garbled input.
+     - ``wire A {n 3} {p 3}`` and ``pin A {n 3}`` in an inverter put the Y
+       drain under PIN A. A misspelt variant built the unringed view, and a
+       missing variable ended Magic with status 0, which the Makefile's
+       ``grep "^generate:"`` took as success.
+     - high
+     - The reader stops on a point of another net. The generator runs every
+       step under one catch and exits with 1 on any error, Magic reads its
+       input from ``/dev/null``, and the Makefile takes success from the
+       generator's exit status alone.
+     - The routing cases ``bad_wire_on_drain`` and ``bad_pin_on_drain`` and
+       the build tests of the generator's exit status and of a failing
+       generator in ``make test``.
+     - built
+   * - C5
+     - Two supply-bench tests passed without ngspice.
+     - The tests that expect a failure without the cell only looked for the
+       word ngspice in the error.
+     - medium
+     - A test that needs a tool fails when it is missing, and those two tests
+       require ngspice's own ``unknown subckt`` error.
+     - The supply test with ngspice taken off the PATH in ``make test``.
+     - built
+   * - C6
+     - The CI times named a commit five commits before the landing.
+     - ``reports/ci_time.md`` timed an earlier commit than the one
+       submitted.
+     - low
+     - Every submission times ``.ci/run`` on a clean clone of the commit it
+       submits and names that commit.
+     - ``reports/ci_time.md``.
+     - built

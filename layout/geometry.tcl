@@ -36,12 +36,13 @@ proc cohard::geometry::rect {type x1 y1 x2 y2 {net ""}} {
     lappend shapes [list $type $x1 $y1 $x2 $y2 $net]
 }
 
-proc cohard::geometry::k {name} {
+# Kit rule and template dimension by name
+proc cohard::geometry::rule {name} {
     variable kit
     return [dict get $kit $name]
 }
 
-proc cohard::geometry::s {name} {
+proc cohard::geometry::dimension {name} {
     variable stack
     return [dict get $stack $name]
 }
@@ -49,10 +50,10 @@ proc cohard::geometry::s {name} {
 # Cut positions along a contact column, first cut on the rail side; a window
 # keeps the column clear of Metal1 that passes above or below it
 proc cohard::geometry::cut_rows {band low high {window_low ""} {window_high ""}} {
-    set cut [k Cnt_a]
-    set space [k Cnt_b]
-    set inner_low [expr {$low + [k Cnt_c]}]
-    set inner_high [expr {$high - [k Cnt_c]}]
+    set cut [rule Cnt_a]
+    set space [rule Cnt_b]
+    set inner_low [expr {$low + [rule Cnt_c]}]
+    set inner_high [expr {$high - [rule Cnt_c]}]
     if {$window_low ne ""} {
         set inner_low [expr {max($inner_low, $window_low)}]
     }
@@ -61,7 +62,7 @@ proc cohard::geometry::cut_rows {band low high {window_low ""} {window_high ""}}
     }
 
     # Keep the Metal1 end cap clear of the gate contact row
-    set room [expr {$inner_high - $inner_low - [k M1_c1]}]
+    set room [expr {$inner_high - $inner_low - [rule M1_c1]}]
     set count [expr {($room + $space) / ($cut + $space)}]
     if {$count < 1} {
         error "geometry: diffusion $low..$high is too narrow for a contact"
@@ -82,11 +83,11 @@ proc cohard::geometry::cut_rows {band low high {window_low ""} {window_high ""}}
 proc cohard::geometry::place_strip {strip origin} {
     set tokens [dict get $strip tokens]
     set count [llength $tokens]
-    set cut [k Cnt_a]
-    set enclosure [k Cnt_c]
-    set to_gate [k Cnt_f]
-    set gap [k Act_b]
-    set length [k Gat_a]
+    set cut [rule Cnt_a]
+    set enclosure [rule Cnt_c]
+    set to_gate [rule Cnt_f]
+    set gap [rule Act_b]
+    set length [rule Gat_a]
     set x $origin
     set placed {}
     for {set index 0} {$index < $count} {incr index} {
@@ -104,7 +105,7 @@ proc cohard::geometry::place_strip {strip origin} {
                 # Keep the pSD of the sources on both sides of a middle ntap apart
                 if {[dict get $strip band] eq "p" && $before eq "S" && $after eq "S"} {
                     variable psd_closing
-                    set least [expr {$psd_closing + 5 - 2 * ($gap - [k pSD_c])}]
+                    set least [expr {$psd_closing + 5 - 2 * ($gap - [rule pSD_c])}]
                     set high [expr {max($high, $low + $least)}]
                 }
             }
@@ -189,9 +190,9 @@ proc cohard::geometry::size_strip {strip placed} {
         # Grow a lone ptap island until its pSD meets pSD.k, which the kit
         # file gives in um2, so the value read in thousandths is scaled by 1000
         if {[dict get $strip band] eq "n"} {
-            set grow [expr {2 * [k pSD_c1]}]
+            set grow [expr {2 * [rule pSD_c1]}]
             set length [expr {[dict get $token high] - [dict get $token low] + $grow}]
-            set area [expr {[k pSD_k] * 1000}]
+            set area [expr {[rule pSD_k] * 1000}]
             set least [expr {($area + $length - 1) / $length - $grow}]
             set least [expr {(($least + 4) / 5) * 5}]
             set height [expr {max($height, $least)}]
@@ -217,22 +218,22 @@ proc cohard::geometry::size_strip {strip placed} {
 # Vertical extent of a token's diffusion
 proc cohard::geometry::token_span {band height} {
     if {$band eq "n"} {
-        set low [s nmos_lo]
+        set low [dimension nmos_lo]
         return [list $low [expr {$low + $height}]]
     }
-    set high [s pmos_hi]
+    set high [dimension pmos_hi]
     return [list [expr {$high - $height}] $high]
 }
 
 # Rail-side band between a strip and its rail, where joins run; M1.e sets
 # the space because a join runs parallel to the rail for a micron or more
 proc cohard::geometry::join_span {band} {
-    set wire [k M1_a]
+    set wire [rule M1_a]
     if {$band eq "n"} {
-        set low [expr {[s rail_half] + [k M1_e]}]
+        set low [expr {[dimension rail_half] + [rule M1_e]}]
         return [list $low [expr {$low + $wire}]]
     }
-    set high [expr {[s height] - [s rail_half] - [k M1_e]}]
+    set high [expr {[dimension height] - [dimension rail_half] - [rule M1_e]}]
     return [list [expr {$high - $wire}] $high]
 }
 
@@ -244,8 +245,8 @@ proc cohard::geometry::draw_strip {band placed keepouts} {
     set channel [expr {$band eq "n" ? "nfet" : "pfet"}]
     set diffusion_cut [expr {$band eq "n" ? "ndc" : "pdc"}]
     set tap_cut [expr {$band eq "n" ? "psc" : "nsc"}]
-    set cut [k Cnt_a]
-    set cap [k M1_c1]
+    set cut [rule Cnt_a]
+    set cap [rule M1_c1]
     set columns {}
     foreach token $placed {
         set kind [dict get $token kind]
@@ -256,11 +257,11 @@ proc cohard::geometry::draw_strip {band placed keepouts} {
         if {$kind eq "G"} {
             rect $channel $x1 $low $x2 $high
             if {$band eq "n"} {
-                rect poly $x1 [expr {$low - [k Gat_c]}] $x2 $low
-                rect poly $x1 $high $x2 [s ngate_poly_hi]
+                rect poly $x1 [expr {$low - [rule Gat_c]}] $x2 $low
+                rect poly $x1 $high $x2 [dimension ngate_poly_hi]
             } else {
-                rect poly $x1 [s pgate_poly_lo] $x2 $low
-                rect poly $x1 $high $x2 [expr {$high + [k Gat_c]}]
+                rect poly $x1 [dimension pgate_poly_lo] $x2 $low
+                rect poly $x1 $high $x2 [expr {$high + [rule Gat_c]}]
             }
             lappend columns {}
             continue
@@ -274,17 +275,17 @@ proc cohard::geometry::draw_strip {band placed keepouts} {
         set margin [expr {($wire_width - $cut) / 2}]
         foreach keepout $keepouts {
             lassign $keepout kx1 ky1 kx2 ky2 knet
-            if {$knet eq $net || $kx2 + [k M1_b] <= $cut_low - $margin \
-                    || $kx1 - [k M1_b] >= $cut_low + $cut + $margin} {
+            if {$knet eq $net || $kx2 + [rule M1_b] <= $cut_low - $margin \
+                    || $kx1 - [rule M1_b] >= $cut_low + $cut + $margin} {
                 continue
             }
             if {$kind in {B S}} {
                 error "geometry: the join of $knet crosses the $kind column of token [dict get $token index]"
             }
             if {$band eq "n"} {
-                set window_low [expr {$ky2 + [k M1_b]}]
+                set window_low [expr {$ky2 + [rule M1_b]}]
             } else {
-                set window_high [expr {$ky1 - [k M1_b]}]
+                set window_high [expr {$ky1 - [rule M1_b]}]
             }
         }
         set rows [cut_rows $band $low $high $window_low $window_high]
@@ -299,7 +300,7 @@ proc cohard::geometry::draw_strip {band placed keepouts} {
             if {$band eq "n"} {
                 rect m1 $cut_low 0 [expr {$cut_low + $cut}] [expr {$last + $cap}] $net
             } else {
-                rect m1 $cut_low [expr {$first - $cap}] [expr {$cut_low + $cut}] [s height] $net
+                rect m1 $cut_low [expr {$first - $cap}] [expr {$cut_low + $cut}] [dimension height] $net
             }
             lappend columns [list [list $cut_low $first [expr {$cut_low + $cut}] $last] $net]
         } else {
@@ -315,7 +316,7 @@ proc cohard::geometry::draw_strip {band placed keepouts} {
 proc cohard::geometry::contact_centre {contact} {
     lassign [dict get $contact place] how value
     if {$how eq "site"} {
-        return [expr {$value * [s site] + [s site] / 2}]
+        return [expr {$value * [dimension site] + [dimension site] / 2}]
     }
     return $value
 }
@@ -327,19 +328,19 @@ proc cohard::geometry::draw_contact {contact placed} {
     set net [dict get $contact net]
     set where [dict get $contact line]
     set centre [contact_centre $contact]
-    set cut [k Cnt_a]
+    set cut [rule Cnt_a]
     set cut_x1 [expr {$centre - $cut / 2}]
     set cut_x2 [expr {$cut_x1 + $cut}]
     if {$cut_x1 % 5 != 0} {
         error "$where: contact centre $centre puts its cut off the 5 nm grid"
     }
     set prefix [expr {$band eq "n" ? "ngate" : "pgate"}]
-    set cut_y1 [s ${prefix}_cut_lo]
-    set cut_y2 [s ${prefix}_cut_hi]
-    set poly_y1 [s ${prefix}_poly_lo]
-    set poly_y2 [s ${prefix}_poly_hi]
-    set pad_x1 [expr {$cut_x1 - [k Cnt_d]}]
-    set pad_x2 [expr {$cut_x2 + [k Cnt_d]}]
+    set cut_y1 [dimension ${prefix}_cut_lo]
+    set cut_y2 [dimension ${prefix}_cut_hi]
+    set poly_y1 [dimension ${prefix}_poly_lo]
+    set poly_y2 [dimension ${prefix}_poly_hi]
+    set pad_x1 [expr {$cut_x1 - [rule Cnt_d]}]
+    set pad_x2 [expr {$cut_x2 + [rule Cnt_d]}]
 
     # Pick the gates that the bar joins, all gates of the net by default
     set joined {}
@@ -370,7 +371,7 @@ proc cohard::geometry::draw_contact {contact placed} {
     }
     foreach token $placed {
         if {[dict get $token kind] eq "G" && [dict get $token index] ni $joined} {
-            if {[dict get $token high] + [k Gat_b] > $bar_x1 && [dict get $token low] - [k Gat_b] < $bar_x2} {
+            if {[dict get $token high] + [rule Gat_b] > $bar_x1 && [dict get $token low] - [rule Gat_b] < $bar_x2} {
                 error "$where: the poly bar of $net would touch gate [dict get $token net] (token [dict get $token index])"
             }
         }
@@ -394,7 +395,7 @@ proc cohard::geometry::point_box {where point columns pads} {
     }
     if {[lindex $point 0] in {-site -x}} {
         lassign $point how value
-        set centre [expr {$how eq "-site" ? $value * [s site] + [s site] / 2 : $value}]
+        set centre [expr {$how eq "-site" ? $value * [dimension site] + [dimension site] / 2 : $value}]
         set x1 [expr {$centre - $wire_width / 2}]
         set box [list $x1 0 [expr {$x1 + $wire_width}] 0]
         set net ""
@@ -417,7 +418,7 @@ proc cohard::geometry::point_box {where point columns pads} {
         lassign $column box net
     }
     if {$track ne ""} {
-        set channel [s channel]
+        set channel [dimension channel]
         if {$track < 1 || $track > [llength $channel]} {
             error "$where: channel track $track is not one of the [llength $channel] tracks"
         }
@@ -441,40 +442,40 @@ proc cohard::geometry::point_net {where point columns pads net} {
 
 # Draw the rings and their rail contacts
 proc cohard::geometry::draw_rings {width} {
-    set height [s height]
-    set half_track [expr {[s track] / 2}]
-    set half_site [expr {[s site] / 2}]
-    set grow [k pSD_c1]
-    set site [s site]
+    set height [dimension height]
+    set half_track [expr {[dimension track] / 2}]
+    set half_site [expr {[dimension site] / 2}]
+    set grow [rule pSD_c1]
+    set site [dimension site]
 
     # ptap ring: bottom band, inner band and side bands
     set ptap_low [expr {-$half_track + $grow}]
     set ptap_high [expr {$half_track - $grow}]
     rect psd 0 $ptap_low $width $ptap_high
-    rect psd 0 [s iptap_diff_lo] $width [s iptap_diff_hi]
+    rect psd 0 [dimension iptap_diff_lo] $width [dimension iptap_diff_hi]
     foreach edge [list 0 $width] {
         rect psd [expr {$edge - $half_site + $grow}] $ptap_low \
-            [expr {$edge + $half_site - $grow}] [s iptap_diff_hi]
+            [expr {$edge + $half_site - $grow}] [dimension iptap_diff_hi]
     }
 
     # Close the gap between side bands that lie closer than Act.b
-    if {$width - 2 * ($half_site - $grow) < [k Act_b]} {
-        rect psd 0 $ptap_low $width [s iptap_diff_hi]
+    if {$width - 2 * ($half_site - $grow) < [rule Act_b]} {
+        rect psd 0 $ptap_low $width [dimension iptap_diff_hi]
     }
 
     # ntap ring: inner band, top band and side bands
-    rect nsd 0 [s intap_lo] $width [s intap_hi]
+    rect nsd 0 [dimension intap_lo] $width [dimension intap_hi]
     rect nsd 0 [expr {$height - $half_track}] $width [expr {$height + $half_track}]
     foreach edge [list 0 $width] {
-        rect nsd [expr {$edge - $half_site}] [s intap_lo] \
+        rect nsd [expr {$edge - $half_site}] [dimension intap_lo] \
             [expr {$edge + $half_site}] [expr {$height + $half_track}]
     }
-    if {$width - 2 * $half_site < [k Act_b]} {
-        rect nsd 0 [s intap_lo] $width [expr {$height + $half_track}]
+    if {$width - 2 * $half_site < [rule Act_b]} {
+        rect nsd 0 [dimension intap_lo] $width [expr {$height + $half_track}]
     }
 
     # Rail contacts at every site centre
-    set cut [k Cnt_a]
+    set cut [rule Cnt_a]
     for {set x $half_site} {$x < $width} {incr x $site} {
         set x1 [expr {$x - $cut / 2}]
         rect psc $x1 [expr {-$cut / 2}] [expr {$x1 + $cut}] [expr {$cut / 2}]
@@ -484,27 +485,27 @@ proc cohard::geometry::draw_rings {width} {
 
 # Fill a band with contacted tap diffusion
 proc cohard::geometry::draw_tap_band {band width ringed} {
-    set cut [k Cnt_a]
-    set site [s site]
+    set cut [rule Cnt_a]
+    set site [dimension site]
     set half_site [expr {$site / 2}]
     if {$band eq "n"} {
         set type psd
         set cut_type psc
-        set low [expr {$ringed ? -[s track] / 2 + [k pSD_c1] : [s nmos_lo]}]
-        set high [expr {$ringed ? [s iptap_diff_hi] : [s nmos_lo] + [s nmos_finger_max]}]
+        set low [expr {$ringed ? -[dimension track] / 2 + [rule pSD_c1] : [dimension nmos_lo]}]
+        set high [expr {$ringed ? [dimension iptap_diff_hi] : [dimension nmos_lo] + [dimension nmos_finger_max]}]
     } else {
         set type nsd
         set cut_type nsc
-        set low [expr {$ringed ? [s intap_lo] : [s pmos_hi] - [s pmos_finger_max]}]
-        set high [expr {$ringed ? [s height] + [s track] / 2 : [s pmos_hi]}]
+        set low [expr {$ringed ? [dimension intap_lo] : [dimension pmos_hi] - [dimension pmos_finger_max]}]
+        set high [expr {$ringed ? [dimension height] + [dimension track] / 2 : [dimension pmos_hi]}]
     }
-    set x_low [expr {$ringed ? 0 : [k Cnt_c]}]
-    set x_high [expr {$ringed ? $width : $width - [k Cnt_c]}]
+    set x_low [expr {$ringed ? 0 : [rule Cnt_c]}]
+    set x_high [expr {$ringed ? $width : $width - [rule Cnt_c]}]
     rect $type $x_low $low $x_high $high
 
     # Contact column at each site centre, joined to the rail
-    set column_low [expr {$band eq "n" ? [s nmos_lo] : [s pmos_hi] - [s pmos_finger_max]}]
-    set column_high [expr {$band eq "n" ? [s nmos_lo] + [s nmos_finger_max] : [s pmos_hi]}]
+    set column_low [expr {$band eq "n" ? [dimension nmos_lo] : [dimension pmos_hi] - [dimension pmos_finger_max]}]
+    set column_high [expr {$band eq "n" ? [dimension nmos_lo] + [dimension nmos_finger_max] : [dimension pmos_hi]}]
     for {set x $half_site} {$x < $width} {incr x $site} {
         set x1 [expr {$x - $cut / 2}]
         set rows [cut_rows $band $column_low $column_high]
@@ -514,9 +515,9 @@ proc cohard::geometry::draw_tap_band {band width ringed} {
         set first [lindex $rows 0 0]
         set last [lindex $rows end 1]
         if {$band eq "n"} {
-            rect m1 $x1 0 [expr {$x1 + $cut}] [expr {$last + [k M1_c1]}] VSS
+            rect m1 $x1 0 [expr {$x1 + $cut}] [expr {$last + [rule M1_c1]}] VSS
         } else {
-            rect m1 $x1 [expr {$first - [k M1_c1]}] [expr {$x1 + $cut}] [s height] VDD
+            rect m1 $x1 [expr {$first - [rule M1_c1]}] [expr {$x1 + $cut}] [dimension height] VDD
         }
     }
 }
@@ -565,7 +566,7 @@ proc cohard::geometry::clear {box net} {
     variable shapes
     foreach shape $shapes {
         lassign $shape type x1 y1 x2 y2 shape_net
-        if {$type eq "m1" && $shape_net ne $net && [distance $box [list $x1 $y1 $x2 $y2]] < [k M1_b]} {
+        if {$type eq "m1" && $shape_net ne $net && [distance $box [list $x1 $y1 $x2 $y2]] < [rule M1_b]} {
             return 0
         }
     }
@@ -577,7 +578,7 @@ proc cohard::geometry::clear {box net} {
 proc cohard::geometry::land_via {where net x y x1 x2} {
     variable via_box
     variable track_width
-    set reach [expr {$via_box / 2 + [k V1_c1] - ($via_box - [k V1_a]) / 2}]
+    set reach [expr {$via_box / 2 + [rule V1_c1] - ($via_box - [rule V1_a]) / 2}]
     set along [list $x1 [expr {$y - $reach}] $x2 [expr {$y + $reach}]]
     if {[covered $along $net]} {
         return
@@ -606,7 +607,7 @@ proc cohard::geometry::grow_stubs {columns} {
             dict incr count $net
         }
     }
-    set least [expr {[k M1_d] * 1000}]
+    set least [expr {[rule M1_d] * 1000}]
     dict for {band list} $columns {
         foreach column $list {
             if {$column eq ""} {
@@ -620,11 +621,11 @@ proc cohard::geometry::grow_stubs {columns} {
             set need [expr {($least + ($x2 - $x1) - 1) / ($x2 - $x1)}]
             set need [expr {(($need + 9) / 10) * 10}]
             if {$band eq "n"} {
-                set floor [expr {[s rail_half] + [k M1_b]}]
-                set ceiling [expr {[s ngate_cut_lo] - [k M1_b]}]
+                set floor [expr {[dimension rail_half] + [rule M1_b]}]
+                set ceiling [expr {[dimension ngate_cut_lo] - [rule M1_b]}]
             } else {
-                set floor [expr {[s pgate_cut_hi] + [k M1_b]}]
-                set ceiling [expr {[s height] - [s rail_half] - [k M1_b]}]
+                set floor [expr {[dimension pgate_cut_hi] + [rule M1_b]}]
+                set ceiling [expr {[dimension height] - [dimension rail_half] - [rule M1_b]}]
             }
             set grow [expr {($need - ($y2 - $y1)) / 2}]
             set low [expr {max($floor, $y1 - $grow)}]
@@ -677,9 +678,9 @@ proc cohard::geometry::build {description templates variant} {
         error "geometry: variant '$variant' is neither ringed nor unringed"
     }
     set ringed [expr {$variant eq "ringed"}]
-    set width [expr {[dict get $description sites] * [s site]}]
-    set height [s height]
-    set half_track [expr {[s track] / 2}]
+    set width [expr {[dict get $description sites] * [dimension site]}]
+    set height [dimension height]
+    set half_track [expr {[dimension track] / 2}]
     set name [dict get $description cell]
     if {!$ringed} {
         append name _nr
@@ -687,10 +688,10 @@ proc cohard::geometry::build {description templates variant} {
 
     # Wells
     if {$ringed} {
-        rect nwell [expr {-[s site]}] [s nwell_lo] [expr {$width + [s site]}] \
-            [expr {$height + $half_track + [k NW_e]}]
+        rect nwell [expr {-[dimension site]}] [dimension nwell_lo] [expr {$width + [dimension site]}] \
+            [expr {$height + $half_track + [rule NW_e]}]
     } else {
-        rect nwell [expr {-[s site] / 2}] [s nwell_lo] [expr {$width + [s site] / 2}] $height
+        rect nwell [expr {-[dimension site] / 2}] [dimension nwell_lo] [expr {$width + [dimension site] / 2}] $height
     }
 
     # Rails
@@ -703,7 +704,7 @@ proc cohard::geometry::build {description templates variant} {
     # Place strips, stretching an end tap to the cell's right margin
     set placements {}
     set tap_bands {}
-    set margin [expr {$first_cut - [k Cnt_c]}]
+    set margin [expr {$first_cut - [rule Cnt_c]}]
     foreach strip [dict get $description strips] {
         set band [dict get $strip band]
         if {[dict exists $placements $band] || $band in $tap_bands} {
@@ -720,17 +721,17 @@ proc cohard::geometry::build {description templates variant} {
         }
         set placed [size_strip $strip $placed]
         set right [dict get [lindex $placed end] high]
-        if {$right > $width - [k pSD_c1]} {
+        if {$right > $width - [rule pSD_c1]} {
             error "[dict get $strip line]: strip ends at $right nm, past the $width nm cell"
         }
 
         # Strip ends either merge with the side bands or clear them by Act.b
         if {$ringed} {
-            set band_edge [expr {[s site] / 2 - ($band eq "n" ? [k pSD_c1] : 0)}]
+            set band_edge [expr {[dimension site] / 2 - ($band eq "n" ? [rule pSD_c1] : 0)}]
             set left_gap [expr {[dict get [lindex $placed 0] low] - $band_edge}]
             set right_gap [expr {$width - $band_edge - $right}]
             foreach gap [list $left_gap $right_gap] {
-                if {$gap > 0 && $gap < [k Act_b]} {
+                if {$gap > 0 && $gap < [rule Act_b]} {
                     error "[dict get $strip line]: strip end lies $gap nm from a side band, under Act.b"
                 }
             }
@@ -756,7 +757,7 @@ proc cohard::geometry::build {description templates variant} {
             if {$token eq "" || [dict get $token kind] ne "D" || [dict get $token net] ne $net} {
                 error "$where: token $index of the $band strip is not a D of $net"
             }
-            set left [expr {[dict get $token cut_low] - ($wire_width - [k Cnt_a]) / 2}]
+            set left [expr {[dict get $token cut_low] - ($wire_width - [rule Cnt_a]) / 2}]
             set right [expr {$left + $wire_width}]
             set x1 [expr {$x1 eq "" ? $left : min($x1, $left)}]
             set x2 [expr {$x2 eq "" ? $right : max($x2, $right)}]
@@ -860,7 +861,7 @@ proc cohard::geometry::build {description templates variant} {
         }
         set y [lindex $first 1]
         set half [expr {$via_box / 2}]
-        set cap [expr {[k V1_c1] - ($via_box - [k V1_a]) / 2}]
+        set cap [expr {[rule V1_c1] - ($via_box - [rule V1_a]) / 2}]
         set left [expr {min([lindex $first 0], [lindex $second 0])}]
         set right [expr {max([lindex $first 0], [lindex $second 0])}]
         rect m2 [expr {$left - $half - $cap}] [expr {$y - $half}] [expr {$right + $half + $cap}] \

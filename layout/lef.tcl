@@ -26,6 +26,9 @@ proc cohard::lef::macro {cell directions lef_class} {
         lappend ports [lindex $label 0] [lindex $label 7]
     }
     foreach {net use} $ports {
+        if {![dict exists $directions $net]} {
+            error "lef: port $net of $name has no direction"
+        }
         set direction [dict get $directions $net]
         lappend lines "  PIN $net"
         lappend lines "    DIRECTION [string toupper $direction] ;"
@@ -35,11 +38,16 @@ proc cohard::lef::macro {cell directions lef_class} {
         }
         lappend lines "    PORT"
         lappend lines "      LAYER Metal1 ;"
+        set rects 0
         foreach shape [dict get $cell shapes] {
             lassign $shape type x1 y1 x2 y2 shape_net
             if {$type eq "m1" && $shape_net eq $net} {
                 lappend lines "        RECT [um $x1] [um $y1] [um $x2] [um $y2] ;"
+                incr rects
             }
+        }
+        if {$rects == 0} {
+            error "lef: pin $net of $name has no Metal1 shape"
         }
         lappend lines "    END"
         lappend lines "  END $net"

@@ -1,15 +1,11 @@
 # Floorplan checker tests
 
-# ---------------------------------------------------------------- floorplan checker
-
 setup "find Magic, the kit's magicrc, the checker's Python and the limits" {
     if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
         error "PYTHON_EXE is not set, so check/floorplan.py cannot run"
     }
     set floorplan_python $env(PYTHON_EXE)
-    if {[auto_execok magic] eq ""} {
-        error "magic is not on the PATH"
-    }
+    need_tool magic
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set"
     }
@@ -77,27 +73,10 @@ proc floorplan_patched {patch} {
     return [file join $copy layout]
 }
 
-# Run a command in a folder; returns {exit_status output}
-proc floorplan_exec {folder args} {
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec {*}$args 2>@1} output options]
-    cd $here
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "could not run [lindex $args 0]: $output"
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-        return [list [lindex $code 2] $output]
-    }
-    return [list 0 $output]
-}
-
 # Run the checker in a folder; returns {exit_status output}
 proc floorplan_run {folder args} {
     global root floorplan_python
-    return [floorplan_exec $folder $floorplan_python [file join $root check floorplan.py] {*}$args]
+    return [run_in $folder $floorplan_python [file join $root check floorplan.py] {*}$args]
 }
 
 # Check one cell from explicit paths; returns {exit_status output report_text}
@@ -178,7 +157,7 @@ proc floorplan_refuses {result substrings} {
     }
 }
 
-# ---------------------------------------------------------------- library cells
+# Library cells
 
 setup "build cohard_inv_1, cohard_tap_1 and cohard_fill_1 in scratch" {
     set floorplan_tree [file join $floorplan_scratch tree]
@@ -244,7 +223,7 @@ test "floorplan: cohard_tap_1 reads one B per band, cohard_fill_1 none, both in 
     }
 }
 
-# ---------------------------------------------------------------- hand values
+# Hand values
 
 # From B 300, Act.b 210, S or D beside one gate 340, between two gates 380, G 130
 # and the first tap from x 30: B0 30..330, S1 540..880, S5 1520..1900,
@@ -274,7 +253,7 @@ test "floorplan: spacing_right gives the mirrored hand values, 1190 nm from S 7 
     check_equal [floorplan_verdicts $section] {fail pass pass pass fail} verdicts
 }
 
-# ---------------------------------------------------------------- drain spacing
+# Drain spacing
 
 # Place the Y drains D3 and D7 a drain of n and two gates (130 nm each) apart
 foreach {spacing status verdict} {720 0 pass 715 1 fail} {
@@ -290,7 +269,7 @@ foreach {spacing status verdict} {720 0 pass 715 1 fail} {
         }} $spacing $status $verdict]
 }
 
-# ---------------------------------------------------------------- rings without strips
+# Rings without strips
 
 test "floorplan: fill_wide, with no strips, has closed rings of 360 and 420 nm" {
     set description [file join $floorplan_cases fill_wide fill_wide.tcl]
@@ -300,7 +279,7 @@ test "floorplan: fill_wide, with no strips, has closed rings of 360 and 420 nm" 
     check_equal [lrange [floorplan_band $section p] 0 1] {{no strip} nothing} "PMOS strings"
 }
 
-# ---------------------------------------------------------------- inputs
+# Inputs
 
 setup "pick the inputs of the error cases" {
     set inverter_gds [file join $floorplan_tree build gds cohard_inv_1.gds]
@@ -355,7 +334,7 @@ test "floorplan: a limits file without drain_space_min stops the checker naming 
         [list $limits "limit drain_space_min is missing"]
 }
 
-# ---------------------------------------------------------------- patched generator
+# Patched generator
 
 test "floorplan: with every ptap cut moved onto the rail, cohard_inv_1 fails invariants 1 and 4" {
     set layout_folder [floorplan_patched [file join $floorplan_cases ptap_cuts_on_rail.patch]]
@@ -391,7 +370,7 @@ proc floorplan_inverter {patch status} {
         cohard_inv_1 $status]
 }
 
-# ---------------------------------------------------------------- BS limit
+# BS limit
 
 # The unpatched cell puts every source exactly 210 nm from its tap, and each
 # patch moves the left tap of one band 5 nm away from its source
@@ -416,7 +395,7 @@ foreach {band other title} {n p {an NMOS} p n {a PMOS}} {
         }} $band $other]
 }
 
-# ---------------------------------------------------------------- least BS per band
+# Least BS per band
 
 # A tap 5 nm closer to its source gives 205 nm, under Act.b, so the kit's DRC
 # would refuse the cell, but the checker must still measure it. The report
@@ -434,7 +413,7 @@ foreach {band other title} {n p NMOS p n PMOS} {
         }} $band $other]
 }
 
-# ---------------------------------------------------------------- ring width and closure
+# Ring width and closure
 
 # The patches raise the lower edge of the 360 nm inner ptap band by 60 and 65 nm
 foreach {width status verdict verb} {300 0 pass passes 295 1 fail fails} {
@@ -468,7 +447,7 @@ foreach {ring band width place patch} {
         }} $ring $band $width $patch]
 }
 
-# ---------------------------------------------------------------- read-back strings
+# Read-back strings
 
 test "floorplan: a PMOS gate left off the A bar fails invariant 4 and the report shows both strings" {
     set section [floorplan_inverter gate_off_bar.patch 1]
@@ -493,7 +472,7 @@ test "floorplan: a PMOS Y drain joined to the VDD rail fails invariant 4 and the
     check_equal [lindex [floorplan_verdicts $section] 3] fail "invariant 4"
 }
 
-# ---------------------------------------------------------------- planted faults
+# Planted faults
 
 # Copy the whole project without build/ and plant one fault in the copy; returns the copy
 proc floorplan_project {patch} {
@@ -518,7 +497,7 @@ test "floorplan: source_past_bs builds every view in a copy of the project" {
     puts "floorplan: copying the project and planting source_past_bs"
     set fault_copy [floorplan_project [file join $root tests faults source_past_bs.patch]]
     puts "floorplan: make views in the copy"
-    lassign [floorplan_exec $fault_copy make views] status output
+    lassign [run_in $fault_copy make views] status output
     if {$status != 0} {
         error "make views exited $status: [join [lrange [split [string trim $output] \n] end-4 end] { / }]"
     }
@@ -526,7 +505,7 @@ test "floorplan: source_past_bs builds every view in a copy of the project" {
 
 test "floorplan: source_past_bs leaves signoff drc and lvs passing, SIGNOFF PARTIAL" {
     puts "floorplan: signoff drc and lvs in the copy"
-    lassign [floorplan_exec $fault_copy signoff run signoff/cohard.toml --only drc,lvs] status output
+    lassign [run_in $fault_copy signoff run signoff/cohard.toml --only drc,lvs] status output
     set last [lindex [split [string trim $output] \n] end]
     if {![string match "SIGNOFF PARTIAL*" $last]} {
         error "last line '$last' (exit status $status); output: $output"
@@ -548,7 +527,7 @@ test "floorplan: source_past_bs fails invariant 1 in the copy with BS 215 nm for
     puts $channel $output
     close $channel
     set report [file join $floorplan_scratch source_past_bs.md]
-    lassign [floorplan_exec $fault_copy $floorplan_python check/floorplan.py --limits $limits --report $report \
+    lassign [run_in $fault_copy $floorplan_python check/floorplan.py --limits $limits --report $report \
         cohard_inv_1] status output
     check_equal $status 1 "exit status ($output)"
     if {![regexp -line {^floorplan: cohard_inv_1 FAIL \(invariant 1\)$} $output]} {

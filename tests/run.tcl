@@ -13,20 +13,20 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
     cohard-tests-[pid]]
 file mkdir $scratch
 
-set passed 0
-set failed 0
+set test_passes 0
+set test_failures 0
 
 # Run one test body at global level; an error is a failure
 proc test {title body} {
-    global passed failed
+    global test_passes test_failures
     if {[catch {uplevel #0 $body} message]} {
-        incr failed
+        incr test_failures
         puts "FAIL $title"
         foreach line [split $message \n] {
             puts "     $line"
         }
     } else {
-        incr passed
+        incr test_passes
         puts "pass $title"
     }
     flush stdout
@@ -34,13 +34,13 @@ proc test {title body} {
 
 # Run set-up that the tests need; if it fails, stop with one failure
 proc setup {what script} {
-    global passed failed scratch
+    global test_passes test_failures scratch
     if {[catch {uplevel #0 $script} message]} {
-        incr failed
+        incr test_failures
         puts "FAIL setup: $what"
         puts "     $message"
         file delete -force $scratch
-        puts "$passed passed, $failed failed"
+        puts "$test_passes passed, $test_failures failed"
         exit 1
     }
 }
@@ -96,12 +96,37 @@ proc run_script {args} {
     return [list 0 $output]
 }
 
+# Run a command in a folder; returns {exit_status output}
+proc run_in {folder args} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec {*}$args 2>@1} output options]
+    cd $here
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "could not run [lindex $args 0]: $output"
+        }
+        regsub {\n?child process exited abnormally$} $output {} output
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}
+
+# Stop a test that needs a tool the PATH does not hold
+proc need_tool {name} {
+    unset -nocomplain ::auto_execs($name)
+    if {[auto_execok $name] eq ""} {
+        error "$name is not on the PATH, so this test cannot run"
+    }
+}
+
 # um string to integer nm
 proc nm {um} {
     return [expr {round($um * 1000.0)}]
 }
 
-# ---------------------------------------------------------------- rules
+# Rules
 
 setup "read the kit rule file" {
     set kit_path [cohard::rules::kit_json_path]
@@ -173,7 +198,7 @@ test "rules: the resolver script prints the four limits" {
     check_equal $output "bs_max_n 210\nbs_max_p 210\ndrain_space_min 720\nring_width_min 300" output
 }
 
-# ---------------------------------------------------------------- supply benches
+# Supply benches
 
 # Run a supply deck on a stand-in cell, returning its printed figures
 proc run_supply {deck cell stand_in} {
@@ -188,11 +213,13 @@ proc run_supply {deck cell stand_in} {
     puts $channel $text
     puts $channel $body
     close $channel
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        error "ngspice failed on [file tail $stand_in]: [string range $output end-300 end]"
+    need_tool ngspice
+    set failed [catch {exec ngspice -b $path 2>@1} output]
+    if {[regexp -nocase -line {^.*(error|could not find).*$} $output line]} {
+        error "ngspice reported an error on [file tail $stand_in]: [string trim $line]"
     }
-    if {[regexp -nocase {error|could not find} $output]} {
-        error "ngspice reported an error on [file tail $stand_in]"
+    if {$failed} {
+        error "ngspice failed on [file tail $stand_in]: [string range $output end-300 end]"
     }
     set figures {}
     foreach name {idd cap} {
@@ -229,13 +256,31 @@ foreach {deck cell} {char/supply_tap.sp cohard_tap_1 char/supply_fill.sp cohard_
         check_near [dict get $figures idd] 1.2e6 0.001 idd
     }} $deck $cell]
 
-    test "supply: $cell deck fails without the cell" [list apply {{deck cell} {
+    test "supply: $cell deck fails without the cell, as ngspice finds no subcircuit" [list apply {{deck cell} {
         check_error {run_supply [file join $::root $deck] $cell [file join $::cases supply missing.cir]} \
-            [list "ngspice"]
+            [list "ngspice reported an error" "unknown subckt"]
     }} $deck $cell]
 }
 
-# ---------------------------------------------------------------- resolver failures
+# Hide ngspice by running with a PATH of one empty folder
+test "supply: a deck run fails when ngspice is not on the PATH" {
+    set saved $env(PATH)
+    set empty [file join $scratch empty_path]
+    file mkdir $empty
+    set env(PATH) $empty
+    set refused [catch {run_supply [file join $root char supply_tap.sp] cohard_tap_1 \
+        [file join $cases supply capacitor.cir]} message]
+    set env(PATH) $saved
+    unset -nocomplain ::auto_execs(ngspice)
+    if {!$refused} {
+        error "the run passed without ngspice"
+    }
+    if {[string first "ngspice is not on the PATH" $message] < 0} {
+        error "message '$message' does not name the missing tool"
+    }
+}
+
+# Resolver failures
 
 test "resolver: a missing kit file fails naming it" {
     set path [file join $cases no_such_kit.json]
@@ -293,7 +338,7 @@ test "resolver: a missing rules file fails naming it" {
     check_error {cohard::rules::resolve $path $kit} [list $path "missing or unreadable"]
 }
 
-# ---------------------------------------------------------------- max and min
+# Max and min
 
 test "max: the greatest of Act_b 210 and Cnt_a 160 in both orders" {
     check_equal [cohard::rules::evaluate "max(Act_b, Cnt_a)" $kit] 210 "max(Act_b, Cnt_a)"
@@ -310,7 +355,7 @@ test "min: the least of Act_b 210 and Cnt_a 160 in both orders" {
     check_equal [cohard::rules::evaluate "min(Cnt_a, Act_b)" $kit] 160 "min(Cnt_a, Act_b)"
 }
 
-# ---------------------------------------------------------------- template
+# Template
 
 set fits_path [file join $cases kit_template_fits.json]
 set over_path [file join $cases kit_template_one_step_over.json]
@@ -389,7 +434,7 @@ test "template: a kit file without NW_e stops naming NW_e" {
     check_error {cohard::template::ringed $missing} {NW_e}
 }
 
-# ---------------------------------------------------------------- descriptions
+# Descriptions
 
 test "describe: good_inv parses" {
     set description [cohard::describe::load_file [file join $cases good_inv good_inv.tcl]]
@@ -440,7 +485,7 @@ test "describe: bad_missing_schematic fails naming the schematic" {
         [list [file join $cases bad_missing_schematic bad_missing_schematic.cdl] "schematic is missing"]
 }
 
-# ---------------------------------------------------------------- geometry
+# Geometry
 
 setup "load the template for the geometry cases" {
     set templates [cohard::template::load]
@@ -474,7 +519,7 @@ test "geometry: the cut column of a 560 nm finger holds one cut, of a 1120 nm fi
     check_equal [llength [cohard::geometry::cut_rows p 3800 4920]] 3 "1120 nm"
 }
 
-# ---------------------------------------------------------------- routing
+# Routing
 
 # Metal1 rectangles of one net, or shapes of one type, in a built cell
 proc shapes_of {cell type {net ""}} {
@@ -571,6 +616,8 @@ foreach {folder marker reasons} {
     bad_short_drain   {strip p}            {"token 5 is 300 nm long" "least length of 380 nm"}
     bad_wire_net      {wire G}             {"point {n 5} is on net n, not G"}
     bad_pin_net       {pin CO}             {"point {n 5} is on net n, not CO"}
+    bad_wire_on_drain {wire A {n 3}}       {"point {n 3} is on net Y, not A"}
+    bad_pin_on_drain  {pin A}              {"point {n 3} is on net Y, not A"}
     bad_jumper_tracks {jumper n}           {"jumper ends are on different tracks"}
     bad_track_range   {jumper n}           {"channel track 4 is not one of the 3 tracks"}
     bad_join_kind     {join x}             {"token 4 of the p strip is not a D of x"}
@@ -626,10 +673,39 @@ test "routing: a via with no room for a landing either way stops the build" {
         {"here: no room for the Metal1 landing of the via at 1130 2100"}
 }
 
-source [file join $root tests floorplan.tcl]
+# LEF writer
 
-# ---------------------------------------------------------------- end
+# One 480 nm cell with a VSS rail and an input A; A's Metal1 comes from the test
+proc lef_cell {a_shapes} {
+    set shapes [list {m1 0 -120 480 120 VSS} {m1 0 5340 480 5580 VDD} {*}$a_shapes]
+    set labels [list {A m1 100 1000 300 1200 1 signal} {VDD m1 0 5340 480 5580 2 power} \
+        {VSS m1 0 -120 480 120 3 ground}]
+    return [dict create name lef_case width 480 height 5460 ringed 1 shapes $shapes labels $labels]
+}
+
+test "lef: a pin with one Metal1 shape gets one RECT" {
+    set text [cohard::lef::macro [lef_cell {{m1 100 1000 300 1200 A}}] \
+        {A input VDD inout VSS inout} CORE]
+    if {![regexp {PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0.100 1.000 0.300 1.200 ;\n    END\n  END A} $text]} {
+        error "PIN A is not written as expected:\n$text"
+    }
+}
+
+test "lef: the writer refuses a port without a direction" {
+    check_error {cohard::lef::macro [lef_cell {{m1 100 1000 300 1200 A}}] {VDD inout VSS inout} CORE} \
+        {"lef: port A of lef_case has no direction"}
+}
+
+test "lef: the writer refuses a pin without Metal1" {
+    check_error {cohard::lef::macro [lef_cell {}] {A input VDD inout VSS inout} CORE} \
+        {"lef: pin A of lef_case has no Metal1 shape"}
+}
+
+source [file join $root tests floorplan.tcl]
+source [file join $root tests build.tcl]
+
+# Clean up and report
 
 file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+puts "$test_passes passed, $test_failures failed"
+exit [expr {$test_failures > 0}]

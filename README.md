@@ -25,6 +25,7 @@ make test   # runs the tests, which end with a line "N passed, N failed"
 | build/lef/cohard.lef | LEF abstracts of the ringed cells with the site `cohard_site` |
 | build/lef/cohard_nr.lef | LEF abstracts of the unringed variants |
 | build/doc/template.md | the cell stack, written from the kit's rule values |
+| build/limits.txt | the library limits of rules/cohard.rules, resolved on every `make`, which stops when the rules file does not resolve |
 | build/reports/floorplan.md | the floorplan check of every ringed cell: strings declared and read back, BS, same-node drain spacing and ring widths |
 
 `make floorplan` runs the floorplan checker, `check/floorplan.py`, on every ringed cell and fails when a cell breaks one of the library's floorplan invariants (see `doc/rules.md`). `make views-commit` copies the rebuilt LEF, template document and floorplan report over the committed `lef/cohard.lef`, `doc/template.md` and `reports/floorplan.md`, which `signoff` compares with the rebuilt ones in every run. `make signoff-nr` signs the unringed variants with `signoff/cohard_nr.toml`. `make -j` builds the cells side by side, each in its own folder under `build/cells/`.
@@ -78,4 +79,4 @@ The build stops with the file, line and reason on an unknown token, a gate witho
 
 The continuous integration script is `.ci/run`. It runs `make test`, builds every cell, runs the floorplan check, runs `signoff run` on both configurations and prints the pending list and the time of each stage.
 
-The planted faults of `signoff/cohard.toml` are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: `drop_tap` and `source_past_bs` change the generator and must fail the floorplan check, and `swap_p_ci_lvs` swaps P and CI in the layout of cohard_ao21_1 and must fail LVS.
+The planted faults of `signoff/cohard.toml` are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: `drop_tap`, `source_past_bs` and `untied_tap` change the generator and must fail the floorplan check, and `swap_p_ci_lvs` swaps P and CI in the layout of cohard_ao21_1 and must fail LVS.

@@ -1,6 +1,6 @@
 # Library rules
 
-The library's own limits are kept in rules/cohard.rules as expressions of the kit's rule names. The resolver, layout/rules.tcl, reads the kit's values from the PDK's sg13g2_tech_default.json, converts them to integer nanometres and computes each limit. `make floorplan`, which `make` runs, writes the limits to build/limits.txt this way, and the floorplan checker reads them from there. A rule name that the kit file does not hold, a missing or garbled kit file, or an expression that does not parse stops that step with a message. The cell generator does not read rules/cohard.rules, so `make views` alone builds the layouts even when the rules file is garbled. Integers are used because floating point puts 0.16 + 2 x 0.07 above 0.30.
+The library's own limits are kept in rules/cohard.rules as expressions of the kit's rule names. The resolver, layout/rules.tcl, reads the kit's values from the PDK's sg13g2_tech_default.json, converts them to integer nanometres and computes each limit. Every `make` that builds a view runs the resolver once and writes the limits to build/limits.txt, replacing the file only when a value changes. Every layout depends on that file, and the floorplan checker reads the limits from it. A rule name that the kit file does not hold, a missing or garbled kit file, or an expression that does not parse stops the build before any layout is drawn, and the message gives the path of the rules file, the line, the limit and the reason (`.../rules/cohard.rules:4: drain_space_min: unexpected '*'`). Integers are used because floating point puts 0.16 + 2 x 0.07 above 0.30.
 
 | Limit | Expression | Value | Reason |
 |---|---|---|---|
@@ -31,4 +31,5 @@ The checker has these known limits:
 
 - The band windows (y 180 to 1710 nm and 3360 to 5250 nm) and the 5460 nm cell height are written into the checker from doc/template.md. A template that moved the bands without changing the height would be read wrongly without a warning.
 - A port net that carries no label is matched like an internal net, so invariant 4 does not catch a missing port label. LVS does.
+- A ring's contacts are not checked. A ring without cuts passes invariant 3, and its tie is only seen through the B tokens of the strips (the fault untied_tap).
 - Once invariant 4 fails, the figures for invariants 1 and 5 can be wrong. A drain shorted to a supply, for example, turns the sources on that supply into drains in the read string, so they are not measured.
