@@ -20,7 +20,8 @@ setup:
 	@scripts/setup.sh
 
 views: $(CELLS:%=build/gds/%.gds) $(UNRINGED:%=build/gds/%.gds) \
-	$(UNRINGED:%=build/cdl/%.cdl) build/lef/cohard.lef build/lef/cohard_nr.lef build/doc/template.md
+	$(UNRINGED:%=build/cdl/%.cdl) build/verilog/cohard_nr.v build/lef/cohard.lef build/lef/cohard_nr.lef \
+	build/doc/template.md
 
 # Unringed variants, from the same description
 build/gds/%_nr.gds: cells/$$*/$$*.tcl cells/$$*/$$*.cdl $(GENERATOR)
@@ -49,12 +50,17 @@ build/cdl/%_nr.cdl: cells/$$*/$$*.cdl
 	@mkdir -p build/cdl
 	sed -e 's/\<$*\>/$*_nr/g' $< > $@.tmp && mv $@.tmp $@
 
+# Unringed functional models, the ringed ones under the variants' names
+build/verilog/cohard_nr.v: verilog/cohard.v
+	@mkdir -p build/verilog
+	sed -E 's/^module (cohard_[a-z0-9_]+)/module \1_nr/' $< > $@.tmp && mv $@.tmp $@
+
 build/doc/template.md: layout/template.tcl layout/rules.tcl rules/cohard.rules
 	@mkdir -p build/doc
 	tclsh layout/template.tcl "" $@
 
-# Library limits, resolved from the kit's rule values on every make so that a
-# garbled rules file stops the build; the file is replaced only when it changes
+# Library limits, resolved on every make because the kit's rule file lies
+# outside the project; the file is replaced only when a value changes
 build/limits.txt: FORCE
 	@mkdir -p build
 	@tclsh layout/rules.tcl > $@.tmp

@@ -473,9 +473,11 @@ that keeps it open.
        could not fail.
      - low
      - The LEF parser and its tests were removed while drawing
-       ``cohard_xor2_1``. The writer now refuses a port without a direction
-       and a pin without Metal1, and those refusals are tested.
-     - The LEF writer tests in ``make test``, and the lef and rebuilt checks
+       ``cohard_xor2_1``. The reader already refuses a port without a
+       direction, and the writer now refuses a pin without Metal1. Both
+       refusals are tested.
+     - The LEF writer tests and the reader case ``bad_no_direction`` in
+       ``make test``, and the lef and rebuilt checks
        of ``signoff run``.
      - built
    * - C4

@@ -26,9 +26,6 @@ proc cohard::lef::macro {cell directions lef_class} {
         lappend ports [lindex $label 0] [lindex $label 7]
     }
     foreach {net use} $ports {
-        if {![dict exists $directions $net]} {
-            error "lef: port $net of $name has no direction"
-        }
         set direction [dict get $directions $net]
         lappend lines "  PIN $net"
         lappend lines "    DIRECTION [string toupper $direction] ;"

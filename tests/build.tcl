@@ -62,39 +62,35 @@ test "build: the limits file is rewritten only when the limits change" {
 
 # Generator exit status
 
-test "build: the generator exits 1 when COHARD_OUT is not set" {
-    set description [file join $cases good_inv good_inv.tcl]
-    lassign [build_generate [file join $build_scratch no_out] \
-        [list COHARD_DESCRIPTION=$description COHARD_VARIANT=ringed]] status output
-    check_equal $status 1 "exit status"
-    if {[string first "generate: COHARD_OUT is not set" $output] < 0} {
-        error "output lacks the missing variable:\n$output"
-    }
-}
-
-test "build: the generator exits 1 on the variant 'rnged' and writes nothing" {
-    set folder [file join $build_scratch rnged]
-    set description [file join $cases good_inv good_inv.tcl]
-    lassign [build_generate $folder [list COHARD_DESCRIPTION=$description COHARD_VARIANT=rnged \
-        COHARD_OUT=[file join $folder out]]] status output
-    check_equal $status 1 "exit status"
-    if {[string first "variant 'rnged' is neither ringed nor unringed" $output] < 0} {
-        error "output lacks the variant error:\n$output"
-    }
-    if {[file exists [file join $folder out]]} {
-        error "the generator wrote into [file join $folder out]"
-    }
-}
-
-test "build: the generator exits 1 on a description that stops the reader" {
-    set folder [file join $build_scratch wire_on_drain]
-    set description [file join $cases bad_wire_on_drain bad_wire_on_drain.tcl]
-    lassign [build_generate $folder [list COHARD_DESCRIPTION=$description COHARD_VARIANT=ringed \
-        COHARD_OUT=[file join $folder out]]] status output
-    check_equal $status 1 "exit status"
-    if {[string first "point {n 3} is on net Y, not A" $output] < 0} {
-        error "output lacks the reader's reason:\n$output"
-    }
+# Case name, environment past COHARD_OUT and the reason the output must give
+foreach {name settings reason} {
+    no_out        {COHARD_DESCRIPTION=good_inv COHARD_VARIANT=ringed}
+                  {generate: COHARD_OUT is not set}
+    rnged         {COHARD_DESCRIPTION=good_inv COHARD_VARIANT=rnged COHARD_OUT=out}
+                  {variant 'rnged' is neither ringed nor unringed}
+    wire_on_drain {COHARD_DESCRIPTION=bad_wire_on_drain COHARD_VARIANT=ringed COHARD_OUT=out}
+                  {point {n 3} is on net Y, not A}
+} {
+    test "build: the generator exits 1 and writes nothing on $name" [list apply {{name settings reason} {
+        set folder [file join $::build_scratch $name]
+        set environment {}
+        foreach setting $settings {
+            lassign [split $setting =] variable value
+            switch $variable {
+                COHARD_DESCRIPTION {set value [file join $::cases $value $value.tcl]}
+                COHARD_OUT {set value [file join $folder $value]}
+            }
+            lappend environment $variable=$value
+        }
+        lassign [build_generate $folder $environment] status output
+        check_equal $status 1 "exit status"
+        if {[string first $reason $output] < 0} {
+            error "output lacks '$reason':\n$output"
+        }
+        if {[file exists [file join $folder out]]} {
+            error "the generator wrote into [file join $folder out]"
+        }
+    }} $name $settings $reason]
 }
 
 # Makefile

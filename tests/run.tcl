@@ -691,11 +691,6 @@ test "lef: a pin with one Metal1 shape gets one RECT" {
     }
 }
 
-test "lef: the writer refuses a port without a direction" {
-    check_error {cohard::lef::macro [lef_cell {{m1 100 1000 300 1200 A}}] {VDD inout VSS inout} CORE} \
-        {"lef: port A of lef_case has no direction"}
-}
-
 test "lef: the writer refuses a pin without Metal1" {
     check_error {cohard::lef::macro [lef_cell {}] {A input VDD inout VSS inout} CORE} \
         {"lef: pin A of lef_case has no Metal1 shape"}

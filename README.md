@@ -24,6 +24,7 @@ make test   # runs the tests, which end with a line "N passed, N failed"
 | build/gds/NAME.gds, build/mag/NAME.mag | layout of each cell and of its unringed variant NAME_nr |
 | build/lef/cohard.lef | LEF abstracts of the ringed cells with the site `cohard_site` |
 | build/lef/cohard_nr.lef | LEF abstracts of the unringed variants |
+| build/cdl/NAME_nr.cdl, build/verilog/cohard_nr.v | schematics and functional models of the unringed variants, renamed from the ringed ones |
 | build/doc/template.md | the cell stack, written from the kit's rule values |
 | build/limits.txt | the library limits of rules/cohard.rules, resolved on every `make`, which stops when the rules file does not resolve |
 | build/reports/floorplan.md | the floorplan check of every ringed cell: strings declared and read back, BS, same-node drain spacing and ring widths |
