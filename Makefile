@@ -10,11 +10,11 @@ UNRINGED := $(CELLS:%=%_nr)
 GENERATOR := layout/generate.tcl layout/geometry.tcl layout/template.tcl \
 	layout/describe.tcl layout/rules.tcl layout/lef.tcl build/limits.txt
 
-.PHONY: all setup views floorplan views-commit signoff signoff-nr test clean FORCE
+.PHONY: all setup views floorplan views-commit signoff signoff-nr reports second-opinion test clean FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup views floorplan signoff signoff-nr
+all: setup views floorplan signoff second-opinion reports signoff-nr
 
 setup:
 	@scripts/setup.sh
@@ -85,6 +85,13 @@ signoff: views
 
 signoff-nr: views
 	signoff run signoff/cohard_nr.toml
+
+# Critical-charge report and strike check, from the bench runs of the last signoff run
+reports:
+	tclsh char/qcrit_report.tcl report reports/qcrit.md
+
+second-opinion:
+	tclsh char/second_opinion.tcl build/signoff/cohard/spec/qcrit_inv_1/typ_1p20V_25C build/second_opinion
 
 test: setup
 	tclsh tests/run.tcl

@@ -13,7 +13,10 @@ only the requirements and the plan, and simulated schematics in decks of its
 own, which are not kept in the project. Rows C1 to C6 come from a review of
 the project's own checks and readers on the library as landed after its first
 cells, which ran the generator and the tests on copies with one defect each.
-Where a part is not built yet, the row names the row of ``signoff/pending``
+Row Q1 is the measurement of the hardening study. Rows H1 to H10 come from the
+fresh review of that study, whose reviewer saw only the requirements, the plan
+and the change as described, and simulated schematics in its own decks, which
+are not kept in the project. Where a part is not built yet, the row names the row of ``signoff/pending``
 that keeps it open.
 
 .. list-table::
@@ -94,14 +97,14 @@ that keeps it open.
      - high
      - The studies run only as ``[[bench]]`` commands in ``signoff run``.
        Liberty uses one ngspice process per cell and corner, and critical
-       charge one per node and corner with 10 bisection steps. Budgets are set
+       charge one per node and corner with 8 bisection steps. Budgets are set
        for 2 cores and measured with ``taskset -c 0,1`` on a clean clone.
-     - ``reports/ci_time.md`` holds the 2-core stage times (tests, cell
-       builds and signoff runs) of a clean clone of the commit it names. The
-       characterisation, block and study budgets can be measured only when
-       steps 3 to 6 bring those stages. Kept open by ``cohard:liberty:*``,
-       ``library:block:adder4``, ``library:study:energy`` and
-       ``library:study:qcrit``.
+     - ``reports/ci_time.md`` holds the 2-core stage times of a clean clone
+       of the commit it names, with the critical-charge benches inside the
+       signoff stage. The characterisation, block and energy budgets can be
+       measured only when their steps bring those stages. Kept open by
+       ``cohard:liberty:*``, ``library:block:adder4`` and
+       ``library:study:energy``.
      - partly built
    * - 5
      - The unringed variant loses every tap.
@@ -167,16 +170,11 @@ that keeps it open.
        drawn at kit size would land on the pending list, and the energy ratio
        against the kit would mostly measure the widening.
      - medium
-     - The target stands. Restoring paths are sized from this budget in
-       ``doc/floorplans.md``, and energy is also compared with the kit cell of
-       matching drive.
-     - The output inverter of ``cohard_ao21_1`` is sized for 20 fC by the
-       slopes of the hardening section of the architecture. The stacks of
-       both new cells are at the largest finger, and their expected misses
-       are listed with the cost of a further round in ``doc/floorplans.md``.
-       The critical-charge bench and its rows come with the hardening study.
-       Kept open by ``cohard:spec:qcrit_*``, ``library:study:qcrit`` and
-       ``library:study:energy``.
+     - The target stands. The bench sizes every cell, and energy is also
+       compared with the kit cell of matching drive.
+     - The critical-charge rows of ``signoff run`` and ``reports/qcrit.md``.
+       The energy comparison comes with the energy study
+       (``library:study:energy``).
      - partly built
    * - 10
      - A Metal1-only power grid leaves VDD in pieces in the block.
@@ -210,11 +208,13 @@ that keeps it open.
      - high
      - Name the devices that restore each state, confirm each width by
        varying it alone, and take the widths from the bench.
-     - ``doc/floorplans.md`` names the restoring devices of every state of
-       ``cohard_xor2_1`` and ``cohard_ao21_1``. The bench that confirms each
-       width comes with the hardening study. Kept open by
-       ``library:study:qcrit`` and ``cohard:spec:qcrit_*``.
-     - partly built
+     - The sizing round in ``doc/floorplans.md``: every restoring device of
+       the three cells widened alone in ``char/sizing.tcl`` runs of the
+       bench at schematic level, then the chosen set in one run. The
+       inverter's slopes came out at 6.7 fC per um of PMOS and 15 fC per um
+       of NMOS. The critical-charge rows of ``signoff run`` at both corners
+       hold the drawn cells.
+     - built
    * - 13
      - Stacks blow up area and stall the work.
      - A two-device stack needs about twice the width per device, and a
@@ -224,11 +224,13 @@ that keeps it open.
      - At most two devices in series in a restoring path, one sizing round
        per cell, widths and area written down before drawing, and misses
        listed with the cost of a further round.
-     - Both new cells keep to two devices in series. Their widths, areas,
-       expected misses and the cost of a further round are in
-       ``doc/floorplans.md``. The measured round comes with the hardening
-       study (``library:study:qcrit``).
-     - partly built
+     - ``doc/floorplans.md`` holds the round, the widths and the areas. Every
+       restoring path keeps at most two devices in series. The cost showed
+       up as the review foresaw: cohard_ao21_1 grew from 12 to 16 sites
+       (41.93 um2), and the chosen widths of cohard_xor2_1 need about 21
+       sites by their paper plan, against 14. Nodes under the target are
+       printed by CI and kept in ``signoff/pending``.
+     - built
    * - 14
      - A node that can't be upset passes as 128 fC.
      - A tie-high output has only a PMOS drain and stays high, so a bisection
@@ -237,9 +239,13 @@ that keeps it open.
      - Strike a node only through the drains it has in each state, report
        'no upset' for a state with no such drain, and pass 128 fC only where
        the node moved towards the opposite rail.
-     - The critical-charge bench and its separate strike deck, with the
-       hardening study. Kept open by ``library:study:qcrit``.
-     - not built yet
+     - ``char/qcrit.tcl`` strikes a node above 10 % of VDD through its NMOS
+       drains and a node below 90 % through its PMOS drains, writes
+       ``no_upset`` where the node has no such drain, and reports above
+       128 fC only when the node moved half way to the opposite rail. Its
+       tests in ``make test`` run stand-in nodes that are no upset, above
+       128 fC, and unmoved (which must fail).
+     - built
    * - 15
      - The hardening study has no budget of its own.
      - About 230 node and vector pairs at 10 steps and two corners are 4,600
@@ -247,9 +253,10 @@ that keeps it open.
      - medium
      - A 12-minute budget, strikes only in the states that a node's drains
        can upset, and 8 steps (0.5 fC).
-     - ``reports/ci_time.md`` once the study runs in CI. Kept open by
-       ``library:study:qcrit``.
-     - not built yet
+     - ``reports/ci_time.md`` gives the stage times of the run that holds
+       the study and the projection to the first release from the bench's
+       own time per struck state.
+     - built
    * - 16
      - The arcs check does not separate edges or all leakage states.
      - ``signoff`` compares energy only as rise plus fall and only three
@@ -276,10 +283,14 @@ that keeps it open.
        deck simulates one NMOS strike and one PMOS strike, the struck node
        must move toward the opposite rail, and both decks must find the same
        finite critical charge.
-     - The bench and the separate deck come with the hardening study
-       (step 6). Kept open by ``library:study:qcrit`` and
-       ``cohard:spec:qcrit_*``.
-     - not built yet
+     - ``make second-opinion`` in CI runs ``char/strike_inv_1.sp``, written
+       apart from the bench with plain current sources, on the netlist and
+       header of the bench's tt run of cohard_inv_1. Each strike must move Y
+       towards the opposite rail, its linear sweep must find the bench's
+       charge within 0.5 fC, and the integrated charge must equal the set
+       charge within 1 %. The bench's stand-in tests check both strike
+       directions against charges known from C x VDD/2.
+     - built
    * - S2
      - Liberty pin capacitance, internal power and leakage have no
        independent check.
@@ -365,13 +376,10 @@ that keeps it open.
        ``cohard_xor2_1`` drives the load directly and gave 11.9 fC to
        16.8 fC.
      - medium
-     - ``doc/floorplans.md`` says that the slopes are pessimistic for n,
-       names Y as the worst node and gives the options for a further round
-       (more fingers, or an output inverter after an XNOR core). The
-       hardening study sizes both cells from the bench.
-     - The critical-charge rows of both cells. Kept open by
-       ``cohard:spec:qcrit_*`` and ``library:study:qcrit``.
-     - open
+     - The hardening study sized both cells from the bench, not from the
+       slopes (``doc/floorplans.md``).
+     - The critical-charge rows of both cells in ``signoff run``.
+     - built
    * - R6
      - A via landing can come within M1.b of a wire on the next channel
        track.
@@ -446,6 +454,129 @@ that keeps it open.
      - drc of ``signoff run`` on each cell. ``cohard_fa_1`` comes with its
        own step (``library:cell:cohard_fa_1``).
      - open for cohard_fa_1
+   * - Q1
+     - The critical charge of the drawn cells, measured.
+     - The bench's first runs on the extracted cells as first drawn gave, at
+       the slow corner, 17.5 fC for cohard_inv_1, 16 fC for cohard_ao21_1
+       and no value for cohard_xor2_1, whose two NOR stack nodes j1 and j2
+       came out of the extraction without names.
+     - high
+     - One sizing round per cell (``doc/floorplans.md``). The NOR stacks of
+       cohard_xor2_1 share one middle net j, so every drain net has a name.
+     - The qcrit rows of ``signoff run`` at both corners, and
+       ``reports/qcrit.md``, which gives every node at both corners and
+       names the commit of its run. In the run of this change cohard_inv_1
+       holds 20.5 fC and cohard_ao21_1 21 fC at the slow corner (31 fC and
+       28.5 fC at tt). cohard_xor2_1 is not redrawn yet and holds 11.5 fC on
+       Y and 13 fC on k and x at the slow corner, which
+       ``cohard:spec:qcrit_xor2_1`` in ``signoff/pending`` lists with the
+       cost of the chosen widths.
+     - built, cohard_xor2_1 open
+   * - H1
+     - A drain net that the netlist lacks could pass unstruck.
+     - The reviewer renamed the stack node k of a cohard_xor2_1 schematic in
+       its netlist. ngspice made a floating node at 0 V, k has no PMOS drain,
+       and every state read no upset (simulated in the reviewer's own
+       bench).
+     - high
+     - The bench stops unless every drain net is a terminal of a transistor
+       in the netlist, so a net that is missing or held only by wiring
+       capacitors fails.
+     - The bench tests ``a drain net that the netlist lacks`` and ``a drain
+       net that only a wiring capacitor touches`` in ``make test``.
+     - built
+   * - H2
+     - A misnamed output could make every state pass as above 128 fC.
+     - With the flip test pointed at a missing vector, ngspice warned and
+       exited 0, no flip was seen and the moved node passed (simulated).
+     - medium
+     - The bench names the output nets itself, stops on any ngspice line
+       that says a vector is not available or a measure failed, and stops
+       when an output sits between 10 % and 90 % of VDD in any vector.
+     - The bench tests of an output between the rails, of the output levels
+       just inside and past 10 %, and of the log lines that ngspice prints
+       for a missing vector.
+     - built
+   * - H3
+     - The bench reported a charge that had flipped the cell.
+     - The upper end of the last interval flips the output, so a node that
+       upsets at exactly 20 fC passed the row.
+     - medium
+     - The bench reports the lower end, the largest charge that held. The
+       critical charge lies within 0.5 fC above it, so a value of 20 fC
+       means that 20 fC flipped nothing.
+     - The stand-in tests: a threshold of 0.3 fC reports 0 fC and one of
+       127.8 fC reports 127.5 fC. The second opinion compares the largest
+       charge that held in its sweep.
+     - built
+   * - H4
+     - cohard_xor2_1 might miss after extraction with the widths of run c4.
+     - The reviewer's schematic with shared drains gave 19 fC to 20 fC for Y
+       and t at the slow corner, against 21.5 fC without them.
+     - medium
+     - Measure the drawn cell with the bench on its extracted netlist.
+     - The qcrit_xor2_1 row of ``signoff run``. The widths of run c4 are
+       not drawn yet, so the cell as drawn misses (row Q1) and stays in
+       ``signoff/pending``.
+     - open
+   * - H5
+     - CO high of cohard_ao21_1 had 0.5 fC of margin.
+     - The first extracted cell gave 20.5 fC at the slow corner with the
+       inverter PMOS at 2 x 1.04 um.
+     - medium
+     - The inverter PMOS is 2 x 1.08 um, as in cohard_inv_1, within the same
+       16 sites.
+     - The qcrit_ao21_1 row of ``signoff run`` and ``reports/qcrit.md``.
+     - built
+   * - H6
+     - The extracted values had no named run.
+     - Only schematic values were given for the redrawn cohard_inv_1, and
+       the extracted table of cohard_ao21_1 named no run.
+     - medium
+     - ``reports/qcrit.md`` is written by ``make reports`` from a whole
+       ``signoff run`` and names its commit.
+     - ``reports/qcrit.md``.
+     - built
+   * - H7
+     - The bench's time step was not stated.
+     - A 10 ps largest step moved results up by one 0.5 fC step, and the
+       injected charge integrated 2.7 % high (simulated).
+     - low
+     - Every transient runs with a largest step of 1 ps, and the 128 fC
+       strike of every state is integrated in the same run, which stops the
+       bench when it is more than 1 % off.
+     - The bench tests of a strike integrating just past 1 % off, in both
+       directions.
+     - built
+   * - H8
+     - The energy cost of the sizing round was not stated.
+     - The reviewer's schematic decks gave 12 %, 24 % and 37 % more energy
+       per output edge for cohard_inv_1, cohard_ao21_1 and cohard_xor2_1.
+     - medium
+     - ``doc/floorplans.md`` states the cost next to the widths. The energy
+       study measures it on the extracted cells.
+     - The energy rows, with the energy study (``library:study:energy``).
+     - open
+   * - H9
+     - The sizing record left out combined runs.
+     - Runs c1 and c2 of cohard_ao21_1 and c1 to c3 of cohard_xor2_1 were not
+       listed, and a series path gains more from both devices than the sum
+       of each alone.
+     - low
+     - ``doc/floorplans.md`` lists every combined run and the series-path
+       gain.
+     - ``doc/floorplans.md``.
+     - built
+   * - H10
+     - The second opinion covers only the inverter at tt.
+     - Stack nodes, the 10 % and 90 % classification and the slow corner
+       have no separately written check.
+     - low
+     - None in this change. The reviewer's own bench agreed within one step
+       on the stack node m of cohard_ao21_1 at the slow corner, and on every
+       state that it reproduced.
+     - Not covered by a project test.
+     - open
    * - C1
      - Nothing checked that a tap ties its well.
      - A generator that draws no ntap cut leaves the NWell of

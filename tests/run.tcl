@@ -698,6 +698,9 @@ test "lef: the writer refuses a pin without Metal1" {
 
 source [file join $root tests floorplan.tcl]
 source [file join $root tests build.tcl]
+source [file join $root tests qcrit.tcl]
+source [file join $root tests qcrit_report.tcl]
+source [file join $root tests second_opinion.tcl]
 
 # Clean up and report
 

@@ -1,13 +1,13 @@
 * cohard_xor2_1
 .SUBCKT cohard_xor2_1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
-* NOR2 t = !(A | B); its pull-up stack is doubled, so t is joined by two PMOS
+* NOR2 t = !(A | B); its pull-up stack is doubled around one middle net j, so t is joined by two PMOS
 MN1 t A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MN2 t B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MP1 j1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP2 t B j1 VDD sg13_lv_pmos w=1.12u l=0.13u
-MP3 j2 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP4 t B j2 VDD sg13_lv_pmos w=1.12u l=0.13u
+MP1 j A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP2 t B j VDD sg13_lv_pmos w=1.12u l=0.13u
+MP3 j A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP4 t B j VDD sg13_lv_pmos w=1.12u l=0.13u
 * AOI21 Y = !(A & B | t)
 MN3 Y A k VSS sg13_lv_nmos w=0.74u l=0.13u
 MN4 k B VSS VSS sg13_lv_nmos w=0.74u l=0.13u

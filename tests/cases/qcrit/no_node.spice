@@ -1,0 +1,7 @@
+* stand-in without the drain net s
+.subckt qcrit_standin A Y VDD VSS
+Rhold Y VDD 1g
+Cnode Y VSS 20f
+Mdrain_y Y VDD VDD VDD standin_off_p
+.model standin_off_p pmos level=1 vto=-5
+.ends

@@ -1,0 +1,11 @@
+* stand-in node, 1 pF, which 128 fC moves by only 0.128 V
+.subckt qcrit_standin A Y VDD VSS
+Rhold s VDD 1g
+Cnode s VSS 1p
+Ebuffer Y VSS s VSS 1
+* Off transistors, so that s and Y are device terminals as in an extracted cell
+Mdrain_s s VSS VSS VSS standin_off_n
+Mdrain_y Y VDD VDD VDD standin_off_p
+.model standin_off_n nmos level=1 vto=5
+.model standin_off_p pmos level=1 vto=-5
+.ends

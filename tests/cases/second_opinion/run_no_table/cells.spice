@@ -1,0 +1,1 @@
+* stand-in netlist, the fake ngspice does not read it

@@ -1,0 +1,1 @@
+* stand-in header, the fake ngspice does not read it

@@ -37,7 +37,7 @@ make test   # runs the tests, which end with a line "N passed, N failed"
 |---|---|---|
 | cohard_inv_1 | Y = !A | 2.40 x 5.46 |
 | cohard_xor2_1 | Y = A ^ B | 6.72 x 5.46 |
-| cohard_ao21_1 | CO = G \| (P & CI), CI the fast input | 5.76 x 5.46 |
+| cohard_ao21_1 | CO = G \| (P & CI), CI the fast input | 7.68 x 5.46 |
 | cohard_tap_1 | well and substrate ties, row end | 0.48 x 5.46 |
 | cohard_fill_1 | rings only | 0.48 x 5.46 |
 
@@ -49,13 +49,13 @@ A cell is a folder `cells/NAME/` with a description `NAME.tcl` and a schematic `
 
 ```
 cell cohard_inv_1 -sites 5
-strip n {B:VSS S:VSS G:A:560 D:Y G:A:560 S:VSS B:VSS}
-strip p {B:VDD S:VDD G:A:840 D:Y G:A:840 S:VDD B:VDD}
-contact A n -site 1
-contact A p -site 1
-wire A {n -site 1} {p -site 1}
+strip n {B:VSS S:VSS G:A:620 D:Y G:A:620 S:VSS B:VSS}
+strip p {B:VDD S:VDD G:A:1080 D:Y G:A:1080 S:VDD B:VDD}
+contact A n -x 480
+contact A p -x 480
+wire A {n -x 480} {p -x 480}
 wire Y {n 3} {p 3}
-pin A {n -site 1}
+pin A {n -x 480}
 pin Y {n 3}
 ```
 
@@ -74,10 +74,24 @@ A point is a diffusion column `{n|p TOKEN}` (tokens counted from 0), a gate cont
 
 The build stops with the file, line and reason on an unknown token, a gate without a width, a token drawn shorter than its least length, a strip that starts or ends on D, a D net joined by an odd number of transistors in a band, a tap or source on the wrong supply, a net that the schematic lacks, a wire, jumper or pin whose point lies on another net, a contact whose poly bar would touch another gate, or a join that would cross a source. Add the new cell to `CELLS` in the Makefile and to `signoff/cohard.toml`.
 
+## Critical charge
+
+Every drain node of a logic cell must hold a strike of 20 fC at both corners. The bench `char/qcrit.tcl` measures it inside `signoff run`, once for each logic cell and corner (the `[[bench]]` entries named `qcrit_*` in `signoff/cohard.toml`), on the extracted netlist that `signoff` hands it. For every net that carries a D token in the description, it runs one ngspice process, which steps through every input vector. A node above 10 % of VDD is struck through its NMOS drains and a node below 90 % of VDD through its PMOS drains, so a node between the rails is struck both ways, with a double-exponential current of 5 ps and 50 ps time constants. The search starts at 128 fC and bisects 8 times, down to 0.5 fC, for the least charge that drives an output across VDD/2 with 4 fF on it. A state that has no drain of the kind it calls for is reported as no upset. Where 128 fC flips nothing, the bench reports above 128 fC only if the node itself moved half way to the opposite rail, and fails otherwise. It prints `min_fc` for the specification row and writes every state to `qcrit.tsv` in its run folder.
+
+After a `signoff run`, two more targets read those runs:
+
+| Command | What it does |
+|---|---|
+| `make reports` | writes `reports/qcrit.md` with every node's critical charge at both corners, the worst vector and the same-node drain spacing from the floorplan report |
+| `make second-opinion` | runs the separately written deck `char/strike_inv_1.sp`, a linear sweep of one NMOS-drain and one PMOS-drain strike on cohard_inv_1 at tt, and fails unless each strike moves Y towards the opposite rail, finds the bench's charge within 0.5 fC and integrates to the set charge within 1 % |
+| `tclsh char/qcrit_report.tcl below 20` | lists the nodes under the target, which CI prints |
+
+`tclsh char/sizing.tcl CELL TAG DEVICE=WIDTH ...` runs the bench on a copy of a schematic with some widths changed, which is how the cells were sized (`doc/floorplans.md`). The transistor models carry no substrate or well potential, so the rings enter the simulation only through their extracted capacitance.
+
 ## Sign-off and open items
 
 `signoff/cohard.toml` includes the locked specification `signoff/cohard.limits.toml`, which holds the corners and the rows for critical charge, energy and carry lead. Both locked files are copies of the project's shared lock and must not be edited. The pending list `signoff/pending` holds every item that is not met yet, and every cell, study and fault of the plan that is not built yet. CI prints it at the end of every run, and no release is cut while it holds a row.
 
-The continuous integration script is `.ci/run`. It runs `make test`, builds every cell, runs the floorplan check, runs `signoff run` on both configurations and prints the pending list and the time of each stage.
+The continuous integration script is `.ci/run`. It runs `make test`, builds every cell, runs the floorplan check, runs `signoff run` on both configurations, `make second-opinion` and `make reports`, and prints the pending list, the nodes under the critical-charge target and the time of each stage.
 
 The planted faults of `signoff/cohard.toml` are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: `drop_tap`, `source_past_bs` and `untied_tap` change the generator and must fail the floorplan check, and `swap_p_ci_lvs` swaps P and CI in the layout of cohard_ao21_1 and must fail LVS.

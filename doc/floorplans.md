@@ -34,25 +34,47 @@ The unringed variant of a cell that routes on channel tracks keeps a channel of 
 
 ## Sizing for the critical-charge target
 
-The hardening study holds every drain node to 20 fC at both corners with a 4 fF load. The bench that measures it is not built yet, so no strike was simulated on cohard_xor2_1 or cohard_ao21_1, and the hardening study resizes every cell from its own runs. Until then the widths come from the slow-corner points that the cohard architecture gives in its section Hardening study, measured on extracted inverters.
+Every drain node must hold 20 fC at both corners with a 4 fF load, and the critical-charge bench (`char/qcrit.tcl`) decides the widths. An NMOS-drain strike hits a high node, which the PMOS network restores, and a PMOS-drain strike hits a low node, which the NMOS network restores. The slow corner (ss, 1.08 V, 125 C) sets every width. Each cell was sized in one round at schematic level, with at most two devices in series in a restoring path. First each restoring device was widened alone from the cell as drawn before this round (commit cb0555b), then the chosen set was run once more as a whole. You can repeat a run with
 
-| Strike | Restored by | Points at the slow corner | Slope |
+    tclsh char/sizing.tcl CELL TAG DEVICE=WIDTH ...
+
+which writes a copy of the schematic with those widths under `build/sizing/`, runs `signoff sim --schematic` with the bench at both corners and prints every struck state. The tables give the least charge of the states that each device restores, at the slow corner.
+
+| Cell | Run | Widths changed (each device of the CDL) | Worst state it restores |
 |---|---|---|---|
-| NMOS drain, node high | PMOS | 12.8 fC at 1.12 um (sg13g2_inv_1), 17.3 fC at 1.68 um (cohard_inv_1) | 8.0 fC per um |
-| PMOS drain, node low | NMOS | 14.9 fC at 0.74 um, 19.9 fC at 1.12 um | 13.2 fC per um |
+| cohard_inv_1 | base | none (NMOS 2 x 0.56 um, PMOS 2 x 0.84 um) | Y high 17.5 fC, Y low 20 fC |
+| cohard_inv_1 | p0920, p1000, p1120 | MP1, MP2 at 0.92, 1.00, 1.12 um | Y high 18.5, 20, 21.5 fC |
+| cohard_inv_1 | n0600, n0650, n0740 | MN1, MN2 at 0.60, 0.65, 0.74 um | Y low 21, 22.5, 25.5 fC |
+| cohard_inv_1 | final | MP1, MP2 1.08 um, MN1, MN2 0.62 um | Y high 21 fC, Y low 22 fC |
+| cohard_ao21_1 | base | none | n high 15.5 fC (G=0, P=1, CI=0), m 16.5 fC, n low 16 fC (G=0, P=1, CI=1), CO 21.5 fC |
+| cohard_ao21_1 | pci1680, pci2240 | MP3, MP4 (P, CI) at 1.68, 2.24 um | n high 18.5, 21.5 fC, m 19.5, 22.5 fC |
+| cohard_ao21_1 | g1680 | MP1, MP2 (G) at 1.68 um | n high 16.5 fC, m 17.5 fC |
+| cohard_ao21_1 | stack1110, stack1480 | MN2, MN3 (CI, P) at 1.11, 1.48 um | n low 21, 25.5 fC |
+| cohard_ao21_1 | c1, c2, c3 | MP3, MP4 2.24 um, MN2, MN3 at 1.20, 1.11, 1.12 um | least state 21 fC (CO high) in all three, n high 21.5 fC, n low at least 22.5 fC |
+| cohard_xor2_1 | base | none | Y high 13 fC (A and B differ), Y low 12 fC (A=B=1) and 17 fC (A=B=0), k 14 fC, x 14.5 fC, t 20 fC |
+| cohard_xor2_1 | ab1680, ab2240 | MP5, MP6 (A, B) at 1.68, 2.24 um | Y high 14.5, 15.5 fC |
+| cohard_xor2_1 | t1680 | MP7, MP8 (t) at 1.68 um | Y high 15.5 fC |
+| cohard_xor2_1 | stack1110, stack1480 | MN3, MN4 (A, B) at 1.11, 1.48 um | Y low (A=B=1) 16, 20 fC, x 18.5, 22.5 fC |
+| cohard_xor2_1 | mn5_1110 | MN5 (t) at 1.11 um | Y low (A=B=0) 23.5 fC |
+| cohard_xor2_1 | nor1680 | MP1 to MP4 (NOR) at 1.68 um | t high 26.5 fC |
+| cohard_xor2_1 | c2 | MP5, MP6 2.24 um, MN3, MN4 1.48 um, MN5 1.11 um | Y high 16.5 fC, k 18.5 fC |
+| cohard_xor2_1 | c1, c4, c5 | as c2 (MN5 1.12 um in c4 and c5), with MP7, MP8 at 1.68, 1.96, 2.24 um | Y high 20, 21.5, 23 fC, Y low and t at least 21 fC |
+| cohard_xor2_1 | c3 | MP5, MP6 3.36 um, MP7, MP8 2.24 um, MN3, MN4 1.48 um, MN5 1.11 um | least state 21.5 fC (Y low, A=B=1) |
 
-A node restored through a two-device stack is taken at the series width W1 W2 / (W1 + W2), so a stack needs about twice the width per device. A single restoring device then needs about 2.0 um of PMOS and 1.15 um of NMOS for 20 fC. The estimates below extend these lines, which were measured only between the two points, and they ignore the differences in node capacitance, so they are estimates to be replaced by the bench.
+These runs were made while the bench still reported the upper end of its last 0.5 fC interval, the least charge that flipped an output. It now reports the lower end, the largest charge that held (row H3 of the design review), so each value above is 0.5 fC higher than the bench gives today for the same circuit.
 
-cohard_inv_1 was sized earlier at 1.5 times sg13g2_inv_1 per restoring path (NMOS 2 x 0.56 um, PMOS 2 x 0.84 um). The architecture's measurement puts it at 17.3 fC and 19.9 fC at the slow corner, under the target, and the hardening study resizes it.
+At the slow corner the PMOS of the inverter gives about 6.7 fC per um of total width and the NMOS about 15 fC per um, close to the 8 and 13 fC per um that the extracted inverters of the first landing suggested. In cohard_ao21_1 the P and CI devices, not the G pair, set the high state of n, because G is twice as wide already (the G pair at 3.36 um gained 1 fC, the P and CI devices at 2.24 um gained 6 fC). In cohard_xor2_1 the high state of Y needs both the A and B devices and the t pair widened, and its low states need the A and B stack and the t device. The devices of a series path add up to more than their single gains: A and B at 2.24 um gained 2.5 fC alone and the t pair at 1.68 um 2.5 fC alone, but both together (c1) gained 7 fC. The NOR node t meets the target as drawn. The runs at tt gave at least 29 fC for every state of the chosen sets.
+
+The chosen widths are those of the runs final, c3 and c4. cohard_inv_1 and cohard_ao21_1 are drawn with them. cohard_xor2_1 is not redrawn yet and keeps its first widths, so three of its nodes miss the target (see its section). The devices that the round adds make cohard_ao21_1 much larger than before, and cohard_xor2_1 will grow in the same way. They also cost energy, the library's figure of merit. The fresh review of this change simulated the schematics before and after the round in decks of its own (tt, 1.2 V, 4 fF, 50 ps input), which are not kept in the project, and found the largest energy per output edge up by 12 % for cohard_inv_1 (12.2 fJ to 13.6 fJ), 24 % for cohard_ao21_1 (20.3 fJ to 25.2 fJ) and 37 % for cohard_xor2_1 (21.5 fJ to 29.4 fJ). The input charge of P and CI of cohard_ao21_1 rises from 4.4 fC to 8.0 fC per edge, which the cell that drives the carry pays. The energy study measures these on the extracted cells.
 
 ## cohard_inv_1
 
 | Band | String | Nets | Gates |
 |---|---|---|---|
-| NMOS | B S G D G S B | VSS VSS A Y A VSS VSS | 2 x 0.56 um = 1.12 um (1.51 x 0.74 um) |
-| PMOS | B S G D G S B | VDD VDD A Y A VDD VDD | 2 x 0.84 um = 1.68 um (1.50 x 1.12 um) |
+| NMOS | B S G D G S B | VSS VSS A Y A VSS VSS | 2 x 0.62 um = 1.24 um (1.68 x 0.74 um) |
+| PMOS | B S G D G S B | VDD VDD A Y A VDD VDD | 2 x 1.08 um = 2.16 um (1.93 x 1.12 um) |
 
-The single inverter finger is split in two, so the output Y is joined by two transistors in each band and the strings end on taps, as in the multi-finger GGNMOS floorplans of the layout-parameter study (Influence of layout parameters on snapback characteristic for a gate-grounded NMOS device in 0.13-um silicide CMOS technology, sections 3.5 and 4.4). The cell is 5 sites (2.40 um) wide. The drain column of Y lies on the centre of site 2 (1.20 um), and the gate contacts of A on the centre of site 1 (0.72 um), above and below the left source.
+The single inverter finger is split in two, so the output Y is joined by two transistors in each band and the strings end on taps, as in the multi-finger GGNMOS floorplans of the layout-parameter study (Influence of layout parameters on snapback characteristic for a gate-grounded NMOS device in 0.13-um silicide CMOS technology, sections 3.5 and 4.4). The widths come from the sizing round above (run final). In the `signoff run` of this change the extracted cell holds 20.5 fC with Y high and 21.5 fC with Y low at the slow corner, and 31 fC and 34.5 fC at tt. The cell stays 5 sites (2.40 um x 5.46 um = 13.10 um2, sg13g2_inv_1 is 0.96 um x 3.78 um = 3.63 um2). The drain column of Y lies on the centre of site 2 (1.20 um). The gate contacts and the vertical wire of A lie at 0.48 um, left of the left source column, so A runs 460 nm from Y across the channel. At 0.72 um, as first drawn, the two wires stood 220 nm apart, and the extraction gave 0.46 fF from A to Y, against 0.23 fF now.
 
 Paper check against the library limits:
 
@@ -67,37 +89,53 @@ Paper check against the library limits:
 
 ## cohard_ao21_1
 
-CO = G | (P & CI), built as an AOI21 with output n followed by an inverter. In the NMOS stack CI sits next to n (n, CI, m, P, VSS), so a late carry only has to discharge n, and G pulls n down on its own.
+CO = G | (P & CI), built as an AOI21 with output n followed by an inverter. In the NMOS stacks CI sits next to n (n, CI, m, P, VSS), so a late carry only has to discharge n, and G pulls n down on its own.
 
 | Band | String | Nets |
 |---|---|---|
-| NMOS | B S G D G D G S B S G D G S B | VSS VSS P m CI n G VSS VSS VSS n CO n VSS VSS |
-| PMOS | B S G D G D G D G S B S G D G S B | VDD VDD G x P n CI x G VDD VDD VDD n CO n VDD VDD |
+| NMOS | B S G D G D G D G S B S G D G S B S G D G S B | VSS VSS P m CI n CI m P VSS VSS VSS G n G VSS VSS VSS n CO n VSS VSS |
+| PMOS | B S G D G D G D G D G D G S B S G D G S B | VDD VDD G x CI n CI x P n P x G VDD VDD VDD n CO n VDD VDD |
 
-The pull-up follows the architecture: G, split into two fingers, runs from VDD to x, and P and CI run in parallel from x to n. The two x drains are joined on the rail side, and the middle drain n is drawn 460 nm long, so the x drains lie exactly drain_space_min apart. A pull-up with P and CI at the ends and G split around n routes with one jumper less, but with G on, its x node hangs on n, and the fresh review of this change measured a carry lead of only 4.96 % for it at the slow corner in its own schematic decks, against 6.5 % for this order.
+The pull-down holds two CI and P stacks that share the n drain between their CI fingers. Their m drains are joined on the rail side, so m stays one net, and n is drawn 460 nm long, so the m drains lie exactly drain_space_min apart. G is split into two fingers around a second n drain in a run of its own, because one run takes one width and n must be joined by an even number of transistors. In the pull-up, G runs from VDD to x at both ends of the run, CI takes the two fingers around the first n drain and P the two around the second, and the three x drains are joined on the rail side. G stays next to VDD, because with G next to n the x node hangs on n whenever G is on, which the earlier review found to cost carry lead (4.96 % against 6.5 % at the slow corner in its schematic decks).
 
 | Device | Width | Restores |
 |---|---|---|
-| NMOS G | 0.74 um | n low (when G is 1) |
-| NMOS CI, P | 0.74 um each, in series | n low (when P and CI are 1) |
-| PMOS G | 2 x 1.12 um | n high, with P or CI in series |
-| PMOS P, CI | 1.12 um each, in parallel | n high, with G in series |
+| NMOS G | 2 x 0.37 um = 0.74 um | n low (when G is 1) |
+| NMOS CI, P | 2 x 0.59 um = 1.18 um each, in series | n low (when P and CI are 1) |
+| PMOS G | 2 x 1.12 um = 2.24 um | n high, with P or CI in series |
+| PMOS P, CI | 2 x 1.12 um = 2.24 um each, in parallel | n high, with G in series |
 | NMOS inverter | 2 x 0.58 um = 1.16 um | CO low |
-| PMOS inverter | 2 x 1.04 um = 2.08 um | CO high |
+| PMOS inverter | 2 x 1.08 um = 2.16 um | CO high |
 
-The inverter is sized for the target: 20.5 fC (CO high) and 20.4 fC (CO low) by the slopes above. Every AOI device is at the largest finger of its band and appears once in the strip, except G. The node n is then estimated at 9.8 fC when it is high and only P or CI conducts (1.12 um in series with 2.24 um), 14.9 fC when it is low with G alone and 10.0 fC with the P and CI stack. These estimates ignore that n also carries the 3.24 um of inverter gate and reaches CO only through the inverter. The fresh review of this change simulated the schematic at the slow corner in its own decks and found 15.2 fC for the worst state of n in this order, so the misses there are smaller than the slopes say. A further round would add a second pull-up run for P and CI, with x joined across the channel, and a second pull-down run for the stack, about 8 more sites and more than twice the gate capacitance of the AOI stage, against energy, which is the library's figure of merit. The hardening study decides it from the bench.
+The widths are those of run c3 above, with two changes. The NMOS CI and P fingers are 0.59 um instead of 0.56 um, and the PMOS of the inverter is 2 x 1.08 um, as in cohard_inv_1, instead of 2 x 1.04 um, because the fresh review of this change found CO high only 0.5 fC above the target in the first extracted cell (row H5 of the design review). The join of m passes under the n drain column of the stacks, whose cut must then clear the join by M1.b. In the unringed variant the NMOS strip starts 50 nm lower, and a 0.56 um finger leaves no room for a cut there, so 0.59 um is the least finger that builds both variants.
 
-The cell is 12 sites (5.76 um x 5.46 um = 31.45 um2, sg13g2_a21o_1 is 3.36 um x 3.78 um = 12.70 um2). The inverter runs of both bands are lined up, so CO and the inverter input drop straight through the channel. CI and G cross the channel straight, and P with a Metal1 jog on channel track 2. The outer G finger reaches the inner one on a Metal2 jumper on channel track 3, and n crosses CI and G to the inverter's gate contacts on a Metal2 jumper on channel track 1.
+The extracted cell, measured by the bench in the `signoff run` of this change, holds these charges. Each is the largest charge that held in the node's worst state, and `reports/qcrit.md` gives every node and names the commit of the run that wrote it. Every state of every node meets the 20 fC target, with 1 fC to spare at the slow corner.
 
-The NMOS drain n is drawn 1.10 um long, so that the NMOS CI contact sits between n and G, under the PMOS one, and the CI wire runs 320 nm from the n wire. The coupling of CI onto n delays n exactly when CI switches, so it eats into the carry lead, while the coupling of P onto n adds to it. The carry-lead bench of the characterisation step measures the lead on the extracted cell.
+| Node | Worst state at the slow corner | Slow | Typical |
+|---|---|---|---|
+| n high | G=0, P=1, CI=0 | 21 fC | 28.5 fC |
+| n low | G=0, P=1, CI=1 | 22 fC | 31 fC |
+| m high | G=0, P=0, CI=1 | 22.5 fC | 30 fC |
+| x low | G=1, P=0, CI=0 | 26.5 fC | 36.5 fC |
+| CO high | G=1, P=0, CI=0 | 21 fC | 31.5 fC |
+| CO low | G=0, P=0, CI=0 | 21 fC | 34 fC |
+
+The cell is 16 sites (7.68 um x 5.46 um = 41.93 um2, 3.3 times sg13g2_a21o_1 at 3.36 um x 3.78 um = 12.70 um2). The NMOS strip sets the width. The unringed variant keeps three channel tracks and is 7.68 um x 5.04 um.
+
+The channel needs three Metal2 jumpers. A search over the orders of the runs, of the pull-up fingers and of the gate contact sides, run while the cell was drawn and not kept in the project, found no arrangement with fewer. The two G fingers of the pull-up enclose its n drains, so one of them must cross, and the two P fingers of the pull-down lie on both sides of the CI contact, so P must cross CI. With the pull-up order P, CI, CI, P between the x drains, the CI contact lies between the two n drains as well, and four jumpers are needed. CI, P, G, the inverter input and CO cross the channel straight. The left P finger reaches the P wire on a jumper on channel track 1, the left G finger reaches the G wire on a jumper on channel track 3, and n runs from the stack drains to the inverter input on a jumper on channel track 2. The middle ntap of the PMOS strip is drawn 1.07 um long, so the inverter runs of both bands line up.
+
+CI crosses at 1.34 um, at the left of the AOI, with its gate contacts left of the n drains. The first m drain is drawn 480 nm long and the first x drain 570 nm, so the CI wire runs 210 nm from the NMOS n wire and 300 nm from the PMOS one. The NMOS strip then fills its 16 sites, and a longer PMOS drain would push the PMOS G contact right of the NMOS one, which must stay left of the n drain of the G run for G to cross straight. The n wires of both bands turn right on channel tracks 1 and 3 as soon as they leave the gate contact rows, so CI runs beside n only between a contact row and its nearest track. The extraction gives 0.33 fF of wiring capacitance from CI to n, against 0.30 fF in the 12-site cell, whose CI had one finger in each band. The coupling of CI onto n delays n exactly when CI switches, so it eats into the carry lead, while the coupling of P onto n (0.65 fF, against 0.38 fF before) adds to it. The carry-lead bench of the characterisation step measures the lead on the extracted cell.
 
 | Limit | Value | cohard_ao21_1 |
 |---|---|---|
 | bs_max_n, bs_max_p | 210 nm | every source 210 nm from its tap |
-| drain_space_min | 720 nm | x drains 720 nm apart (1.46 um to 2.18 um), every other D net has one drain per band |
+| drain_space_min | 720 nm | NMOS: m drains 720 nm apart (1.49 um to 2.21 um), n drains 2.17 um apart; PMOS: x drains 720 nm apart (1.58 um to 2.30 um and 2.76 um to 3.48 um), n drains 720 nm apart (2.17 um to 2.89 um) |
 | ring_width_min | 300 nm | narrowest ring diffusion 360 nm |
-| even degree | | NMOS: m 2, n 2, CO 2; PMOS: x 4, n 2, CO 2 |
+| largest finger | 740 nm, 1120 nm | NMOS 590 nm, PMOS 1120 nm |
+| even degree | | NMOS: m 4, n 4, CO 2; PMOS: x 6, n 4, CO 2 |
 | strip ends | | both strips start and end on B |
+| site count | | NMOS strip 7.56 um with the least lengths (PMOS 6.74 um), so 16 sites of 0.48 um |
+| area | | 7.68 um x 5.46 um = 41.93 um2 |
 
 ## cohard_xor2_1
 
@@ -106,9 +144,9 @@ Y = A ^ B, built as in sg13g2_xor2_1: t = NOR2(A, B) and Y = AOI21(A & B, t). It
 | Band | String | Nets |
 |---|---|---|
 | NMOS | B S G D G S B S G D G D G S B | VSS VSS A t B VSS VSS VSS B k A Y t VSS VSS |
-| PMOS | B S G D G D G D G S B S G D G D G D G S B | VDD VDD A j1 B t B j2 A VDD VDD VDD A x t Y t x B VDD VDD |
+| PMOS | B S G D G D G D G S B S G D G D G D G S B | VDD VDD A j B t B j A VDD VDD VDD A x t Y t x B VDD VDD |
 
-The NOR pull-up stacks are separate (j1 and j2 are separate nets), because both stacks see the same inputs. The AOI's x drains are joined on the rail side and Y is drawn 460 nm long. In the NMOS strip the first source (0.85 um) and the middle ptap (0.825 um) are drawn long, so that t and Y drop straight through the channel.
+The two NOR pull-up stacks share their middle net j, whose drains are joined on the rail side like the AOI's x drains. As two separate nets j1 and j2 they could be swapped without changing the circuit, so the extraction left both without names and the critical-charge bench could not strike them. By symmetry both nets sit at the same voltage, so the join changes little else. The t drain between the j drains is drawn 460 nm long for drain_space_min, and Y between the x drains likewise. In the NMOS strip the first source (0.85 um) and the middle ptap (0.835 um) are drawn long, so that t and Y drop straight through the channel.
 
 | Device | Width | Restores |
 |---|---|---|
@@ -119,16 +157,16 @@ The NOR pull-up stacks are separate (j1 and j2 are separate nets), because both 
 | PMOS A, B (AOI) | 1.12 um each, in parallel | Y high, with t in series |
 | PMOS t | 2 x 1.12 um | Y high, with A or B in series |
 
-Every device is at the largest finger of its band. By the slopes above, Y is estimated at 9.8 fC when high, 14.9 fC when low with t alone and 10.0 fC when low through the A and B stack, and t at 12.8 fC when high and 14.9 fC when low with one input high. All of these states are expected to miss the target. Y drives the load directly, so it is the worst node of the two cells: the fresh review's schematic decks gave 12.9 fC, 11.9 fC and 16.8 fC for its three states at the slow corner (9.7 fC, 11.1 fC and 16.4 fC for sg13g2_xor2_1). A further round costs about as much as for cohard_ao21_1, or an output inverter after an XNOR core, which the hardening study weighs.
+These are still the first widths. The sizing round chose run c4 (A and B of the AOI pull-up 2 x 1.12 um each, t of the pull-up four fingers of 0.98 um, A and B of the AOI pull-down 2 x 0.74 um each, t of the pull-down 2 x 0.56 um), which gave at least 21.5 fC on every node at schematic level, and a paper plan of about 21 sites (10.08 um x 5.46 um = 55.0 um2). That layout was not finished in this round. The search for an order of its runs and gate contacts that routes in the three channel tracks with short Metal2 jumpers had found none when the round closed. Until it is drawn, Y, k and x miss the target, as `reports/qcrit.md` and `signoff/pending` say. The measured values at the slow corner are 11.5 fC for Y (A=B=1, restored by the A and B stack), 13 fC for k and for x, and 20 fC for t. The further round costs 7 more sites, about 37 % more energy per output edge (row H8 of the design review) and twice the input capacitance on A and B.
 
 The cell is 14 sites (6.72 um x 5.46 um = 36.69 um2, sg13g2_xor2_1 is 3.84 um x 3.78 um = 14.52 um2). A, B and t each cross the channel once on Metal2 jumpers on channel tracks 2, 1 and 3, and the second A contact (the bar over the middle tap, which joins the NOR's right A finger to the AOI's A finger) reaches the NMOS AOI A gate by a Metal1 jog on channel track 1.
 
 | Limit | Value | cohard_xor2_1 |
 |---|---|---|
 | bs_max_n, bs_max_p | 210 nm | every source 210 nm from its tap |
-| drain_space_min | 720 nm | x drains 720 nm apart (4.535 um to 5.255 um), every other D net has one drain per band |
+| drain_space_min | 720 nm | j drains 720 nm apart, x drains 720 nm apart, every other D net has one drain per band |
 | ring_width_min | 300 nm | narrowest ring diffusion 360 nm |
-| even degree | | NMOS: t 2, k 2, Y 2; PMOS: j1 2, t 2, j2 2, x 4, Y 2 |
+| even degree | | NMOS: t 2, k 2, Y 2; PMOS: j 4, t 2, x 4, Y 2 |
 | strip ends | | both strips start and end on B |
 
 ## cohard_tap_1

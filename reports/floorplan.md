@@ -46,7 +46,7 @@ Layout `build/gds/cohard_xor2_1.gds`, description `cells/cohard_xor2_1/cohard_xo
 | Band | Declared | Read back | Least BS | Greatest BS | Same-node drain spacing |
 |---|---|---|---|---|---|
 | NMOS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:B D:k G:A D:Y G:t S:VSS B:VSS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:B D:k G:A D:Y G:t S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | t: one drain; k: one drain; Y: one drain |
-| PMOS | B:VDD S:VDD G:A D:j1 G:B D:t G:B D:j2 G:A S:VDD B:VDD S:VDD G:A D:x G:t D:Y G:t D:x G:B S:VDD B:VDD | B:VDD S:VDD G:A D:j1 G:B D:t G:B D:j2 G:A S:VDD B:VDD S:VDD G:A D:x G:t D:Y G:t D:x G:B S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | j1: one drain; t: one drain; j2: one drain; x: 720 nm (D 13 and D 17); Y: one drain |
+| PMOS | B:VDD S:VDD G:A D:j G:B D:t G:B D:j G:A S:VDD B:VDD S:VDD G:A D:x G:t D:Y G:t D:x G:B S:VDD B:VDD | B:VDD S:VDD G:A D:j G:B D:t G:B D:j G:A S:VDD B:VDD S:VDD G:A D:x G:t D:Y G:t D:x G:B S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | j: 720 nm (D 3 and D 7); t: one drain; x: 720 nm (D 13 and D 17); Y: one drain |
 
 | Ring | Least diffusion width | Closed |
 |---|---|---|
@@ -69,13 +69,13 @@ Layout `build/gds/cohard_ao21_1.gds`, description `cells/cohard_ao21_1/cohard_ao
 
 | Band | Declared | Read back | Least BS | Greatest BS | Same-node drain spacing |
 |---|---|---|---|---|---|
-| NMOS | B:VSS S:VSS G:P D:m G:CI D:n G:G S:VSS B:VSS S:VSS G:n D:CO G:n S:VSS B:VSS | B:VSS S:VSS G:P D:m G:CI D:n G:G S:VSS B:VSS S:VSS G:n D:CO G:n S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | m: one drain; n: one drain; CO: one drain |
-| PMOS | B:VDD S:VDD G:G D:x G:P D:n G:CI D:x G:G S:VDD B:VDD S:VDD G:n D:CO G:n S:VDD B:VDD | B:VDD S:VDD G:G D:x G:P D:n G:CI D:x G:G S:VDD B:VDD S:VDD G:n D:CO G:n S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | x: 720 nm (D 3 and D 7); n: one drain; CO: one drain |
+| NMOS | B:VSS S:VSS G:P D:m G:CI D:n G:CI D:m G:P S:VSS B:VSS S:VSS G:G D:n G:G S:VSS B:VSS S:VSS G:n D:CO G:n S:VSS B:VSS | B:VSS S:VSS G:P D:m G:CI D:n G:CI D:m G:P S:VSS B:VSS S:VSS G:G D:n G:G S:VSS B:VSS S:VSS G:n D:CO G:n S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | m: 720 nm (D 3 and D 7); n: 2170 nm (D 5 and D 13); CO: one drain |
+| PMOS | B:VDD S:VDD G:G D:x G:CI D:n G:CI D:x G:P D:n G:P D:x G:G S:VDD B:VDD S:VDD G:n D:CO G:n S:VDD B:VDD | B:VDD S:VDD G:G D:x G:CI D:n G:CI D:x G:P D:n G:P D:x G:G S:VDD B:VDD S:VDD G:n D:CO G:n S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | x: 720 nm (D 3 and D 7); n: 720 nm (D 5 and D 9); CO: one drain |
 
 | Ring | Least diffusion width | Closed |
 |---|---|---|
-| ptap | 360 nm at x 2880, y 1890 | yes |
-| ntap | 420 nm at x 2880, y 5460 | yes |
+| ptap | 360 nm at x 3840, y 1890 | yes |
+| ntap | 420 nm at x 3840, y 5460 | yes |
 
 | Invariant | Verdict | Findings |
 |---|---|---|

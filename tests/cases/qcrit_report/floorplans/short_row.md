@@ -1,0 +1,10 @@
+# Floorplan check
+
+Stand-in for the floorplan checker's report, whose PMOS row has a column too few.
+
+## cohard_inv_1
+
+| Band | Declared | Read back | Least BS | Greatest BS | Same-node drain spacing |
+|---|---|---|---|---|---|
+| NMOS | B:VSS S:VSS G:A D:Y G:A S:VSS B:VSS | B:VSS S:VSS G:A D:Y G:A S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | Y: one drain |
+| PMOS | B:VDD S:VDD G:A D:Y G:A S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | Y: one drain |

@@ -1,0 +1,136 @@
+# Floorplan check
+
+This file is written by check/floorplan.py. Do not edit it, run the command again:
+
+    check/floorplan.py --limits build/limits.txt --report build/reports/floorplan.md cohard_inv_1 cohard_xor2_1 cohard_ao21_1 cohard_tap_1 cohard_fill_1
+
+Token numbers count from 0 along the string read back, as the points of a description do. BS is the distance along the strip from a source to its nearest tap with a contact, and invariant 1 is judged on the greatest.
+
+| Limit | Value |
+|---|---|
+| bs_max_n | 210 nm |
+| bs_max_p | 210 nm |
+| drain_space_min | 720 nm |
+| ring_width_min | 300 nm |
+
+5 cells pass, 0 fail.
+
+## cohard_inv_1
+
+Layout `build/gds/cohard_inv_1.gds`, description `cells/cohard_inv_1/cohard_inv_1.tcl`.
+
+| Band | Declared | Read back | Least BS | Greatest BS | Same-node drain spacing |
+|---|---|---|---|---|---|
+| NMOS | B:VSS S:VSS G:A D:Y G:A S:VSS B:VSS | B:VSS S:VSS G:A D:Y G:A S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | Y: one drain |
+| PMOS | B:VDD S:VDD G:A D:Y G:A S:VDD B:VDD | B:VDD S:VDD G:A D:Y G:A S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | Y: one drain |
+
+| Ring | Least diffusion width | Closed |
+|---|---|---|
+| ptap | 360 nm at x 1200, y 1890 | yes |
+| ntap | 420 nm at x 1200, y 5460 | yes |
+
+| Invariant | Verdict | Findings |
+|---|---|---|
+| 1 every source within the BS limit of a tap | pass |  |
+| 2 no strip starts or ends on D | pass |  |
+| 3 closed rings no narrower than ring_width_min | pass |  |
+| 4 read-back string equals the declared one | pass |  |
+| 5 same-node drains at least drain_space_min apart | pass |  |
+
+Verdict: pass
+
+## cohard_xor2_1
+
+Layout `build/gds/cohard_xor2_1.gds`, description `cells/cohard_xor2_1/cohard_xor2_1.tcl`.
+
+| Band | Declared | Read back | Least BS | Greatest BS | Same-node drain spacing |
+|---|---|---|---|---|---|
+| NMOS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:B D:k G:A D:Y G:t S:VSS B:VSS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:B D:k G:A D:Y G:t S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | t: one drain; k: one drain; Y: one drain |
+| PMOS | B:VDD S:VDD G:A D:j1 G:B D:t G:B D:j2 G:A S:VDD B:VDD S:VDD G:A D:x G:t D:Y G:t D:x G:B S:VDD B:VDD | B:VDD S:VDD G:A D:j1 G:B D:t G:B D:j2 G:A S:VDD B:VDD S:VDD G:A D:x G:t D:Y G:t D:x G:B S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | j1: one drain; t: one drain; j2: one drain; x: 720 nm (D 13 and D 17); Y: one drain |
+
+| Ring | Least diffusion width | Closed |
+|---|---|---|
+| ptap | 360 nm at x 3360, y 1890 | yes |
+| ntap | 420 nm at x 3360, y 5460 | yes |
+
+| Invariant | Verdict | Findings |
+|---|---|---|
+| 1 every source within the BS limit of a tap | pass |  |
+| 2 no strip starts or ends on D | pass |  |
+| 3 closed rings no narrower than ring_width_min | pass |  |
+| 4 read-back string equals the declared one | pass |  |
+| 5 same-node drains at least drain_space_min apart | pass |  |
+
+Verdict: pass
+
+## cohard_ao21_1
+
+Layout `build/gds/cohard_ao21_1.gds`, description `cells/cohard_ao21_1/cohard_ao21_1.tcl`.
+
+| Band | Declared | Read back | Least BS | Greatest BS | Same-node drain spacing |
+|---|---|---|---|---|---|
+| NMOS | B:VSS S:VSS G:P D:m G:CI D:n G:G S:VSS B:VSS S:VSS G:n D:CO G:n S:VSS B:VSS | B:VSS S:VSS G:P D:m G:CI D:n G:G S:VSS B:VSS S:VSS G:n D:CO G:n S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | m: one drain; n: one drain; CO: one drain |
+| PMOS | B:VDD S:VDD G:G D:x G:P D:n G:CI D:x G:G S:VDD B:VDD S:VDD G:n D:CO G:n S:VDD B:VDD | B:VDD S:VDD G:G D:x G:P D:n G:CI D:x G:G S:VDD B:VDD S:VDD G:n D:CO G:n S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | x: 720 nm (D 3 and D 7); n: one drain; CO: one drain |
+
+| Ring | Least diffusion width | Closed |
+|---|---|---|
+| ptap | 360 nm at x 2880, y 1890 | yes |
+| ntap | 420 nm at x 2880, y 5460 | yes |
+
+| Invariant | Verdict | Findings |
+|---|---|---|
+| 1 every source within the BS limit of a tap | pass |  |
+| 2 no strip starts or ends on D | pass |  |
+| 3 closed rings no narrower than ring_width_min | pass |  |
+| 4 read-back string equals the declared one | pass |  |
+| 5 same-node drains at least drain_space_min apart | pass |  |
+
+Verdict: pass
+
+## cohard_tap_1
+
+Layout `build/gds/cohard_tap_1.gds`, description `cells/cohard_tap_1/cohard_tap_1.tcl`.
+
+| Band | Declared | Read back | Least BS | Greatest BS | Same-node drain spacing |
+|---|---|---|---|---|---|
+| NMOS | B:VSS | B:VSS | no source | no source | none |
+| PMOS | B:VDD | B:VDD | no source | no source | none |
+
+| Ring | Least diffusion width | Closed |
+|---|---|---|
+| ptap | 900 nm at x 240, y 945 | yes |
+| ntap | 960 nm at x 240, y 4305 | yes |
+
+| Invariant | Verdict | Findings |
+|---|---|---|
+| 1 every source within the BS limit of a tap | pass |  |
+| 2 no strip starts or ends on D | pass |  |
+| 3 closed rings no narrower than ring_width_min | pass |  |
+| 4 read-back string equals the declared one | pass |  |
+| 5 same-node drains at least drain_space_min apart | pass |  |
+
+Verdict: pass
+
+## cohard_fill_1
+
+Layout `build/gds/cohard_fill_1.gds`, description `cells/cohard_fill_1/cohard_fill_1.tcl`.
+
+| Band | Declared | Read back | Least BS | Greatest BS | Same-node drain spacing |
+|---|---|---|---|---|---|
+| NMOS | no strip | nothing | no source | no source | none |
+| PMOS | no strip | nothing | no source | no source | none |
+
+| Ring | Least diffusion width | Closed |
+|---|---|---|
+| ptap | 900 nm at x 240, y 945 | yes |
+| ntap | 960 nm at x 240, y 4305 | yes |
+
+| Invariant | Verdict | Findings |
+|---|---|---|
+| 1 every source within the BS limit of a tap | pass |  |
+| 2 no strip starts or ends on D | pass |  |
+| 3 closed rings no narrower than ring_width_min | pass |  |
+| 4 read-back string equals the declared one | pass |  |
+| 5 same-node drains at least drain_space_min apart | pass |  |
+
+Verdict: pass
