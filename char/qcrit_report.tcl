@@ -364,8 +364,7 @@ proc cohard::qcrit::report {cells floorplan command revision} {
     set rule [string repeat "---|" [llength $corners]]
 
     set text "# Critical charge\n\n"
-    append text "This file is written by char/qcrit_report.tcl and must not be edited by hand.\
-        Run the command again:\n\n    $command\n\n"
+    append text "This file is written by char/qcrit_report.tcl. Do not edit it, run the command again:\n\n    $command\n\n"
     append text "The results come from the signoff run at commit $revision.\n\n"
     append text "Each strike is a double-exponential current with time constants of 5 ps and 50 ps,\
         injected at one drain node while the cell output carries 4 fF.\

@@ -90,14 +90,6 @@ test "qcrit: a node that moves but flips nothing at 128 fC is above 128 fC" {
     }
 }
 
-test "qcrit: a node that 128 fC does not move towards the other rail fails the bench" {
-    lassign [qcrit_bench still [file join $qcrit_cases still.spice]] status output rows
-    check_equal $status 1 "exit status"
-    if {[string first "moved neither an output nor the node" $output] < 0} {
-        error "unexpected output:\n$output"
-    }
-}
-
 test "qcrit: a PMOS-drain strike pushes a low output up, 12.6 fC on 21 fF" {
     lassign [qcrit_bench pmos_low [file join $qcrit_cases pmos_low.spice]] status output rows
     check_equal $status 0 "exit status ($output)"
@@ -153,64 +145,39 @@ test "qcrit: the cell's least node is taken in both orders" {
     check_error {qcrit::cell_least {no_upset no_upset}} {"no drain node can be upset"}
 }
 
-# Missing and garbled input
+# Missing and garbled input, each of which must stop the bench
 
-test "qcrit: a missing netlist fails the bench" {
-    lassign [qcrit_bench missing [file join $qcrit_cases no_such_netlist.spice]] status output rows
-    check_equal $status 1 "exit status"
-    if {[string first "netlist" $output] < 0 || [string first "is missing" $output] < 0} {
-        error "unexpected output:\n$output"
+proc qcrit_must_fail {name netlist fake expected} {
+    global qcrit_cases
+    set path_folder [expr {$fake eq "" ? "" : [file join $qcrit_cases $fake]}]
+    lassign [qcrit_bench $name [file join $qcrit_cases $netlist] $path_folder] status output rows
+    check_equal $status 1 "exit status ($output)"
+    if {[string first $expected $output] < 0} {
+        error "output lacks '$expected':\n$output"
     }
 }
 
-test "qcrit: a drain net that the netlist lacks fails the bench" {
-    lassign [qcrit_bench no_node [file join $qcrit_cases no_node.spice]] status output rows
-    check_equal $status 1 "exit status"
-    if {[string first "node s of qcrit_standin is not a transistor terminal in the netlist" $output] < 0} {
-        error "unexpected output:\n$output"
-    }
-}
-
-test "qcrit: a drain net that only a wiring capacitor touches fails the bench" {
-    lassign [qcrit_bench only_wiring [file join $qcrit_cases only_wiring.spice]] status output rows
-    check_equal $status 1 "exit status"
-    if {[string first "node s of qcrit_standin is not a transistor terminal" $output] < 0} {
-        error "unexpected output:\n$output"
-    }
-}
-
-test "qcrit: an output between the rails fails the bench" {
-    lassign [qcrit_bench mid_output [file join $qcrit_cases mid_output.spice]] status output rows
-    check_equal $status 1 "exit status"
-    if {[string first "an output sits at 0.6 V in vector 0, between the rails" $output] < 0} {
-        error "unexpected output:\n$output"
-    }
-}
-
-test "qcrit: an ngspice error fails the bench" {
-    lassign [qcrit_bench unknown_subckt [file join $qcrit_cases unknown_subckt.spice]] status output rows
-    check_equal $status 1 "exit status"
-    if {[string first "ngspice failed" $output] < 0 || [string first "nosuchcell" $output] < 0} {
-        error "unexpected output:\n$output"
-    }
-}
-
-test "qcrit: ngspice that exits with status 1 fails the bench, whatever it printed" {
-    lassign [qcrit_bench fake_exit [file join $qcrit_cases near_zero.spice] \
-        [file join $qcrit_cases fake_ngspice_exit]] status output rows
-    check_equal $status 1 "exit status"
-    if {[string first "ngspice failed" $output] < 0} {
-        error "unexpected output:\n$output"
-    }
-}
-
-test "qcrit: a garbled ngspice row fails the bench" {
-    lassign [qcrit_bench fake_garbled [file join $qcrit_cases near_zero.spice] \
-        [file join $qcrit_cases fake_ngspice_garbled]] status output rows
-    check_equal $status 1 "exit status"
-    if {[string first "cannot read log line 1 'qcrit_row 0 1.2 nmos twelve'" $output] < 0} {
-        error "unexpected output:\n$output"
-    }
+set qcrit_failing 0
+foreach {title netlist fake expected} {
+    "a node that 128 fC does not move towards the other rail" still.spice ""
+        "moved neither an output nor the node"
+    "a missing netlist" no_such_netlist.spice ""
+        "no_such_netlist.spice is missing"
+    "a drain net that the netlist lacks" no_node.spice ""
+        "node s of qcrit_standin is not a transistor terminal in the netlist"
+    "a drain net that only a wiring capacitor touches" only_wiring.spice ""
+        "node s of qcrit_standin is not a transistor terminal in the netlist"
+    "an output between the rails" mid_output.spice ""
+        "an output sits at 0.6 V in vector 0, between the rails"
+    "an ngspice error" unknown_subckt.spice ""
+        "unknown subckt: xdut.xmissing"
+    "ngspice that exits with status 1, whatever it printed" near_zero.spice fake_ngspice_exit
+        "ngspice failed"
+    "a garbled ngspice row" near_zero.spice fake_ngspice_garbled
+        "cannot read log line 1 'qcrit_row 0 1.2 nmos twelve'"
+} {
+    incr qcrit_failing
+    test "qcrit: $title fails the bench" [list qcrit_must_fail failing_$qcrit_failing $netlist $fake $expected]
 }
 
 test "qcrit: the log reader refuses short logs, unknown rows and ngspice errors" {

@@ -224,8 +224,8 @@ test "qcrit report: the report gives the commit, the least per cell and every no
     set text [read_text $path]
     set lines [split $text \n]
     check_equal [lindex $lines 0] "# Critical charge" title
-    check_equal [lindex $lines 2] "This file is written by char/qcrit_report.tcl and must not be edited by hand.\
-        Run the command again:" "generated line"
+    check_equal [lindex $lines 2] "This file is written by char/qcrit_report.tcl. Do not edit it, run the command again:" \
+        "generated line"
     set hash [exec git -C $root rev-parse --short HEAD]
     foreach part [list "at commit $hash, with" "report $path" "5 ps and 50 ps" "4 fF" "0.5 fC" \
             "no substrate or well potential" \

@@ -124,7 +124,7 @@ The cell is 16 sites (7.68 um x 5.46 um = 41.93 um2, 3.3 times sg13g2_a21o_1 at 
 
 The channel needs three Metal2 jumpers. A search over the orders of the runs, of the pull-up fingers and of the gate contact sides, run while the cell was drawn and not kept in the project, found no arrangement with fewer. The two G fingers of the pull-up enclose its n drains, so one of them must cross, and the two P fingers of the pull-down lie on both sides of the CI contact, so P must cross CI. With the pull-up order P, CI, CI, P between the x drains, the CI contact lies between the two n drains as well, and four jumpers are needed. CI, P, G, the inverter input and CO cross the channel straight. The left P finger reaches the P wire on a jumper on channel track 1, the left G finger reaches the G wire on a jumper on channel track 3, and n runs from the stack drains to the inverter input on a jumper on channel track 2. The middle ntap of the PMOS strip is drawn 1.07 um long, so the inverter runs of both bands line up.
 
-CI crosses at 1.34 um, at the left of the AOI, with its gate contacts left of the n drains. The first m drain is drawn 480 nm long and the first x drain 570 nm, so the CI wire runs 210 nm from the NMOS n wire and 300 nm from the PMOS one. The NMOS strip then fills its 16 sites, and a longer PMOS drain would push the PMOS G contact right of the NMOS one, which must stay left of the n drain of the G run for G to cross straight. The n wires of both bands turn right on channel tracks 1 and 3 as soon as they leave the gate contact rows, so CI runs beside n only between a contact row and its nearest track. The extraction gives 0.33 fF of wiring capacitance from CI to n, against 0.30 fF in the 12-site cell, whose CI had one finger in each band. The coupling of CI onto n delays n exactly when CI switches, so it eats into the carry lead, while the coupling of P onto n (0.65 fF, against 0.38 fF before) adds to it. The carry-lead bench of the characterisation step measures the lead on the extracted cell.
+CI crosses at 1.34 um, at the left of the AOI, with its gate contacts left of the n drains. The first m drain is drawn 480 nm long and the first x drain 570 nm, so the CI wire runs 210 nm from the NMOS n wire and 300 nm from the PMOS one. The NMOS strip then fills its 16 sites, and a longer PMOS drain would push the PMOS G contact right of the NMOS one, which must stay left of the n drain of the G run for G to cross straight. The n wires of both bands turn right on channel tracks 1 and 3 as soon as they leave the gate contact rows, so CI runs beside n only between a contact row and its nearest track. The extraction gives 0.33 fF of wiring capacitance from CI to n, against 0.30 fF in the 12-site cell, whose CI had one finger in each band. The coupling of CI onto n delays n exactly when CI switches, so it eats into the carry lead, while the coupling of P onto n (0.65 fF, against 0.38 fF before) adds to it. The carry-lead bench of the characterisation step measures the carry lead on the extracted cell.
 
 | Limit | Value | cohard_ao21_1 |
 |---|---|---|
