@@ -1,0 +1,44 @@
+# Critical charge
+
+This file is written by char/qcrit_report.tcl. Do not edit it, run the command again:
+
+    tclsh char/qcrit_report.tcl report reports/qcrit.md
+
+The results come from the signoff run at commit 41a1f11, with a clean working tree.
+
+Each strike is a double-exponential current with time constants of 5 ps and 50 ps, injected at one drain node while the cell output carries 4 fF. The search starts at 128 fC and bisects 8 times, and each result is the largest charge that held, a multiple of 0.5 fC, so the charge that upsets the cell lies within 0.5 fC above it. The compact models carry no substrate or well potential, so the guard rings enter only through their extracted capacitance, and their effect on charge collection and the parasitic bipolar transistor is not simulated.
+
+A node's critical charge is the least result over its vectors and strikes, and the target is 20 fC at both corners. Above 128 fC means that 128 fC flipped no output, and no upset means that the node has no drain of the kind its state calls for. Values under the target are set in bold.
+
+## Least value per cell (min_fc)
+
+| Cell | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| cohard_inv_1 | 31 fC at node Y, A=0 (nmos) | 20.5 fC at node Y, A=0 (nmos) |
+| cohard_xor2_1 | **17 fC** at node Y, A=0,B=1 (nmos), below target | **11.5 fC** at node Y, A=1,B=1 (pmos), below target |
+| cohard_ao21_1 | 28.5 fC at node n, G=0,P=1,CI=0 (nmos) | 21 fC at node n, G=0,P=1,CI=0 (nmos) |
+
+## cohard_inv_1
+
+| Node | typ_1p20V_25C | slow_1p08V_125C | States | Same-node drain spacing |
+|---|---|---|---|---|
+| Y | 31 fC at A=0 (nmos) | 20.5 fC at A=0 (nmos) | 2 struck, 0 no upset | NMOS one drain, PMOS one drain |
+
+## cohard_xor2_1
+
+| Node | typ_1p20V_25C | slow_1p08V_125C | States | Same-node drain spacing |
+|---|---|---|---|---|
+| t | 27 fC at A=0,B=0 (nmos) | 20 fC at A=0,B=0 (nmos) | 4 struck, 0 no upset | NMOS one drain, PMOS one drain |
+| k | **17.5 fC** at A=1,B=0 (nmos), below target | **13 fC** at A=1,B=0 (nmos), below target | 1 struck, 4 no upset | NMOS one drain, PMOS no drain |
+| Y | **17 fC** at A=0,B=1 (nmos), below target | **11.5 fC** at A=1,B=1 (pmos), below target | 4 struck, 0 no upset | NMOS one drain, PMOS one drain |
+| j | 36 fC at A=1,B=0 (pmos) | 25.5 fC at A=1,B=0 (pmos) | 1 struck, 4 no upset | NMOS no drain, PMOS 720 nm (D 3 and D 7) |
+| x | **19 fC** at A=1,B=1 (pmos), below target | **13 fC** at A=1,B=1 (pmos), below target | 1 struck, 4 no upset | NMOS no drain, PMOS 720 nm (D 13 and D 17) |
+
+## cohard_ao21_1
+
+| Node | typ_1p20V_25C | slow_1p08V_125C | States | Same-node drain spacing |
+|---|---|---|---|---|
+| m | 30 fC at G=0,P=0,CI=1 (nmos) | 22.5 fC at G=0,P=0,CI=1 (nmos) | 1 struck, 8 no upset | NMOS 720 nm (D 3 and D 7), PMOS no drain |
+| n | 28.5 fC at G=0,P=1,CI=0 (nmos) | 21 fC at G=0,P=1,CI=0 (nmos) | 8 struck, 0 no upset | NMOS 2170 nm (D 5 and D 13), PMOS 720 nm (D 5 and D 9) |
+| CO | 31.5 fC at G=1,P=1,CI=1 (nmos) | 21 fC at G=0,P=0,CI=0 (pmos) | 8 struck, 0 no upset | NMOS one drain, PMOS one drain |
+| x | 36.5 fC at G=1,P=0,CI=0 (pmos) | 26.5 fC at G=1,P=0,CI=0 (pmos) | 3 struck, 8 no upset | NMOS no drain, PMOS 720 nm (D 3 and D 7) |
