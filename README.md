@@ -13,7 +13,7 @@ You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLa
 Two commands do everything, including the set-up of Debian packages on a fresh machine:
 
 ```
-make        # builds every cell and its views, checks their floorplans, then runs signoff on the library and on the unringed variants
+make        # builds every cell and its views, checks their floorplans, runs signoff on the library, the strike check and the critical-charge report, then signoff on the unringed variants
 make test   # runs the tests, which end with a line "N passed, N failed"
 ```
 
