@@ -227,9 +227,9 @@ that keeps it open.
      - ``doc/floorplans.md`` holds the round, the widths and the areas. Every
        restoring path keeps at most two devices in series. The cost showed
        up as the review foresaw: cohard_ao21_1 grew from 12 to 16 sites
-       (41.93 um2), and the chosen widths of cohard_xor2_1 need about 21
-       sites by their paper plan, against 14. Nodes under the target are
-       printed by CI and kept in ``signoff/pending``.
+       (41.93 um2) and cohard_xor2_1 from 14 to 21 sites (55.04 um2).
+       Nodes under the target would be printed by CI and kept in
+       ``signoff/pending``, and none is left.
      - built
    * - 14
      - A node that can't be upset passes as 128 fC.
@@ -458,20 +458,18 @@ that keeps it open.
      - The critical charge of the drawn cells, measured.
      - The bench's first runs on the extracted cells as first drawn gave, at
        the slow corner, 17.5 fC for cohard_inv_1, 16 fC for cohard_ao21_1
-       and no value for cohard_xor2_1, whose two NOR stack nodes j1 and j2
-       came out of the extraction without names.
+       (each the least charge that flipped, as the bench then reported) and
+       no value for cohard_xor2_1, whose two NOR stack nodes j1 and j2 came
+       out of the extraction without names.
      - high
      - One sizing round per cell (``doc/floorplans.md``). The NOR stacks of
        cohard_xor2_1 share one middle net j, so every drain net has a name.
      - The qcrit rows of ``signoff run`` at both corners, and
        ``reports/qcrit.md``, which gives every node at both corners and
        names the commit of its run. In the run of this change cohard_inv_1
-       holds 20.5 fC and cohard_ao21_1 21 fC at the slow corner (31 fC and
-       28.5 fC at tt). cohard_xor2_1 is not redrawn yet and holds 11.5 fC on
-       Y and 13 fC on k and x at the slow corner, which
-       ``cohard:spec:qcrit_xor2_1`` in ``signoff/pending`` lists with the
-       cost of the chosen widths.
-     - built, cohard_xor2_1 open
+       holds 20.5 fC, cohard_ao21_1 21 fC and cohard_xor2_1 20 fC at the
+       slow corner (31 fC, 28.5 fC and 28.5 fC at tt).
+     - built
    * - H1
      - A drain net that the netlist lacks could pass unstruck.
      - The reviewer renamed the stack node k of a cohard_xor2_1 schematic in
@@ -515,10 +513,12 @@ that keeps it open.
        and t at the slow corner, against 21.5 fC without them.
      - medium
      - Measure the drawn cell with the bench on its extracted netlist.
-     - The qcrit_xor2_1 row of ``signoff run``. The widths of run c4 are
-       not drawn yet, so the cell as drawn misses (row Q1) and stays in
-       ``signoff/pending``.
-     - open
+     - The qcrit_xor2_1 row of ``signoff run``. The drawn cell holds
+       exactly 20 fC on Y at the slow corner, high and low, so it meets the
+       row with nothing to spare. A third finger for each input of the
+       stack would add margin to Y low, at more area and input capacitance,
+       and was not drawn.
+     - built, no margin
    * - H5
      - CO high of cohard_ao21_1 had 0.5 fC of margin.
      - The first extracted cell gave 20.5 fC at the slow corner with the

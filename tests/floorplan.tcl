@@ -540,21 +540,21 @@ test "floorplan: source_past_bs fails invariant 1 in the copy with BS 215 nm for
 }
 
 # drop_tap touches only layout/, so a copy of layout/ and rules/ is enough.
-# Hand values: S 5 (2030..2370 nm) lies 1700 nm from B 0 (to 330 nm), and the
-# source after the missing tap (3615..3955 nm) 1770 nm from the last tap
-# (from 5725 nm), the 450 nm k drain included
+# Hand values: S 5 (1520..1860 nm) lies 1190 nm from B 0 (to 330 nm), and the
+# source after the missing tap (2580..2920 nm) 1190 nm from the tap after the
+# t run (from 4110 nm)
 test "floorplan: drop_tap fails invariants 1 and 4 for cohard_xor2_1" {
     set layout_folder [floorplan_patched [file join $root tests faults drop_tap.patch]]
     set description [file join $root cells cohard_xor2_1 cohard_xor2_1.tcl]
     set section [floorplan_expect [floorplan_check [floorplan_build $description $layout_folder] $description] \
         cohard_xor2_1 1]
-    check_equal [floorplan_kinds [lindex [floorplan_band $section n] 1]] "B S G D G S S G D G D G S B" \
+    check_equal [floorplan_kinds [lindex [floorplan_band $section n] 1]] "B S G D G S S G D G S B S G D G D G D G S B" \
         "NMOS kinds read back"
     check_equal [floorplan_findings $section 1] [join {
-        "n band: S 5 lies 1700 nm from B 0, over bs_max_n 210 nm"
-        "n band: S 6 lies 1770 nm from B 13, over bs_max_n 210 nm"} "; "] "invariant 1 findings"
+        "n band: S 5 lies 1190 nm from B 0, over bs_max_n 210 nm"
+        "n band: S 6 lies 1190 nm from B 11, over bs_max_n 210 nm"} "; "] "invariant 1 findings"
     check_equal [floorplan_findings $section 4] \
-        "n band: declared 'B S G D G S B S G D G D G S B', read 'B S G D G S S G D G D G S B'" \
+        "n band: declared 'B S G D G S B S G D G S B S G D G D G D G S B', read 'B S G D G S S G D G S B S G D G D G D G S B'" \
         "invariant 4 findings"
     check_equal [floorplan_verdicts $section] {fail pass pass fail pass} verdicts
 }

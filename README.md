@@ -36,7 +36,7 @@ make test   # runs the tests, which end with a line "N passed, N failed"
 | Cell | Function | Size (um) |
 |---|---|---|
 | cohard_inv_1 | Y = !A | 2.40 x 5.46 |
-| cohard_xor2_1 | Y = A ^ B | 6.72 x 5.46 |
+| cohard_xor2_1 | Y = A ^ B | 10.08 x 5.46 |
 | cohard_ao21_1 | CO = G \| (P & CI), CI the fast input | 7.68 x 5.46 |
 | cohard_tap_1 | well and substrate ties, row end | 0.48 x 5.46 |
 | cohard_fill_1 | rings only | 0.48 x 5.46 |

@@ -65,7 +65,7 @@ These runs were made while the bench still reported the upper end of its last 0.
 
 At the slow corner the PMOS of the inverter gives about 6.7 fC per um of total width and the NMOS about 15 fC per um, close to the 8 and 13 fC per um that the extracted inverters of the first landing suggested. In cohard_ao21_1 the P and CI devices, not the G pair, set the high state of n, because G is twice as wide already (the G pair at 3.36 um gained 1 fC, the P and CI devices at 2.24 um gained 6 fC). In cohard_xor2_1 the high state of Y needs both the A and B devices and the t pair widened, and its low states need the A and B stack and the t device. The devices of a series path add up to more than their single gains: A and B at 2.24 um gained 2.5 fC alone and the t pair at 1.68 um 2.5 fC alone, but both together (c1) gained 7 fC. The NOR node t meets the target as drawn. The runs at tt gave at least 29 fC for every state of the chosen sets.
 
-The chosen widths are those of the runs final, c3 and c4. cohard_inv_1 and cohard_ao21_1 are drawn with them. cohard_xor2_1 is not redrawn yet and keeps its first widths, so three of its nodes miss the target (see its section). The devices that the round adds make cohard_ao21_1 much larger than before, and cohard_xor2_1 will grow in the same way. They also cost energy, the library's figure of merit. The fresh review of this change simulated the schematics before and after the round in decks of its own (tt, 1.2 V, 4 fF, 50 ps input), which are not kept in the project, and found the largest energy per output edge up by 12 % for cohard_inv_1 (12.2 fJ to 13.6 fJ), 24 % for cohard_ao21_1 (20.3 fJ to 25.2 fJ) and 37 % for cohard_xor2_1 (21.5 fJ to 29.4 fJ). The input charge of P and CI of cohard_ao21_1 rises from 4.4 fC to 8.0 fC per edge, which the cell that drives the carry pays. The energy study measures these on the extracted cells.
+The chosen widths are those of the runs final, c3 and c4, and the cells are drawn with them, with the small changes that their sections give. The devices that the round adds make cohard_ao21_1 and cohard_xor2_1 much larger than before, and the cell sections give the strings, the site counts and the areas. They also cost energy, the library's figure of merit. The fresh review of this change simulated the schematics before and after the round in decks of its own (tt, 1.2 V, 4 fF, 50 ps input), which are not kept in the project, and found the largest energy per output edge up by 12 % for cohard_inv_1 (12.2 fJ to 13.6 fJ), 24 % for cohard_ao21_1 (20.3 fJ to 25.2 fJ) and 37 % for cohard_xor2_1 (21.5 fJ to 29.4 fJ). The input charge of P and CI of cohard_ao21_1 rises from 4.4 fC to 8.0 fC per edge, which the cell that drives the carry pays. The energy study measures these on the extracted cells.
 
 ## cohard_inv_1
 
@@ -139,35 +139,52 @@ CI crosses at 1.34 um, at the left of the AOI, with its gate contacts left of th
 
 ## cohard_xor2_1
 
-Y = A ^ B, built as in sg13g2_xor2_1: t = NOR2(A, B) and Y = AOI21(A & B, t). It uses ten devices, against twelve for a complementary XOR with input inverters, and fewer of them switch on each input edge. Its strings meet the even-degree rule once the NOR pull-up is doubled into two parallel stacks and the AOI's t gate is split around Y.
+Y = A ^ B, built as in sg13g2_xor2_1: t = NOR2(A, B) and Y = AOI21(A & B, t). It uses ten devices (drawn as 20 fingers), against twelve for a complementary XOR with input inverters, and fewer of them switch on each input edge. Its strings meet the even-degree rule once the NOR pull-up is doubled into two parallel stacks and every AOI device is split into two or four fingers.
 
 | Band | String | Nets |
 |---|---|---|
-| NMOS | B S G D G S B S G D G D G S B | VSS VSS A t B VSS VSS VSS B k A Y t VSS VSS |
-| PMOS | B S G D G D G D G S B S G D G D G D G S B | VDD VDD A j B t B j A VDD VDD VDD A x t Y t x B VDD VDD |
+| NMOS | B S G D G S B S G D G S B S G D G D G D G S B | VSS VSS A t B VSS VSS VSS t Y t VSS VSS VSS B k A Y A k B VSS VSS |
+| PMOS | B S G D G D G D G S B S G D G D G D G D G D G S B S G D G S B | VDD VDD A j B t B j A VDD VDD VDD A x t Y t x t Y t x B VDD VDD VDD B x A VDD VDD |
 
-The two NOR pull-up stacks share their middle net j, whose drains are joined on the rail side like the AOI's x drains. As two separate nets j1 and j2 they could be swapped without changing the circuit, so the extraction left both without names and the critical-charge bench could not strike them. By symmetry both nets sit at the same voltage, so the join changes little else. The t drain between the j drains is drawn 460 nm long for drain_space_min, and Y between the x drains likewise. In the NMOS strip the first source (0.85 um) and the middle ptap (0.835 um) are drawn long, so that t and Y drop straight through the channel.
+Both strips start with the NOR. In the NMOS strip the two t fingers of the AOI follow in a run of their own, because they are narrower than the stack and a run takes one width, and then the A and B stack, whose k drains are joined on the rail side. In the PMOS strip the two NOR pull-up stacks share their middle net j, whose drains are joined on the rail side, so the extraction names it and the bench can strike it. The AOI pull-up run holds the four t fingers between an A and a B finger, with its three x drains joined on the rail side, and a short run at the right end holds the second B and A fingers. Every drain between two drains of one net (t, both PMOS Y drains and the middle x drain) is drawn 460 nm long for drain_space_min. The middle ptap before the stack is drawn 780 nm long, so the stack lines up with the PMOS Y and x drains, and the right k drain 430 nm long, so the via landing of the stack's A contact clears the Y wire.
 
 | Device | Width | Restores |
 |---|---|---|
 | NMOS A, B (NOR) | 0.74 um each, in parallel | t low |
-| PMOS A, B (NOR) | two stacks of 1.12 um in series | t high |
-| NMOS A, B (AOI) | 0.74 um each, in series | Y low (when A and B are 1) |
-| NMOS t | 0.74 um | Y low (when A and B are 0) |
-| PMOS A, B (AOI) | 1.12 um each, in parallel | Y high, with t in series |
-| PMOS t | 2 x 1.12 um | Y high, with A or B in series |
+| PMOS A, B (NOR) | two stacks of 1.12 um in series, sharing j | t high |
+| NMOS A, B (AOI) | 2 x 0.74 um = 1.48 um each, in series | Y low (when A and B are 1) |
+| NMOS t | 2 x 0.56 um = 1.12 um | Y low (when A and B are 0) |
+| PMOS A, B (AOI) | 0.98 um + 1.12 um = 2.10 um each, in parallel | Y high, with t in series |
+| PMOS t | 4 x 0.98 um = 3.92 um | Y high, with A or B in series |
 
-These are still the first widths. The sizing round chose run c4 (A and B of the AOI pull-up 2 x 1.12 um each, t of the pull-up four fingers of 0.98 um, A and B of the AOI pull-down 2 x 0.74 um each, t of the pull-down 2 x 0.56 um), which gave at least 21.5 fC on every node at schematic level, and a paper plan of about 21 sites (10.08 um x 5.46 um = 55.0 um2). That layout was not finished in this round. The search for an order of its runs and gate contacts that routes in the three channel tracks with short Metal2 jumpers had found none when the round closed. Until it is drawn, Y, k and x miss the target, as `reports/qcrit.md` and `signoff/pending` say. The measured values at the slow corner are 11.5 fC for Y (A=B=1, restored by the A and B stack), 13 fC for k and for x, and 20 fC for t. The further round costs 7 more sites, about 37 % more energy per output edge (row H8 of the design review) and twice the input capacitance on A and B.
+The widths are those of run c4 above, with one change. The A and B fingers at the ends of the t run must take the 0.98 um of the t fingers, so the AOI pull-up A and B devices are 2.10 um each instead of 2.24 um. Drawing every AOI pull-up finger at 1.12 um instead keeps A and B at 2.24 um but adds 0.56 um of gate to t, as in run c5.
 
-The cell is 14 sites (6.72 um x 5.46 um = 36.69 um2, sg13g2_xor2_1 is 3.84 um x 3.78 um = 14.52 um2). A, B and t each cross the channel once on Metal2 jumpers on channel tracks 2, 1 and 3, and the second A contact (the bar over the middle tap, which joins the NOR's right A finger to the AOI's A finger) reaches the NMOS AOI A gate by a Metal1 jog on channel track 1.
+The extracted cell, measured by the bench in the `signoff run` of this change, holds these charges. Each is the largest charge that held in the node's worst state, and `reports/qcrit.md` gives every node and names the commit of its run. Every state meets the 20 fC target, Y with no charge to spare at the slow corner.
+
+| Node | Worst state at the slow corner | Slow | Typical |
+|---|---|---|---|
+| t high | A=0, B=0 | 22 fC | 29.5 fC |
+| t low | A=0, B=1 | 26 fC | 37 fC |
+| Y high | A=0, B=1 | 20 fC | 28.5 fC |
+| Y low | A=1, B=1 | 20 fC | 30.5 fC |
+| k high | A=1, B=0 | 22 fC | 30.5 fC |
+| j low | A=1, B=0 | 28.5 fC | 39.5 fC |
+| x low | A=1, B=1 | 23.5 fC | 34 fC |
+
+On the schematic the bench gives the same 20 fC for Y low at the slow corner, 21 fC for Y high and t high, and at least 23 fC for the other nodes. Run c4 gives 21 fC for Y low with today's bench, because it has one device for each input of the stack. Split into the 0.74 um fingers of the NMOS band, the stack holds 1 fC less. More margin for Y low needs a third finger for each input of the stack.
+
+The cell is 21 sites (10.08 um x 5.46 um = 55.04 um2, 3.8 times sg13g2_xor2_1 at 3.84 um x 3.78 um = 14.52 um2). The unringed variant keeps three channel tracks and is 10.08 um x 5.04 um. A crosses the channel straight at 0.72 um, B at 2.15 um and 8.25 um, and t jogs on channel track 1 from the NMOS to the PMOS NOR drain. The four Y drains are joined in Metal1 on channel tracks 1 and 2, and A, B, t and x cross them on eight Metal2 jumpers: A on track 2 from 0.72 um to 9.13 um, B on track 1 from 2.15 um to 8.25 um, t on track 3 from 1.71 um to 5.455 um and x on track 3 from 6.635 um to 8.69 um. A search over the orders and orientations of the runs and the places of the gate contacts, run while the cell was drawn and not kept in the project, found routings only with the NOR runs at one end of both strips, and all of them need Metal2 along most of the channel. Every jumper is a Metal2 obstruction, so a router cannot cross the cell on Metal2 between 2.00 um and 3.04 um over most of its width. The extraction gives 13.7 fF of wiring capacitance, against 8.0 fF for the 14-site cell, 1.65 fF of it between A and B.
 
 | Limit | Value | cohard_xor2_1 |
 |---|---|---|
 | bs_max_n, bs_max_p | 210 nm | every source 210 nm from its tap |
-| drain_space_min | 720 nm | j drains 720 nm apart, x drains 720 nm apart, every other D net has one drain per band |
+| drain_space_min | 720 nm | NMOS: k drains 720 nm apart (5.95 um to 6.67 um), Y drains 2.65 um apart; PMOS: j drains 720 nm apart (1.39 um to 2.11 um), x drains 720 nm apart (4.545 um to 5.265 um and 5.725 um to 6.445 um), Y drains 720 nm apart (5.135 um to 5.855 um) |
 | ring_width_min | 300 nm | narrowest ring diffusion 360 nm |
-| even degree | | NMOS: t 2, k 2, Y 2; PMOS: j 4, t 2, x 4, Y 2 |
+| largest finger | 740 nm, 1120 nm | NMOS 740 nm, PMOS 1120 nm |
+| even degree | | NMOS: t 2, Y 4, k 4; PMOS: j 4, t 2, x 8, Y 4 |
 | strip ends | | both strips start and end on B |
+| site count | | PMOS strip 9.86 um from the cell edge with the least lengths (NMOS 7.55 um), so 21 sites of 0.48 um |
+| area | | 10.08 um x 5.46 um = 55.04 um2 |
 
 ## cohard_tap_1
 

@@ -45,13 +45,13 @@ Layout `build/gds/cohard_xor2_1.gds`, description `cells/cohard_xor2_1/cohard_xo
 
 | Band | Declared | Read back | Least BS | Greatest BS | Same-node drain spacing |
 |---|---|---|---|---|---|
-| NMOS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:B D:k G:A D:Y G:t S:VSS B:VSS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:B D:k G:A D:Y G:t S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | t: one drain; k: one drain; Y: one drain |
-| PMOS | B:VDD S:VDD G:A D:j G:B D:t G:B D:j G:A S:VDD B:VDD S:VDD G:A D:x G:t D:Y G:t D:x G:B S:VDD B:VDD | B:VDD S:VDD G:A D:j G:B D:t G:B D:j G:A S:VDD B:VDD S:VDD G:A D:x G:t D:Y G:t D:x G:B S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | j: 720 nm (D 3 and D 7); t: one drain; x: 720 nm (D 13 and D 17); Y: one drain |
+| NMOS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:t D:Y G:t S:VSS B:VSS S:VSS G:B D:k G:A D:Y G:A D:k G:B S:VSS B:VSS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:t D:Y G:t S:VSS B:VSS S:VSS G:B D:k G:A D:Y G:A D:k G:B S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | t: one drain; Y: 2650 nm (D 9 and D 17); k: 720 nm (D 15 and D 19) |
+| PMOS | B:VDD S:VDD G:A D:j G:B D:t G:B D:j G:A S:VDD B:VDD S:VDD G:A D:x G:t D:Y G:t D:x G:t D:Y G:t D:x G:B S:VDD B:VDD S:VDD G:B D:x G:A S:VDD B:VDD | B:VDD S:VDD G:A D:j G:B D:t G:B D:j G:A S:VDD B:VDD S:VDD G:A D:x G:t D:Y G:t D:x G:t D:Y G:t D:x G:B S:VDD B:VDD S:VDD G:B D:x G:A S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | j: 720 nm (D 3 and D 7); t: one drain; x: 720 nm (D 13 and D 17); Y: 720 nm (D 15 and D 19) |
 
 | Ring | Least diffusion width | Closed |
 |---|---|---|
-| ptap | 360 nm at x 3360, y 1890 | yes |
-| ntap | 420 nm at x 3360, y 5460 | yes |
+| ptap | 360 nm at x 5040, y 1890 | yes |
+| ntap | 420 nm at x 5040, y 5460 | yes |
 
 | Invariant | Verdict | Findings |
 |---|---|---|
