@@ -4,7 +4,7 @@ This file is written by char/qcrit_report.tcl. Do not edit it, run the command a
 
     tclsh char/qcrit_report.tcl report reports/qcrit.md
 
-The results come from the signoff run at commit 41a1f11, with a clean working tree.
+The results come from the signoff run at commit b8e6d9a, with a clean working tree.
 
 Each strike is a double-exponential current with time constants of 5 ps and 50 ps, injected at one drain node while the cell output carries 4 fF. The search starts at 128 fC and bisects 8 times, and each result is the largest charge that held, a multiple of 0.5 fC, so the charge that upsets the cell lies within 0.5 fC above it. The compact models carry no substrate or well potential, so the guard rings enter only through their extracted capacitance, and their effect on charge collection and the parasitic bipolar transistor is not simulated.
 
@@ -15,7 +15,7 @@ A node's critical charge is the least result over its vectors and strikes, and t
 | Cell | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
 | cohard_inv_1 | 31 fC at node Y, A=0 (nmos) | 20.5 fC at node Y, A=0 (nmos) |
-| cohard_xor2_1 | **17 fC** at node Y, A=0,B=1 (nmos), below target | **11.5 fC** at node Y, A=1,B=1 (pmos), below target |
+| cohard_xor2_1 | 28.5 fC at node Y, A=0,B=1 (nmos) | 20 fC at node Y, A=0,B=1 (nmos) |
 | cohard_ao21_1 | 28.5 fC at node n, G=0,P=1,CI=0 (nmos) | 21 fC at node n, G=0,P=1,CI=0 (nmos) |
 
 ## cohard_inv_1
@@ -28,11 +28,11 @@ A node's critical charge is the least result over its vectors and strikes, and t
 
 | Node | typ_1p20V_25C | slow_1p08V_125C | States | Same-node drain spacing |
 |---|---|---|---|---|
-| t | 27 fC at A=0,B=0 (nmos) | 20 fC at A=0,B=0 (nmos) | 4 struck, 0 no upset | NMOS one drain, PMOS one drain |
-| k | **17.5 fC** at A=1,B=0 (nmos), below target | **13 fC** at A=1,B=0 (nmos), below target | 1 struck, 4 no upset | NMOS one drain, PMOS no drain |
-| Y | **17 fC** at A=0,B=1 (nmos), below target | **11.5 fC** at A=1,B=1 (pmos), below target | 4 struck, 0 no upset | NMOS one drain, PMOS one drain |
-| j | 36 fC at A=1,B=0 (pmos) | 25.5 fC at A=1,B=0 (pmos) | 1 struck, 4 no upset | NMOS no drain, PMOS 720 nm (D 3 and D 7) |
-| x | **19 fC** at A=1,B=1 (pmos), below target | **13 fC** at A=1,B=1 (pmos), below target | 1 struck, 4 no upset | NMOS no drain, PMOS 720 nm (D 13 and D 17) |
+| t | 29.5 fC at A=0,B=0 (nmos) | 22 fC at A=0,B=0 (nmos) | 4 struck, 0 no upset | NMOS one drain, PMOS one drain |
+| Y | 28.5 fC at A=0,B=1 (nmos) | 20 fC at A=0,B=1 (nmos) | 4 struck, 0 no upset | NMOS 2650 nm (D 9 and D 17), PMOS 720 nm (D 15 and D 19) |
+| k | 30.5 fC at A=1,B=0 (nmos) | 22 fC at A=1,B=0 (nmos) | 1 struck, 4 no upset | NMOS 720 nm (D 15 and D 19), PMOS no drain |
+| j | 39.5 fC at A=1,B=0 (pmos) | 28.5 fC at A=1,B=0 (pmos) | 1 struck, 4 no upset | NMOS no drain, PMOS 720 nm (D 3 and D 7) |
+| x | 34 fC at A=1,B=1 (pmos) | 23.5 fC at A=1,B=1 (pmos) | 1 struck, 4 no upset | NMOS no drain, PMOS 720 nm (D 13 and D 17) |
 
 ## cohard_ao21_1
 
