@@ -6,87 +6,35 @@ namespace eval cohard::second_opinion {
     variable deck [file join [file dirname [file normalize [info script]]] strike_inv_1.sp]
     variable step_fc 0.5
     variable integral_tolerance 0.01
-    variable header "node\tvector\tvolts\tstrike\tresult"
     variable rows {nmos {Y A=0} pmos {Y A=1}}
     variable strike_figures {steps flipped fc set_fc charge_fc rest_v extreme_v moved}
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable error_lines {error|could not find|abort|timestep too small|checkvalid}
 }
-
-proc cohard::second_opinion::read_lines {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: $what is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [split [string trimright $text \n] \n]
-}
+source [file join [file dirname [file normalize [info script]]] qcrit_report.tcl]
 
 proc cohard::second_opinion::is_number {text} {
     variable number
     return [regexp $number $text]
 }
 
-# A bench result is a charge on the 0.5 fC grid below 128 fC, above_128 or no_upset
-proc cohard::second_opinion::is_result {text strike} {
-    if {$strike eq "-"} {
-        return [expr {$text eq "no_upset"}]
-    }
-    if {$text eq "above_128"} {
-        return 1
-    }
-    if {![is_number $text]} {
-        return 0
-    }
-    set steps [expr {$text * 2.0}]
-    return [expr {$steps == round($steps) && $text >= 0 && $text < 128}]
-}
-
-# Find one row of the bench table, checking every row on the way
-proc cohard::second_opinion::bench_result {path node vector strike} {
-    variable header
-    set lines [read_lines $path "the bench table"]
-    if {[lindex $lines 0] ne $header} {
-        error "$path:1: header is '[lindex $lines 0]', expected '[string map {\t { }} $header]' separated by tabs"
-    }
-
-    set found {}
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set fields [split $line \t]
-        if {[llength $fields] != 5} {
-            error "$path:$line_number: garbled row '$line', expected 5 fields separated by tabs"
-        }
-        lassign $fields row_node row_vector volts row_strike result
-        if {$row_node eq "" || $row_vector eq "" || ![is_number $volts] || $row_strike ni {nmos pmos -}} {
-            error "$path:$line_number: garbled row '$line'"
-        }
-        if {![is_result $result $row_strike]} {
-            error "$path:$line_number: garbled row '$line', result '$result' is no charge on the 0.5 fC grid below 128 fC and does not suit strike '$row_strike'"
-        }
-        if {$row_node eq $node && $row_vector eq $vector && $row_strike eq $strike} {
-            if {$found ne ""} {
-                error "$path:$line_number: a second row for node $node, vector $vector, strike $strike"
-            }
-            set found $result
-        }
-    }
-
-    if {$found eq ""} {
-        error "$path: no row for node $node, vector $vector, strike $strike"
-    }
-    return $found
-}
-
-# Read the bench result of every strike that the deck repeats
+# Read the bench result of every strike that the deck repeats, through the
+# report's table reader, which refuses any garbled row
 proc cohard::second_opinion::bench_results {path} {
     variable rows
+    set table [cohard::qcrit::read_table $path]
     set results {}
     foreach {strike row} $rows {
         lassign $row node vector
-        dict set results $strike [bench_result $path $node $vector $strike]
+        foreach entry $table {
+            if {[dict get $entry node] eq $node && [dict get $entry vector] eq $vector
+                    && [dict get $entry strike] eq $strike} {
+                dict set results $strike [dict get $entry result]
+            }
+        }
+        if {![dict exists $results $strike]} {
+            error "$path: no row for node $node, vector $vector, strike $strike"
+        }
     }
     return $results
 }

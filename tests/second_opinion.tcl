@@ -30,7 +30,7 @@ test "second opinion: the bench table gives 25.5 fC for nmos at A=0 and 31.5 fC 
 
 test "second opinion: a missing bench table fails naming the file" {
     set path [file join $opinion_cases run_no_table qcrit.tsv]
-    check_error {cohard::second_opinion::bench_results $path} [list $path "the bench table is missing"]
+    check_error {cohard::second_opinion::bench_results $path} [list "result table $path is missing"]
 }
 
 test "second opinion: a bench table without the pmos row at A=1 fails naming the row" {
@@ -39,19 +39,12 @@ test "second opinion: a bench table without the pmos row at A=1 fails naming the
         [list $path "no row for node Y, vector A=1, strike pmos"]
 }
 
-# Case file and substrings of the reason
-foreach {name reasons} {
-    qcrit_garbled.tsv    {":3: garbled row" "result '3l.5'"}
-    qcrit_short_row.tsv  {":3: garbled row" "expected 5 fields"}
-    qcrit_off_grid.tsv   {":2: garbled row" "result '26.2'"}
-    qcrit_over_128.tsv   {":3: garbled row" "result '128.5'"}
-    qcrit_bad_header.tsv {":1: header is 'node vector volts strike result'" "separated by tabs"}
-    qcrit_duplicate.tsv  {":4: a second row for node Y, vector A=0, strike nmos"}
-    qcrit_no_upset.tsv   {":3: garbled row" "result 'no_upset'" "strike 'pmos'"}
-} {
-    test "second opinion: $name fails with [join $reasons { ... }]" [list apply {{path reasons} {
-        check_error {cohard::second_opinion::bench_results $path} [list $path {*}$reasons]
-    }} [file join $opinion_cases $name] $reasons]
+# The table reader is the report's, whose own tests hold the other garbled
+# tables; this one checks that the second opinion goes through it
+test "second opinion: a garbled bench table fails with its line" {
+    set path [file join $opinion_cases qcrit_garbled.tsv]
+    check_error {cohard::second_opinion::bench_results $path} \
+        [list "$path:3: result '3l.5' is neither a number nor above_128 nor no_upset"]
 }
 
 # Deck figures
@@ -146,36 +139,20 @@ test "second opinion: the script passes and exits 0 when the figures agree" {
     }
 }
 
-test "second opinion: the script exits 1 on an ngspice error line" {
-    lassign [opinion_run fake_error run_good] status output
-    check_equal $status 1 "exit status"
-    if {[string first "ngspice reported an error: Error: unknown subckt" $output] < 0} {
-        error "no error message in:\n$output"
-    }
-}
-
-test "second opinion: the script exits 1 when ngspice exits 1" {
-    lassign [opinion_run fake_status run_good] status output
-    check_equal $status 1 "exit status"
-    if {[string first "ngspice exited with status 1" $output] < 0} {
-        error "no exit status message in:\n$output"
-    }
-}
-
-test "second opinion: the script exits 1 without qcrit.tsv" {
-    lassign [opinion_run fake_good run_no_table] status output
-    check_equal $status 1 "exit status"
-    if {[string first "qcrit.tsv: the bench table is missing" $output] < 0} {
-        error "no missing table message in:\n$output"
-    }
-}
-
-test "second opinion: the script exits 1 on a missing run folder" {
-    lassign [opinion_run fake_good no_such_run] status output
-    check_equal $status 1 "exit status"
-    if {[string first "the bench table is missing" $output] < 0} {
-        error "no missing table message in:\n$output"
-    }
+# Stand-in ngspice, run folder and the message the script must stop with
+foreach {title fake run_folder expected} {
+    "on an ngspice error line" fake_error run_good "ngspice reported an error: Error: unknown subckt"
+    "when ngspice exits 1" fake_status run_good "ngspice exited with status 1"
+    "without qcrit.tsv" fake_good run_no_table "run_no_table/qcrit.tsv is missing"
+    "on a missing run folder" fake_good no_such_run "no_such_run/qcrit.tsv is missing"
+} {
+    test "second opinion: the script exits 1 $title" [list apply {{fake run_folder expected} {
+        lassign [opinion_run $fake $run_folder] status output
+        check_equal $status 1 "exit status"
+        if {[string first $expected $output] < 0} {
+            error "output lacks '$expected':\n$output"
+        }
+    }} $fake $run_folder $expected]
 }
 
 test "second opinion: the script exits 1 with a usage line when given one folder" {
