@@ -295,17 +295,29 @@ proc cohard::describe::load_file {path {finger_max {n 740 p 1120}}} {
                 dict set used $net $where
             }
             jumper {
-                if {[llength $arguments] != 3} {
-                    fail $where "expected 'jumper NET POINT POINT'"
+                if {[llength $arguments] ni {3 5} || ([llength $arguments] == 5 && [lindex $arguments 3] ne "-y")} {
+                    fail $where "expected 'jumper NET POINT POINT ?-y Y?'"
                 }
-                lassign $arguments net first second
+                lassign $arguments net first second - level
                 foreach point [list $first $second] {
                     check_point $where $point
-                    if {[lsearch -exact $point -track] < 0} {
-                        fail $where "jumper point '$point' is not on a track"
-                    }
                 }
-                lappend jumpers [dict create net $net points [list $first $second] line $where]
+                set kinds [lsort [lmap point [list $first $second] {jumper_kind $point}]]
+                if {[lindex $kinds 0] ne [lindex $kinds 1]
+                        && ([lindex $kinds 0 0] ne [lindex $kinds 1 0] || [lindex $kinds 1 1] ne "contact")} {
+                    fail $where "jumper ends '$first' and '$second' must both lie on tracks, or both in one band as gate contacts, diffusion columns, or a column and a contact"
+                }
+                set jumper [dict create net $net points [list $first $second] line $where]
+                if {$level ne ""} {
+                    if {$kinds ne "{n band} {n band}" && $kinds ne "{p band} {p band}"} {
+                        fail $where "only a jumper between two drain columns takes -y"
+                    }
+                    if {![string is integer -strict $level] || $level % 5 != 0} {
+                        fail $where "jumper height '$level' is not an integer on the 5 nm grid"
+                    }
+                    dict set jumper y $level
+                }
+                lappend jumpers $jumper
                 dict set used $net $where
             }
             join {
@@ -383,6 +395,18 @@ proc cohard::describe::load_file {path {finger_max {n 740 p 1120}}} {
     return [dict create cell $cell sites $sites strips $strips contacts $contacts \
         wires $wires pins $pins jumpers $jumpers joins $joins ports [dict get $schematic ports] \
         directions [dict get $schematic directions] path $path lef_class $lef_class]
+}
+
+# A jumper end is on a channel track, a gate contact row or a band, so both
+# ends of one jumper must give the same kind
+proc cohard::describe::jumper_kind {point} {
+    if {[lindex $point end-1] eq "-track"} {
+        return track
+    }
+    if {[llength $point] == 3} {
+        return "[lindex $point 0] contact"
+    }
+    return "[lindex $point 0] band"
 }
 
 # A point names a diffusion column {n|p TOKEN}, a gate pad {n|p -site K} or

@@ -640,12 +640,141 @@ proc cohard::geometry::grow_stubs {columns} {
     }
 }
 
+# Metal1 islands: the shapes of one net that touch, each as a list of shape indices
+proc cohard::geometry::islands {} {
+    variable shapes
+    set parent {}
+    set members {}
+    for {set index 0} {$index < [llength $shapes]} {incr index} {
+        if {[lindex $shapes $index 0] eq "m1"} {
+            dict set parent $index $index
+            lappend members $index
+        }
+    }
+    set find {{parent index} {
+        while {[dict get $parent $index] != $index} {
+            set index [dict get $parent $index]
+        }
+        return $index
+    }}
+    foreach a $members {
+        lassign [lindex $shapes $a] - ax1 ay1 ax2 ay2 anet
+        foreach b $members {
+            if {$b <= $a} {
+                continue
+            }
+            lassign [lindex $shapes $b] - bx1 by1 bx2 by2 bnet
+            if {$anet eq $bnet && $ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
+                set ra [apply $find $parent $a]
+                set rb [apply $find $parent $b]
+                if {$ra != $rb} {
+                    dict set parent $ra $rb
+                }
+            }
+        }
+    }
+    set groups {}
+    foreach index $members {
+        dict lappend groups [apply $find $parent $index] $index
+    }
+    return [dict values $groups]
+}
+
+# Area of the union of some shapes, on the grid their edges make
+proc cohard::geometry::union_area {indices} {
+    variable shapes
+    set xs {}
+    set ys {}
+    foreach index $indices {
+        lassign [lindex $shapes $index] - x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set area 0
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set cx [expr {([lindex $xs $i-1] + [lindex $xs $i]) / 2.0}]
+        for {set j 1} {$j < [llength $ys]} {incr j} {
+            set cy [expr {([lindex $ys $j-1] + [lindex $ys $j]) / 2.0}]
+            foreach index $indices {
+                lassign [lindex $shapes $index] - x1 y1 x2 y2
+                if {$x1 <= $cx && $cx <= $x2 && $y1 <= $cy && $cy <= $y2} {
+                    set area [expr {$area + ([lindex $xs $i] - [lindex $xs $i-1]) * ([lindex $ys $j] - [lindex $ys $j-1])}]
+                    break
+                }
+            }
+        }
+    }
+    return $area
+}
+
+# An island that a via alone joins to its net, a gate contact or a drain
+# column with its landing, must still meet M1.d, so one of its boxes is
+# stretched away from the rails where Metal1 of other nets leaves room
+proc cohard::geometry::grow_islands {grows} {
+    variable shapes
+    set least [expr {[rule M1_d] * 1000}]
+    foreach island [islands] {
+        set area [union_area $island]
+        if {$area >= $least} {
+            continue
+        }
+        set grown 0
+        foreach grow $grows {
+            lassign $grow box direction limit
+            set net [lindex $shapes [lindex $island 0] 5]
+            set index [lsearch -exact $shapes [list m1 {*}$box $net]]
+            if {$index < 0 || $index ni $island} {
+                continue
+            }
+
+            # Lengthen the box in 10 nm steps until the island is large enough
+            lassign $box x1 y1 x2 y2
+            set edge [expr {$direction eq "up" ? $y2 : $y1}]
+            while {!$grown} {
+                set edge [expr {$direction eq "up" ? $edge + 10 : $edge - 10}]
+                if {$direction eq "up" ? $edge > $limit : $edge < $limit} {
+                    break
+                }
+                set piece [expr {$direction eq "up" ? [list $x1 $y2 $x2 $edge] : [list $x1 $edge $x2 $y1]}]
+                if {![clear $piece $net]} {
+                    break
+                }
+                lappend shapes [list m1 {*}$piece $net]
+                if {[union_area [concat $island [expr {[llength $shapes] - 1}]]] >= $least} {
+                    set grown 1
+                } else {
+                    set shapes [lrange $shapes 0 end-1]
+                }
+            }
+            if {$grown} {
+                break
+            }
+        }
+        if {!$grown} {
+            lassign [lindex $shapes [lindex $island 0]] - x1 y1
+            error "geometry: the Metal1 island of [lindex $shapes [lindex $island 0] 5] at $x1 $y1 is [expr {$area / 1e6}] um2, under M1.d, and has no room to grow"
+        }
+    }
+}
+
 # Build every shape and label of a cell
 proc cohard::geometry::build {description templates variant} {
     variable shapes {}
     variable labels {}
     variable kit [dict get $templates kit]
     variable stack [dict get $templates [expr {$variant eq "ringed" ? "ringed" : "unringed"}]]
+    variable wire_width
+    variable track_width
+    variable first_cut
+    variable via_box
+    foreach rule {Act_b Cnt_a Cnt_b Cnt_c Cnt_d Cnt_f Gat_a Gat_b Gat_c M1_a M1_b M1_c1 M1_d M1_e
+            NW_e pSD_c1 pSD_k V1_a V1_c1 Mn_b} {
+        if {![dict exists $kit $rule]} {
+            error "geometry: kit has no rule $rule"
+        }
+    }
 
     # An unringed variant takes as many channel tracks as its description uses
     if {$variant eq "unringed"} {
@@ -660,18 +789,16 @@ proc cohard::geometry::build {description templates variant} {
                 }
             }
         }
-        if {$used > 0} {
-            set stack [cohard::template::unringed $kit $used]
+        set row_pitch 0
+        foreach jumper [dict get $description jumpers] {
+            foreach point [dict get $jumper points] {
+                if {[lindex [cohard::describe::jumper_kind $point] end] eq "contact"} {
+                    set row_pitch [expr {$via_box + [dict get $kit Mn_b]}]
+                }
+            }
         }
-    }
-    variable wire_width
-    variable track_width
-    variable first_cut
-    variable via_box
-    foreach rule {Act_b Cnt_a Cnt_b Cnt_c Cnt_d Cnt_f Gat_a Gat_b Gat_c M1_a M1_b M1_c1 M1_d M1_e
-            NW_e pSD_c1 pSD_k V1_a V1_c1} {
-        if {![dict exists $kit $rule]} {
-            error "geometry: kit has no rule $rule"
+        if {$used > 0} {
+            set stack [cohard::template::unringed $kit $used $row_pitch]
         }
     }
     if {$variant ni {ringed unringed}} {
@@ -851,15 +978,49 @@ proc cohard::geometry::build {description templates variant} {
         set where [dict get $jumper line]
         set net [dict get $jumper net]
         set ends {}
+        set low ""
+        set high ""
         foreach point [dict get $jumper points] {
             lassign [point_net $where $point $columns $pads $net] x1 y1 x2 y2
             lappend ends [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] $x1 $x2]
+            set low [expr {$low eq "" ? $y1 : max($low, $y1)}]
+            set high [expr {$high eq "" ? $y2 : min($high, $y2)}]
         }
         lassign $ends first second
-        if {[lindex $first 1] != [lindex $second 1]} {
+
+        # Run a band jumper where both drain columns overlap, a contact-row
+        # jumper through the row's pads, else on the shared track
+        set kinds [lmap point [dict get $jumper points] {lindex [cohard::describe::jumper_kind $point] end}]
+        if {$kinds eq "band band"} {
+            if {$high <= $low} {
+                error "$where: the two drain columns do not overlap in y, so no jumper can join them"
+            }
+            set y [expr {(($low + $high) / 2) / 5 * 5}]
+
+            # A join under a column can leave no room for the landing at
+            # the overlap's centre, so the description may set the height
+            if {[dict exists $jumper y]} {
+                set y [dict get $jumper y]
+            }
+        } elseif {"contact" in $kinds} {
+            set row [lindex $ends [lsearch $kinds contact] 1]
+            foreach end $ends kind $kinds {
+                if {$kind eq "band"} {
+                    lassign $end x
+                    if {![covered [list [expr {$x - $via_box / 2}] [expr {$row - $via_box / 2}] \
+                            [expr {$x + $via_box / 2}] [expr {$row + $via_box / 2}]] $net]} {
+                        error "$where: no wire of $net crosses the contact row at the drain column at $x"
+                    }
+                }
+            }
+            set ends [lmap end $ends {lreplace $end 1 1 $row}]
+            lassign $ends first second
+            set y $row
+        } elseif {[lindex $first 1] != [lindex $second 1]} {
             error "$where: jumper ends are on different tracks"
+        } else {
+            set y [lindex $first 1]
         }
-        set y [lindex $first 1]
         set half [expr {$via_box / 2}]
         set cap [expr {[rule V1_c1] - ($via_box - [rule V1_a]) / 2}]
         set left [expr {min([lindex $first 0], [lindex $second 0])}]
@@ -873,8 +1034,31 @@ proc cohard::geometry::build {description templates variant} {
         }
     }
 
-    # Grow lone drain columns to the least Metal1 area
+    # Grow lone drain columns, then any other small island, to the least Metal1 area
     grow_stubs $columns
+    set grows {}
+    foreach {key pad} $pads {
+        lassign $pad box net
+        if {[lindex $key 0] eq "n"} {
+            lappend grows [list $box up [expr {[dimension pgate_cut_lo] - [rule M1_b]}]]
+        } else {
+            lappend grows [list $box down [expr {[dimension ngate_cut_hi] + [rule M1_b]}]]
+        }
+    }
+    dict for {band list} $columns {
+        foreach column $list {
+            if {$column eq ""} {
+                continue
+            }
+            lassign $column box
+            if {$band eq "n"} {
+                lappend grows [list $box up [expr {[dimension ngate_cut_lo] - [rule M1_b]}]]
+            } else {
+                lappend grows [list $box down [expr {[dimension pgate_cut_hi] + [rule M1_b]}]]
+            }
+        }
+    }
+    grow_islands $grows
 
     # Ports, in schematic order
     set ports [dict get $description ports]

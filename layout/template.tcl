@@ -114,8 +114,9 @@ proc cohard::template::ringed {kit} {
 }
 
 # Work out the unringed stack, which keeps the strips and drops the bands; a
-# cell that routes on channel tracks gets just enough channel for them
-proc cohard::template::unringed {kit {channel_tracks 0}} {
+# cell that routes on channel tracks gets just enough channel for them, and
+# one with Metal2 along a contact row keeps its tracks a Metal2 pitch away
+proc cohard::template::unringed {kit {channel_tracks 0} {row_pitch 0}} {
     variable track
     variable site
     variable nmos_finger_max
@@ -148,11 +149,14 @@ proc cohard::template::unringed {kit {channel_tracks 0}} {
     # Channel tracks, each a wire and a Metal1 space above the NMOS pad row
     set channel {}
     set pitch [expr {$channel_wire + $M1_b}]
+    set first [max_of [expr {[dict get $edges ngate_cut_hi] + $M1_b + $channel_wire / 2}] \
+        [expr {[dict get $edges ngate_cut_lo] + $Cnt_a / 2 + $row_pitch}]]
     for {set index 0} {$index < $channel_tracks} {incr index} {
-        lappend channel [expr {[dict get $edges ngate_cut_hi] + $M1_b + $channel_wire / 2 + $index * $pitch}]
+        lappend channel [expr {$first + $index * $pitch}]
     }
     dict set edges channel $channel
-    set channel_top [expr {$channel_tracks > 0 ? [lindex $channel end] + $channel_wire / 2 + $M1_b : 0}]
+    set channel_top [expr {$channel_tracks > 0 ? [max_of [expr {[lindex $channel end] + $channel_wire / 2 + $M1_b}] \
+        [expr {[lindex $channel end] + $row_pitch - $Cnt_a / 2}]] : 0}]
 
     # PMOS gate contacts
     set poly_lo [max_of [expr {$ngate_poly_hi + $Gat_b}] \

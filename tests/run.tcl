@@ -460,6 +460,8 @@ foreach {folder marker reasons} {
     bad_net_not_in_schematic D:Z            {"net Z is not in the schematic"}
     bad_wrong_supply_b       {B:VDD S:VSS}  {"B token 'B:VDD' must be on VSS in the n band"}
     bad_wrong_supply_s       {S:VSS B:VDD}  {"S token 'S:VSS' must be on VDD in the p band"}
+    bad_jumper_kinds         {jumper CI}    {"jumper ends" "must both lie on tracks"}
+    bad_jumper_height        {jumper CI}    {"only a jumper between two drain columns takes -y"}
 } {
     set path [file join $cases $folder $folder.tcl]
     test "describe: $folder fails at its line with [join $reasons { ... }]" [list apply {{path marker reasons} {
@@ -631,6 +633,22 @@ foreach {folder marker reasons} {
     }} $path $marker $reasons]
 }
 
+test "routing: bad_row_column stops because no wire of n crosses the NMOS contact row at its drain" {
+    set path [file join $cases bad_row_column bad_row_column.tcl]
+    set description [cohard::describe::load_file $path]
+    check_error {cohard::geometry::build $description $::templates ringed} \
+        [list "$path:[line_of $path {jumper n}]" "no wire of n crosses the contact row at the drain column at 1780"]
+}
+
+# The n drain under the y join keeps its cuts below 4690 nm, where the short
+# finger's single cut begins, so the two columns share no height
+test "routing: bad_band_overlap stops because its two n columns do not overlap" {
+    set path [file join $cases bad_band_overlap bad_band_overlap.tcl]
+    set description [cohard::describe::load_file $path]
+    check_error {cohard::geometry::build $description $::templates ringed} \
+        [list "$path:[line_of $path {jumper n}]" "the two drain columns do not overlap in y"]
+}
+
 test "routing: bad_join_source stops because the x join would cross a source" {
     set description [cohard::describe::load_file [file join $cases bad_join_source bad_join_source.tcl]]
     check_error {cohard::geometry::build $description $::templates ringed} {"the join of x crosses the S column"}
@@ -671,6 +689,64 @@ test "routing: a landing that would come within M1.b of another net turns across
 test "routing: a via with no room for a landing either way stops the build" {
     check_error {land_case {{m1 1000 1500 1260 2220 A} {m1 700 2400 1500 2640 B} {m1 1440 1500 1700 2800 C}}} \
         {"here: no room for the Metal1 landing of the via at 1130 2100"}
+}
+
+# Metal2 along contact rows and over bands
+
+# Metal2 rows 200 nm high and Metal2 space 210 nm apart: the unringed stack
+# puts channel track 1 and the PMOS contact row 410 nm from the rows beside them
+test "rows: the unringed stack keeps its channel tracks a Metal2 pitch from both contact rows" {
+    set kit [dict get $templates kit]
+    set plain [cohard::template::unringed $kit 3]
+    set spaced [cohard::template::unringed $kit 3 410]
+    check_equal [dict get $plain channel] {1800 2220 2640} "tracks without rows"
+    check_equal [dict get $spaced channel] {1830 2250 2670} "tracks with rows"
+    check_equal [expr {[dict get $spaced pgate_cut_lo] + 80}] 3080 "PMOS contact row centre"
+}
+
+# Island growth on synthetic shapes: a pad and landing of net A, 260 nm wide
+proc island_case {shapes grows} {
+    set cohard::geometry::shapes $shapes
+    cohard::geometry::grow_islands $grows
+    return [lrange $cohard::geometry::shapes [llength $shapes] end]
+}
+
+test "rows: the union area of two overlapping boxes counts the overlap once" {
+    set cohard::geometry::shapes {{m1 0 0 100 100 A} {m1 50 50 150 150 A} {m1 0 0 10 10 B}}
+    check_equal [cohard::geometry::union_area {0 1}] 17500 "area"
+    check_equal [lsort [lmap island [cohard::geometry::islands] {lsort -integer $island}]] {{0 1} 2} "islands"
+}
+
+test "rows: boxes of one net that only touch make one island, of two nets two" {
+    set cohard::geometry::shapes {{m1 0 0 100 100 A} {m1 100 0 200 100 A} {m1 200 0 300 100 B}}
+    check_equal [lsort [lmap island [cohard::geometry::islands] {lsort -integer $island}]] {{0 1} 2} "islands"
+}
+
+# 260 x 290 nm is 75400 nm2, so 14600 nm2 more is 56.2 nm of a 260 nm box, 60 nm in 10 nm steps
+test "rows: a pad island under M1.d grows up by 60 nm, the first 10 nm step past 0.09 um2" {
+    check_equal [island_case {{m1 0 1325 260 1615 A}} {{{0 1325 260 1615} up 2000}}] \
+        {{m1 0 1615 260 1675 A}} "added shapes"
+}
+
+test "rows: a PMOS pad island grows down" {
+    check_equal [island_case {{m1 0 3435 260 3725 A}} {{{0 3435 260 3725} down 3000}}] \
+        {{m1 0 3375 260 3435 A}} "added shapes"
+}
+
+test "rows: an island of exactly 0.09 um2 and one 10 nm short" {
+    check_equal [island_case {{m1 0 0 300 300 A}} {{{0 0 300 300} up 2000}}] {} "exactly"
+    check_equal [island_case {{m1 0 0 300 290 A}} {{{0 0 300 290} up 2000}}] {{m1 0 290 300 300 A}} "one step short"
+}
+
+test "rows: an island that another net blocks grows through its second box" {
+    check_equal [island_case {{m1 0 1325 260 1615 A} {m1 0 1700 500 1900 B}} \
+        {{{0 1325 260 1615} up 2000} {{0 1325 260 1615} down 1000}}] {{m1 0 1265 260 1325 A}} "added shapes"
+}
+
+test "rows: an island with no room to grow stops the build" {
+    check_error {island_case {{m1 0 1325 260 1615 A} {m1 0 1700 500 1900 B}} {{{0 1325 260 1615} up 2000}}} \
+        {"the Metal1 island of A at 0 1325 is 0.0754 um2, under M1.d, and has no room to grow"}
+    check_error {island_case {{m1 0 1325 260 1615 A}} {{{0 1325 260 1615} up 1650}}} {"has no room to grow"}
 }
 
 # LEF writer
