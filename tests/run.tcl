@@ -691,7 +691,51 @@ test "routing: a via with no room for a landing either way stops the build" {
         {"here: no room for the Metal1 landing of the via at 1130 2100"}
 }
 
-# Metal2 along contact rows and over bands
+# Metal2 along contact rows and over bands, on cohard_fa_1
+
+setup "build cohard_fa_1 in both variants" {
+    set adder_path [file join $root cells cohard_fa_1 cohard_fa_1.tcl]
+    set adder [cohard::describe::load_file $adder_path]
+    set adder_ringed [cohard::geometry::build $adder $templates ringed]
+    set adder_unringed [cohard::geometry::build $adder $templates unringed]
+}
+
+# Metal2 rectangles of one net whose centre lies at a height
+proc metal2_at {cell net y} {
+    lsearch -all -inline -exact [lmap box [shapes_of $cell m2 $net] {
+        lassign $box x1 y1 x2 y2
+        expr {($y1 + $y2) / 2 == $y ? $box : "-"}
+    }] -nomatch
+}
+
+test "rows: A runs along the NMOS contact row at 1470 nm from the pad at 760 nm to the one at 8665 nm" {
+    set boxes [lsearch -all -inline -not -exact [lmap box [shapes_of $adder_ringed m2 A] {
+        lassign $box x1 y1 x2 y2
+        expr {$y1 == 1370 && $y2 == 1570 ? $box : "-"}
+    }] -]
+    check_equal [lsort -integer -index 0 $boxes] {{615 1370 4745 1570} {4455 1370 8810 1570}} "A along the row"
+    foreach x {760 4600 8665} {
+        if {[lsearch -exact [shapes_of $adder_ringed m2c] [list [expr {$x - 100}] 1370 [expr {$x + 100}] 1570]] < 0} {
+            error "no via at $x 1470"
+        }
+    }
+}
+
+test "rows: the cn band jumper runs at the 900 nm its description gives, over the g and e joins" {
+    set boxes [lsearch -all -inline -not -exact [lmap box [shapes_of $adder_ringed m2 cn] {
+        lassign $box x1 y1 x2 y2
+        expr {$y1 == 800 && $y2 == 1000 ? $box : "-"}
+    }] -]
+    check_equal $boxes {{8075 800 11520 1000}} "cn over the NMOS band"
+}
+
+# A 1120 nm PMOS finger takes three cuts from 4850 nm down, 4010 to 4850 nm,
+# so the z jumper runs at 4430 nm
+test "rows: the z band jumper runs at the middle of the height both z columns share" {
+    set boxes [shapes_of $adder_ringed m2 z]
+    check_equal [llength $boxes] 1 "z Metal2"
+    check_equal [expr {([lindex $boxes 0 1] + [lindex $boxes 0 3]) / 2}] 4430 "z height"
+}
 
 # Metal2 rows 200 nm high and Metal2 space 210 nm apart: the unringed stack
 # puts channel track 1 and the PMOS contact row 410 nm from the rows beside them
@@ -702,6 +746,7 @@ test "rows: the unringed stack keeps its channel tracks a Metal2 pitch from both
     check_equal [dict get $plain channel] {1800 2220 2640} "tracks without rows"
     check_equal [dict get $spaced channel] {1830 2250 2670} "tracks with rows"
     check_equal [expr {[dict get $spaced pgate_cut_lo] + 80}] 3080 "PMOS contact row centre"
+    check_equal [dict get $adder_unringed height] 5040 "cohard_fa_1_nr height"
 }
 
 # Island growth on synthetic shapes: a pad and landing of net A, 260 nm wide

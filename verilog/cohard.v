@@ -32,6 +32,20 @@ module cohard_ao21_1 (CO, G, P, CI);
 endmodule
 `endcelldefine
 
+`celldefine
+module cohard_fa_1 (S, CO, A, B, CI);
+	output S, CO;
+	input A, B, CI;
+	wire pair, half, carry;
+
+	xor (S, A, B, CI);
+	and (pair, A, B);
+	xor (half, A, B);
+	and (carry, half, CI);
+	or (CO, pair, carry);
+endmodule
+`endcelldefine
+
 // Well and substrate ties, no logic
 `celldefine
 module cohard_tap_1 ();

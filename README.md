@@ -38,6 +38,7 @@ make test   # runs the tests, which end with a line "N passed, N failed"
 | cohard_inv_1 | Y = !A | 2.40 x 5.46 |
 | cohard_xor2_1 | Y = A ^ B | 10.08 x 5.46 |
 | cohard_ao21_1 | CO = G \| (P & CI), CI the fast input | 7.68 x 5.46 |
+| cohard_fa_1 | S = A ^ B ^ CI, CO = majority, CI the late input | 24.96 x 5.46 |
 | cohard_tap_1 | well and substrate ties, row end | 0.48 x 5.46 |
 | cohard_fill_1 | rings only | 0.48 x 5.46 |
 
@@ -66,13 +67,13 @@ pin Y {n 3}
 | `strip n\|p {TOKENS}` | one strip of the NMOS or PMOS band; a token is KIND:NET, a gate KIND:NET:WIDTH in nm, and a B, S or D may add its drawn length in nm (`D:n:460`) |
 | `contact NET n\|p -site K` | a gate contact of NET in the band's contact row at the centre of site K, joined by poly to every gate of NET in the strip; `-x X` places it at X nm, and `-gates {2 8}` joins only those gate tokens |
 | `wire NET POINT POINT ...` | a Metal1 wire through points that line up in x or y |
-| `jumper NET POINT POINT` | a Metal2 crossing between two points on one channel track, with Via1 at both ends |
+| `jumper NET POINT POINT ?-y Y?` | a Metal2 wire with Via1 at both ends: between two points on one channel track, along a band's contact row between two gate contacts (or from a drain column whose wire crosses that row), or over a band between two drain columns, at the middle of the height they share or at Y nm |
 | `join NET n\|p {INDEX INDEX ...}` | a Metal1 wire on the rail side of the strip that joins drain columns of NET |
 | `pin NET POINT` | the port label, on the Metal1 at that point |
 
 A point is a diffusion column `{n|p TOKEN}` (tokens counted from 0), a gate contact `{n|p -site K}` or `{n|p -x X}`, either of them moved onto a channel track with `-track T`, or a free point `{-site K -track T}` or `{-x X -track T}`. The channel tracks 1 to 3 are the horizontal Metal1 tracks between the two gate contact rows. `doc/floorplans.md` explains the routing and why crossings go on Metal2.
 
-The build stops with the file, line and reason on an unknown token, a gate without a width, a token drawn shorter than its least length, a strip that starts or ends on D, a D net joined by an odd number of transistors in a band, a tap or source on the wrong supply, a net that the schematic lacks, a wire, jumper or pin whose point lies on another net, a contact whose poly bar would touch another gate, or a join that would cross a source. Add the new cell to `CELLS` in the Makefile and to `signoff/cohard.toml`.
+The build stops with the file, line and reason on an unknown token, a gate without a width, a token drawn shorter than its least length, a strip that starts or ends on D, a D net joined by an odd number of transistors in a band, a tap or source on the wrong supply, a net that the schematic lacks, a wire, jumper or pin whose point lies on another net, a contact whose poly bar would touch another gate, a join that would cross a source, a jumper whose ends are of different kinds, a band jumper whose two columns share no height, a contact-row jumper from a drain column that no wire takes into the row, or a Metal1 island under the least area (M1.d) that has no room to grow. The generator grows every smaller island, such as a gate contact that only a Metal2 jumper joins to its net. Add the new cell to `CELLS` in the Makefile, to `signoff/cohard.toml` with a critical-charge bench, and to `signoff/cohard_nr.toml`.
 
 ## Critical charge
 
