@@ -998,9 +998,13 @@ proc cohard::geometry::build {description templates variant} {
             set y [expr {(($low + $high) / 2) / 5 * 5}]
 
             # A join under a column can leave no room for the landing at
-            # the overlap's centre, so the description may set the height
+            # the overlap's centre, so the description may set the height,
+            # as long as the via still meets both columns
             if {[dict exists $jumper y]} {
                 set y [dict get $jumper y]
+                if {$y - $via_box / 2 >= $high || $y + $via_box / 2 <= $low} {
+                    error "$where: a via at $y nm misses the $low..$high nm that both drain columns share"
+                }
             }
         } elseif {"contact" in $kinds} {
             set row [lindex $ends [lsearch $kinds contact] 1]

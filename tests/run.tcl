@@ -649,6 +649,14 @@ test "routing: bad_band_overlap stops because its two n columns do not overlap" 
         [list "$path:[line_of $path {jumper n}]" "the two drain columns do not overlap in y"]
 }
 
+# The shared 4190..4690 nm lies above a via from 3600 to 3800 nm
+test "routing: bad_band_height stops because its via at 3700 nm misses both n columns" {
+    set path [file join $cases bad_band_height bad_band_height.tcl]
+    set description [cohard::describe::load_file $path]
+    check_error {cohard::geometry::build $description $::templates ringed} \
+        [list "$path:[line_of $path {jumper n}]" "a via at 3700 nm misses the 4190..4690 nm that both drain columns share"]
+}
+
 test "routing: bad_join_source stops because the x join would cross a source" {
     set description [cohard::describe::load_file [file join $cases bad_join_source bad_join_source.tcl]]
     check_error {cohard::geometry::build $description $::templates ringed} {"the join of x crosses the S column"}

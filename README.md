@@ -67,7 +67,7 @@ pin Y {n 3}
 | `strip n\|p {TOKENS}` | one strip of the NMOS or PMOS band; a token is KIND:NET, a gate KIND:NET:WIDTH in nm, and a B, S or D may add its drawn length in nm (`D:n:460`) |
 | `contact NET n\|p -site K` | a gate contact of NET in the band's contact row at the centre of site K, joined by poly to every gate of NET in the strip; `-x X` places it at X nm, and `-gates {2 8}` joins only those gate tokens |
 | `wire NET POINT POINT ...` | a Metal1 wire through points that line up in x or y |
-| `jumper NET POINT POINT ?-y Y?` | a Metal2 wire with Via1 at both ends: between two points on one channel track, along a band's contact row between two gate contacts (or from a drain column whose wire crosses that row), or over a band between two drain columns, at the middle of the height they share or at Y nm |
+| `jumper NET POINT POINT ?-y Y?` | a Metal2 wire with Via1 at both ends: between two points on one channel track, along a band's contact row between two gate contacts (or from a drain column whose wire crosses that row), or over a band between two drain columns, at the middle of the height they share or at Y nm, where the via must still meet both columns |
 | `join NET n\|p {INDEX INDEX ...}` | a Metal1 wire on the rail side of the strip that joins drain columns of NET |
 | `pin NET POINT` | the port label, on the Metal1 at that point |
 
