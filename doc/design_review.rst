@@ -16,8 +16,14 @@ cells, which ran the generator and the tests on copies with one defect each.
 Row Q1 is the measurement of the hardening study. Rows H1 to H10 come from the
 fresh review of that study, whose reviewer saw only the requirements, the plan
 and the change as described, and simulated schematics in its own decks, which
-are not kept in the project. Where a part is not built yet, the row names the row of ``signoff/pending``
-that keeps it open.
+are not kept in the project. Rows F1 to F8 come from the fresh review of
+cohard_fa_1 and of the generator changes it needed (Metal2 along the contact
+rows and over the bands, island growth). Its reviewer saw only the issue text,
+the plan and the change as described, rebuilt the project in copies of its
+own, simulated the schematic and the extracted netlist in decks of its own,
+routed trial blocks in OpenROAD and read the LEF, none of which is kept in the
+project. Where a part is not built yet, the row names the row of
+``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -643,4 +649,103 @@ that keeps it open.
      - Every submission times ``.ci/run`` on a clean clone of the commit it
        submits and names that commit.
      - ``reports/ci_time.md``.
+     - built
+   * - F1
+     - The 20 fC target holds only at the 4 fF load of the specification.
+     - With 1 fF on the outputs, the reviewer's bench gave S 19.5 fC, CO
+       19 fC and sn 20 fC for the extracted cohard_fa_1 at the slow corner.
+       A copy of the project's bench with a 1 fF load, run once with
+       ``signoff sim`` on the extracted cells and not kept, gave 17.5 fC for
+       cohard_inv_1, 18 fC for cohard_ao21_1 and 17.5 fC for cohard_xor2_1,
+       so every cell shares it. 1 fF is the smallest load of the Liberty
+       tables.
+     - medium
+     - None in this change. The locked rows define the target at 4 fF, and
+       the datasheets must state that load.
+     - Not covered by a test. The datasheets (``library:view:datasheets``)
+       carry the note.
+     - open
+   * - F2
+     - The topology was chosen on the schematic, where the wiring is missing.
+     - The AOI22 carry beat the mirror carry by 2.5 fJ on the schematic, but
+       the extracted cell has 34.9 fF of wiring, 10.2 fF of it on p, and its
+       largest transition rises from 79.6 fJ to 90.9 fJ (the reviewer's deck:
+       80.0 fJ and 91.3 fJ). With p's wiring cut to a third in an edited
+       netlist, the reviewer found 76.9 fJ. The first extracted figure in
+       ``doc/floorplans.md`` was 107.6 fJ, because that deck had dropped the
+       extracted devices' ``pre_layout=0``, so the models added their own
+       parasitics again.
+     - medium
+     - ``doc/floorplans.md`` gives both decks' figures and says that the
+       ranking holds at schematic level only. No floorplan with a shorter p
+       was drawn.
+     - The energy study (``library:study:energy``) on the extracted cells.
+     - open
+   * - F3
+     - The hardening study may outgrow its budget.
+     - The full adder costs about 4.8 s for each of its 72 struck states at
+       each corner, against the 2 times the AO21's cost that
+       ``reports/ci_time.md`` had assumed. On the extracted sn and S, a
+       largest step of 5 ps gave the same results as 1 ps in a quarter of
+       the time, and 10 ps moved them by 0.5 fC (the reviewer's bench).
+     - medium
+     - The CI run of this change measured the spec check at 503 s on 2 cores,
+       under the 12 minutes. The bench's step is unchanged, because 5 ps was
+       tried on two nodes only.
+     - ``reports/ci_time.md``, measured at each landing.
+     - built, budget tight
+   * - F4
+     - Pins lie off the site-centre pin tracks, and Metal2 covers most of the
+       cell.
+     - Of the 52 site-centre Metal2 tracks, only 3 cross cohard_fa_1 clear of
+       obstructions. A, B, CI and CO are not centred on site centres, as
+       ``doc/template.md`` asks, and a pin's own Metal2 is written as an
+       obstruction. In OpenROAD trials, 4 and 16 cells still routed with no
+       violation.
+     - low
+     - None in this change. It belongs to the routed block, with row R4.
+     - The routed check, with the adder4 block (``library:block:adder4``).
+     - open
+   * - F5
+     - sn high has 1 fC of margin.
+     - sn holds 21 fC at the slow corner with p = CI = 0, restored by the
+       PMOS stack alone. The reviewer found 22 fC at -40 C, 24 fC and
+       22.5 fC at the sf and fs corners, and 21 fC to 21.5 fC over 20
+       mismatch samples.
+     - low
+     - None. A third p and CI PMOS pair would give 23.5 fC for 2.8 fJ more
+       and about two sites (the reviewer's schematic).
+     - The qcrit_fa_1 row of ``signoff run``.
+     - built, 1 fC margin
+   * - F6
+     - The inputs load their drivers about twice as much as the kit's
+       mapping.
+     - Extracted at tt: A 13.9 fF, B 15.2 fF, CI 17.9 fF, against 8.3 fF,
+       8.5 fF and 7.7 fF for two sg13g2_xor2_1, an sg13g2_a21o_1 and an
+       sg13g2_and2_1. A carry CO = NAND2(NAND2(A, B), u) with 30 devices
+       gave 79.3 fJ against 80.0 fJ at 4 fF and CI 8.1 fF, but its output
+       is a NAND2 rather than an inverter.
+     - low
+     - None in this change. The Liberty pin capacitances and the
+       datasheets state it.
+     - The liberty and arcs checks with the characterisation step.
+     - open
+   * - F7
+     - The height of a band jumper was not checked.
+     - ``jumper cn {n 19} {n 29} -y 1300`` built without an error and shorted
+       cn to A on Metal2, which only the sign-off's LVS and M2.b caught.
+     - low
+     - The generator stops when the via at the given height misses the
+       height that both drain columns share.
+     - The case ``bad_band_height`` in ``make test``.
+     - built
+   * - F8
+     - Committed views were stale at landing.
+     - a617f76 committed the LEF and floorplan report of the abandoned
+       layout with two middle nets in the AOI22 pull-up, which the rebuilt
+       check of ``signoff run`` failed on a clean clone.
+     - low
+     - 6cdd6fa copied the rebuilt views. Every change is run whole through
+       ``.ci/run`` on a clean clone before it lands.
+     - The rebuilt check in ``signoff run``.
      - built

@@ -32,7 +32,7 @@ Two drains of one net in one run, such as the x drains of an AOI pull-up, are jo
 
 The unringed variant of a cell that routes on channel tracks keeps a channel of as many tracks as its description uses. Its tracks are 240 nm wires at a 420 nm pitch starting M1.b above the NMOS pad row, so the variant's height is its own, while a cell without channel tracks keeps the 3.78 um unringed stack of doc/template.md. A cell that runs Metal2 along a gate contact row also keeps its first track and its PMOS contact row a Metal2 pitch (a 200 nm wire and Mn.b, 410 nm in all) from the contact rows, so its channel starts 30 nm higher than one without.
 
-Three channel tracks are too few for a cell as large as cohard_fa_1, so a jumper may also run in two other places. A jumper between two gate contacts of one band (`jumper A {n -x 760} {n -x 4600}`) runs along that band's contact row, over the pads and wires of other nets, with a via on each pad. One end may instead be a drain column whose wire crosses the contact row (`jumper cn {p 35} {p -x 13600}`), and the generator stops unless such a wire is there. A jumper between two drain columns of one band (`jumper z {p 27} {p 33}`) runs over the diffusion at the middle of the height that both columns share. Where a rail-side join under a column has pushed its cut away from the rail, that middle can leave no room for a landing, so such a jumper may give its height (`jumper sn {n 55} {n 59} -y 900`). The generator stops on a jumper whose two columns share no height. Every Metal2 shape stays a LEF obstruction.
+Three channel tracks are too few for a cell as large as cohard_fa_1, so a jumper may also run in two other places. A jumper between two gate contacts of one band (`jumper A {n -x 760} {n -x 4600}`) runs along that band's contact row, over the pads and wires of other nets, with a via on each pad. One end may instead be a drain column whose wire crosses the contact row (`jumper cn {p 35} {p -x 13600}`), and the generator stops unless such a wire is there. A jumper between two drain columns of one band (`jumper z {p 27} {p 33}`) runs over the diffusion at the middle of the height that both columns share. Where a rail-side join under a column has pushed its cut away from the rail, that middle can leave no room for a landing, so such a jumper may give its height (`jumper sn {n 55} {n 59} -y 900`). The generator stops on a jumper whose two columns share no height, or whose given height puts its via off that shared height. Every Metal2 shape stays a LEF obstruction.
 
 A pad or drain column that only a via joins to its net forms a Metal1 island of its own, which must still meet M1.d (0.09 um2). A pad with a via landing covers 260 nm x 290 nm, so the generator grows every such island away from the rails in 10 nm steps until it is large enough, a pad towards the channel and a drain column towards its contact row, and stops the build where Metal1 of another net leaves no room.
 
@@ -215,7 +215,7 @@ S = A ^ B ^ CI and CO = majority(A, B, CI), built as seven static CMOS gates wit
 | OAI21 | sn | !((p \| CI) & u) = !(p ^ CI) |
 | inverter | S | !sn |
 
-The cell has 32 devices, drawn as 55 fingers. The 28-transistor mirror adder was not drawn, because its sum gate puts three devices in series in both networks and the library allows two. Of the carries with two-device stacks, the AOI22 on p was compared with the mirror carry !(A & B | CI & (A | B)), which needs 10 devices against 8 but leaves p unloaded. Both were simulated at schematic level with the widths of run c1 in decks written for this choice, which are not kept in the project (tt, 1.2 V, 4 fF on S and CO, 50 ps input edges, each of the 24 single-input transitions from the DC state). The AOI22 gave 78.2 fJ for the largest transition against 80.7 fJ for the mirror carry, and 43.1 fJ against 40.3 fJ on average. The mirror version also dropped p to 19 fC at the slow corner, because p lost the load of the AOI22, so it would need a wider AOI21 and more energy still. The AOI22 was kept, because the largest energy per transition is the library's figure of merit.
+The cell has 32 devices, drawn as 55 fingers. The 28-transistor mirror adder was not drawn, because its sum gate puts three devices in series in both networks and the library allows two. Of the carries with two-device stacks, the AOI22 on p was compared with the mirror carry !(A & B | CI & (A | B)), which needs 10 devices against 8 but leaves p unloaded. Both were simulated at schematic level with the widths of run c1 in decks written for this choice, which are not kept in the project (tt, 1.2 V, 4 fF on S and CO, 50 ps input edges, each of the 24 single-input transitions from the DC state). The AOI22 gave 78.2 fJ for the largest transition against 80.7 fJ for the mirror carry, and 43.1 fJ against 40.3 fJ on average. The mirror version also dropped p to 19 fC at the slow corner, because p lost the load of the AOI22, so it would need a wider AOI21 and more energy still. The AOI22 was kept, because the largest energy per transition is the library's figure of merit. The ranking holds at schematic level with 4 fF loads, and the extracted cell is discussed below.
 
 | Band | String | Nets |
 |---|---|---|
@@ -266,7 +266,7 @@ The extracted cell, measured by the bench in the `signoff run` of this change, h
 | z low | A=1, B=1, CI=0 | 27 fC | 36.5 fC |
 | y low | A=0, B=1, CI=0 | 26 fC | 36 fC |
 
-The extraction raised the internal nodes by 2 fC to 4 fC over the schematic (t 22.5 fC to 25.5 fC, p 22.5 fC to 26.5 fC), because their long wires add capacitance, and left the output nodes and sn where they were. The same wires cost energy. The extraction gives 34.9 fF of wiring capacitance, and the schematic decks of the topology choice, run once more on the extracted netlist, gave 107.6 fJ for the largest transition against 79.6 fJ for the schematic of run final3. The energy study measures the extracted cell with the project's own bench.
+The extraction raised the internal nodes by 2 fC to 4 fC over the schematic (t 22.5 fC to 25.5 fC, p 22.5 fC to 26.5 fC), because their long wires add capacitance, and left the output nodes and sn where they were. The same wires cost energy. The extraction gives 34.9 fF of wiring capacitance, 10.2 fF of it on p, whose track-2 wire runs from 4.9 um to 19.9 um. The decks of the topology choice, run once more on the extracted netlist, gave 90.9 fJ for the largest transition against 79.6 fJ for the schematic of run final3. A deck written apart by the fresh review of this change gave 80.0 fJ and 91.3 fJ for the same two netlists, and 80.0 fJ against 82.6 fJ for the two carries at schematic level, the same order. The carries were ranked on the schematic, and the 11 fJ that the wiring adds is more than the 2.5 fJ between them, so a floorplan that keeps p short might change the choice (row F2 of the design review). The energy study measures the extracted cell with the project's own bench.
 
 The cell is 52 sites (24.96 um x 5.46 um = 136.28 um2). Yosys maps a one-bit full adder with the kit's typical Liberty to two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1, 50.80 um2 by the area attributes of `sg13g2_stdcell_typ_1p20V_25C.lib`, which equal the SIZE of each cell in `sg13g2_stdcell.lef` (3.84 um, 3.36 um and 2.40 um by 3.78 um). cohard_fa_1 is 2.68 times that. You can repeat the mapping with
 
