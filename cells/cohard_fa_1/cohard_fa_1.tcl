@@ -1,12 +1,12 @@
 # cohard_fa_1
 cell cohard_fa_1 -sites 52
 
-# NOR2, AOI21, the two AOI22 runs, the carry inverter, NAND2, OAI21 and the
-# sum inverter, each pull-down below its pull-up
+# Place the NOR2, AOI21, both AOI22 runs, the carry inverter, NAND2, OAI21
+# and the sum inverter, each pull-down under its pull-up
 strip n {B:VSS S:VSS G:A:640 D:t G:B:640 S:VSS B:VSS:1495 S:VSS G:B:740 D:k:500 G:A:740 D:p G:t:740 S:VSS B:VSS:905 S:VSS G:B:600 D:g G:A:600 D:cn:460 G:A:600 D:g G:B:600 S:VSS B:VSS:315 S:VSS G:p:600 D:e G:CI:600 D:cn:460 G:CI:600 D:e:460 G:p:600 S:VSS B:VSS:315 S:VSS G:cn:620 D:CO G:cn:620 S:VSS B:VSS S:VSS G:p:680 D:m G:CI:680 D:u:460 G:CI:680 D:m:460 G:p:680 S:VSS B:VSS S:VSS G:u:620 D:w G:p:620 D:sn:460 G:p:620 D:w:460 G:CI:620 D:sn:460 G:CI:620 D:w:460 G:u:620 S:VSS B:VSS S:VSS G:sn:620 D:S G:sn:620 S:VSS B:VSS}
 strip p {B:VDD S:VDD G:A:900 D:j G:B:900 D:t:460 G:B:900 D:j:460 G:A:900 S:VDD B:VDD S:VDD G:A:800 D:x:500 G:t:800 D:p:460 G:t:800 D:x G:B:800 S:VDD B:VDD S:VDD G:B:1120 D:z G:CI:1120 D:cn:460 G:CI:1120 D:z G:A:1120 S:VDD B:VDD S:VDD G:A:1120 D:z G:p:1120 D:cn:460 G:p:1120 D:z:460 G:B:1120 S:VDD B:VDD S:VDD G:cn:1080 D:CO G:cn:1080 S:VDD B:VDD S:VDD G:CI:1120 D:u G:p:1120 S:VDD B:VDD S:VDD G:p:1120 D:y G:CI:1120 D:sn:460 G:CI:1120 D:y G:p:1120 S:VDD B:VDD S:VDD G:u:700 D:sn G:u:700 S:VDD B:VDD:655 S:VDD G:sn:1080 D:S G:sn:1080 S:VDD B:VDD}
 
-# Stack middles on the rail side
+# Join the stack middles on the rail side
 join g n {17 21}
 join e n {27 31}
 join m n {43 47}
@@ -17,7 +17,7 @@ join z p {23 27}
 join z p {33 37}
 join y p {55 59}
 
-# Gate contacts, each clear of the drain wires beside it
+# Contact the gates clear of the drain wires beside them
 contact A n -x 760 -gates {2}
 contact B n -x 2200 -gates {4 8}
 contact A n -x 4600 -gates {10}
@@ -54,7 +54,7 @@ contact p p -x 19870 -gates {60}
 contact u p -x 22380 -gates {64 66}
 contact sn p -x 23320 -gates {70 72}
 
-# Straight crossings
+# Cross the channel straight
 wire A {n -x 760} {p -x 760}
 wire B {n -x 2200} {p -x 2200}
 wire p {n 11} {p 15}
@@ -69,7 +69,7 @@ wire u {n -x 22380} {p -x 22380}
 wire sn {n -x 23320} {p -x 23320}
 wire S {n 67} {p 71}
 
-# Drains and contacts down or up to their tracks
+# Take drains and contacts to their tracks
 wire t {n 3} {n 3 -track 3} {p 5 -track 3} {p 5}
 wire B {n -x 9700} {n -x 9700 -track 1}
 wire B {p -x 12850} {p -x 12850 -track 1}
@@ -87,20 +87,20 @@ wire u {n -x 18700} {n -x 18700 -track 1}
 wire sn {n 59} {n 59 -track 3} {-x 21900 -track 3}
 wire sn {p 65} {p 65 -track 3}
 
-# A along both contact rows
+# Run A along both contact rows
 jumper A {n -x 760} {n -x 4600}
 jumper A {n -x 4600} {n -x 8665}
 jumper A {p -x 760} {p -x 3400}
 jumper A {p -x 3400} {p -x 9800}
 
-# CI along the NMOS contact row and on channel track 3
+# Run CI along the NMOS contact row and on channel track 3
 jumper CI {n -x 11860} {n -x 17135}
 jumper CI {n -x 17135} {n -x 21535}
 jumper CI {p -x 8665 -track 3} {p -x 15700 -track 3}
 jumper CI {p -x 15700 -track 3} {n -x 17135 -track 3}
 jumper CI {n -x 17135 -track 3} {p -x 18720 -track 3}
 
-# B on channel track 1, p on track 2, t and sn on track 3
+# Run B on channel track 1, p on track 2, t and sn on track 3
 jumper B {n -x 2200 -track 1} {n -x 6700 -track 1}
 jumper B {n -x 6700 -track 1} {n -x 9700 -track 1}
 jumper B {n -x 9700 -track 1} {p -x 12850 -track 1}
@@ -115,8 +115,8 @@ jumper u {n 45 -track 1} {n -x 18700 -track 1}
 jumper u {n -x 18700 -track 1} {n -x 22380 -track 1}
 jumper sn {-x 21900 -track 3} {n -x 23320 -track 3}
 
-# cn over the NMOS band and along the PMOS contact row to the inverter, z
-# over the PMOS band, sn over both bands
+# Join cn over the NMOS band and along the PMOS contact row to the inverter,
+# z over the PMOS band and sn over both bands
 jumper cn {n 19} {n 29} -y 900
 jumper z {p 27} {p 33}
 jumper cn {p 35} {p -x 13600}
