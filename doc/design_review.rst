@@ -690,7 +690,7 @@ project. Where a part is not built yet, the row names the row of
        the time, and 10 ps moved them by 0.5 fC (the reviewer's bench).
      - medium
      - The CI run that ``reports/ci_time.md`` records measured the spec check
-       at 620 s on 2 cores, under the 12 minutes. The bench's step is
+       at 628 s on 2 cores, under the 12 minutes. The bench's step is
        unchanged, because 5 ps was tried on two nodes only.
      - ``reports/ci_time.md``, measured at each landing.
      - built, budget tight

@@ -4,7 +4,7 @@ This file is written by char/qcrit_report.tcl. Do not edit it, run the command a
 
     tclsh char/qcrit_report.tcl report reports/qcrit.md
 
-The results come from the signoff run at commit f6468e6, with a clean working tree.
+The results come from the signoff run at commit 3ed3b7b, with a clean working tree.
 
 Each strike is a double-exponential current with time constants of 5 ps and 50 ps, injected at one drain node while the cell output carries 4 fF. The search starts at 128 fC and bisects 8 times, and each result is the largest charge that held, a multiple of 0.5 fC, so the charge that upsets the cell lies within 0.5 fC above it. The compact models carry no substrate or well potential, so the guard rings enter only through their extracted capacitance, and their effect on charge collection and the parasitic bipolar transistor is not simulated.
 
