@@ -6,15 +6,18 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := $(or $(PYTHON_EXE),python3)
 
 CELLS := cohard_inv_1 cohard_xor2_1 cohard_ao21_1 cohard_fa_1 cohard_tap_1 cohard_fill_1
+LOGIC := cohard_inv_1 cohard_xor2_1 cohard_ao21_1 cohard_fa_1
 UNRINGED := $(CELLS:%=%_nr)
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+CHARACTERISER := char/liberty.tcl char/cells.tcl signoff/cohard.limits.toml
 GENERATOR := layout/generate.tcl layout/geometry.tcl layout/template.tcl \
 	layout/describe.tcl layout/rules.tcl layout/lef.tcl build/limits.txt
 
-.PHONY: all setup views floorplan views-commit signoff signoff-nr reports second-opinion test clean FORCE
+.PHONY: all setup views extract liberty floorplan views-commit signoff signoff-nr reports second-opinion test clean power-check FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup views floorplan signoff second-opinion reports signoff-nr
+all: setup views floorplan liberty signoff second-opinion carry-check reports signoff-nr
 
 setup:
 	@scripts/setup.sh
@@ -45,15 +48,40 @@ build/lef/cohard.lef: $(CELLS:%=build/gds/%.gds) layout/library_lef.tcl
 build/lef/cohard_nr.lef: $(UNRINGED:%=build/gds/%.gds) layout/library_lef.tcl
 	tclsh layout/library_lef.tcl unringed $@ $(UNRINGED:%=build/lef/%.lef)
 
+# Extracted netlists, the only ones that are characterised
+extract: $(LOGIC:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/cohard.toml $* --out build/extract/$* > /dev/null
+
+# One ngspice run for each logic cell and corner, each in its own folder,
+# the longest first so that make -j starts them early
+liberty: $(foreach cell,cohard_fa_1 cohard_ao21_1 cohard_xor2_1 cohard_inv_1,\
+		$(CORNERS:%=build/char/%/$(cell)/$(cell).figures)) \
+	$(CORNERS:%=build/lib/cohard_%.lib) build/verilog/cohard.v
+
+define characterise
+build/char/$(1)/$(2)/$(2).figures: build/extracted/$(2).spice $(CHARACTERISER)
+	tclsh char/liberty.tcl cell $(2) $(1) $$< build/char/$(1)/$(2)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(LOGIC),$(eval $(call characterise,$(corner),$(cell)))))
+
+build/lib/cohard_%.lib: $$(foreach cell,$(LOGIC),build/char/$$*/$$(cell)/$$(cell).figures) build/lef/cohard.lef $(CHARACTERISER)
+	tclsh char/liberty.tcl library $* build/char/$* build/lef/cohard.lef $@ $(CELLS)
+
+build/verilog/cohard.v: build/lib/cohard_typ_1p20V_25C.lib char/verilog.tcl
+	tclsh char/verilog.tcl $< $@
+
 # Unringed schematics, the ringed CDL under the variant's name
 build/cdl/%_nr.cdl: cells/$$*/$$*.cdl
 	@mkdir -p build/cdl
 	sed -e 's/\<$*\>/$*_nr/g' $< > $@.tmp && mv $@.tmp $@
 
-# Unringed functional models, the ringed ones under the variants' names
+# Unringed functional models, the ringed ones under the variants' names and
+# without their specify blocks, since no Liberty describes the variants
 build/verilog/cohard_nr.v: verilog/cohard.v
 	@mkdir -p build/verilog
-	sed -E 's/^module (cohard_[a-z0-9_]+)/module \1_nr/' $< > $@.tmp && mv $@.tmp $@
+	sed -E -e 's/^module (cohard_[a-z0-9_]+)/module \1_nr/' -e '/^\tspecify$$/,/^\tendspecify$$/d' $< > $@.tmp && mv $@.tmp $@
 
 build/doc/template.md: layout/template.tcl layout/rules.tcl rules/cohard.rules
 	@mkdir -p build/doc
@@ -75,8 +103,10 @@ build/reports/floorplan.md: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),c
 	$(PYTHON) check/floorplan.py --limits build/limits.txt --report $@ $(CELLS)
 
 # Copy the rebuilt views over the committed ones
-views-commit: build/lef/cohard.lef build/doc/template.md build/reports/floorplan.md
+views-commit: build/lef/cohard.lef build/doc/template.md build/reports/floorplan.md liberty
 	cp build/lef/cohard.lef lef/cohard.lef
+	cp $(CORNERS:%=build/lib/cohard_%.lib) lib/
+	cp build/verilog/cohard.v verilog/cohard.v
 	cp build/doc/template.md doc/template.md
 	cp build/reports/floorplan.md reports/floorplan.md
 
@@ -93,8 +123,19 @@ reports:
 second-opinion:
 	tclsh char/second_opinion.tcl build/signoff/cohard/spec/qcrit_inv_1/typ_1p20V_25C build/second_opinion
 
+# Carry-lead bench of the last signoff run against the committed Liberty
+carry-check:
+	$(foreach corner,$(CORNERS),tclsh char/carry_check.tcl lib/cohard_$(corner).lib \
+		build/signoff/cohard/spec/carry_lead/$(corner)/command.log &&) true
+
 test: setup
 	tclsh tests/run.tcl
 
 clean:
 	rm -rf build
+
+# Second opinion on the internal energy and leakage of cohard_ao21_1 in the
+# Liberty files as they stand, at both corners
+power-check:
+	tclsh char/power_check.tcl build/lib/cohard_typ_1p20V_25C.lib typ_1p20V_25C build/power_check/typ_1p20V_25C
+	tclsh char/power_check.tcl build/lib/cohard_slow_1p08V_125C.lib slow_1p08V_125C build/power_check/slow_1p08V_125C

@@ -15,7 +15,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Check the tools that come with the machine image
-for tool in magic netgen klayout ngspice signoff; do
+for tool in magic netgen klayout ngspice signoff sta yosys iverilog; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
 python="${PYTHON_EXE:-python3}"

@@ -830,6 +830,10 @@ source [file join $root tests build.tcl]
 source [file join $root tests qcrit.tcl]
 source [file join $root tests qcrit_report.tcl]
 source [file join $root tests second_opinion.tcl]
+source [file join $root tests carry_lead.tcl]
+source [file join $root tests liberty.tcl]
+source [file join $root tests power_check.tcl]
+source [file join $root tests carry_check.tcl]
 
 # Clean up and report
 

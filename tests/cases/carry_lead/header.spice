@@ -1,0 +1,3 @@
+* stand-in corner
+.temp 25
+.param vdd=1.2

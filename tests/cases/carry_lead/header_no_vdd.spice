@@ -1,0 +1,2 @@
+* stand-in corner without a supply parameter
+.temp 25

@@ -1,0 +1,7 @@
+# Limits whose corner gives no supply
+kind = "cells"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+temp = 25

@@ -1,0 +1,14 @@
+/* An inverter followed by a surplus closing brace */
+library (cohard_verilog_case) {
+  cell (cohard_inv_1) {
+    area : 13.1040;
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+}
+}

@@ -1,0 +1,12 @@
+/* An inverter whose library group is never closed */
+library (cohard_verilog_case) {
+  cell (cohard_inv_1) {
+    area : 13.1040;
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }

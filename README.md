@@ -6,14 +6,14 @@ Each cell is drawn by a Magic Tcl generator from a short description and is chec
 
 ## What you need
 
-You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib, GNU Make and the machine's `signoff` command. `signoff` is the project's sign-off tool. A run is signed off only when its last line says `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, and nothing in that state is signed off.
+You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys, Icarus Verilog, Tcl 8.6 with tcllib, GNU Make and the machine's `signoff` command. `signoff` is the project's sign-off tool. A run is signed off only when its last line says `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, and nothing in that state is signed off.
 
 ## Building
 
 Two commands do everything, including the set-up of Debian packages on a fresh machine:
 
 ```
-make        # builds every cell and its views, checks their floorplans, runs signoff on the library, the strike check and the critical-charge report, then signoff on the unringed variants
+make        # builds every cell and its views, checks their floorplans, characterises the logic cells, runs signoff on the library, the strike check and the critical-charge report, then signoff on the unringed variants
 make test   # runs the tests, which end with a line "N passed, N failed"
 ```
 
@@ -88,6 +88,29 @@ After a `signoff run`, two more targets read those runs:
 | `tclsh char/qcrit_report.tcl below 20` | lists the nodes under the target, which CI prints |
 
 `tclsh char/sizing.tcl CELL TAG DEVICE=WIDTH ...` runs the bench on a copy of a schematic with some widths changed, which is how the cells were sized (`doc/floorplans.md`). The transistor models carry no substrate or well potential, so the rings enter the simulation only through their extracted capacitance.
+
+## Timing views
+
+`make liberty` writes the Liberty files and Verilog models from the extracted netlists. It extracts each logic cell with `signoff extract signoff/cohard.toml NAME` into `build/extracted/NAME.spice`, then runs `char/liberty.tcl` once for each logic cell and corner. Each run writes one ngspice deck and runs it in its own folder under `build/char/CORNER/NAME/`, so `make -j` sets the number of workers. The deck finds the leakage of every input state, then sweeps every input edge in every side state that toggles an output over the 7 x 7 table.
+
+| View | Contents |
+|---|---|
+| build/lib/cohard_typ_1p20V_25C.lib | tt, 1.20 V, 25 C |
+| build/lib/cohard_slow_1p08V_125C.lib | ss, 1.08 V, 125 C |
+| build/verilog/cohard.v | one module for each cell, with its function and a specify block |
+
+The tables use the kit's own index values, input transition 18.6 ps to 2.51 ns and load 1 fF to 300 fF, with 50 % delay thresholds and 20 % to 80 % slews. The input is a straight ramp, so its full length is the index divided by 0.6. The values are:
+
+| Figure | How it is measured |
+|---|---|
+| delay and slew | the slowest side state that the timing group's `when` allows, with the slew of that state |
+| internal power | energy drawn from VDD over the event, less leakage and less the charge that VDD puts on every rising load, averaged over the side states of the `when` |
+| pin capacitance | charge from the input driver over VDD at 18.6 ps and 1 fF, the largest over side states and the larger of both edges |
+| leakage | power from VDD and the input drivers held high (gate leakage), in every input state |
+
+Internal power therefore excludes the energy that charges the external load, as the Liberty header says, so a power tool counts that energy once. An input edge of cohard_fa_1 that toggles both S and CO books its whole energy under S, which toggles on every input edge, so cohard_fa_1 has no internal power group on CO. The tap and filler cells hold no device and get an area and zero leakage. `char/verilog.tcl` writes the Verilog models from the typical Liberty, with each specify delay read at 96.6 ps input transition and 23.4 fF load. The unringed models in `build/verilog/cohard_nr.v` leave the specify blocks out, since no Liberty describes the unringed variants.
+
+`make views-commit` copies both Liberty files and the Verilog models over the committed `lib/` and `verilog/cohard.v`, which `signoff` compares with the rebuilt ones in every run (Liberty figures within 1 %). Every run uses fixed sweep counts, so a rebuild on the same netlists gives the same numbers.
 
 ## Sign-off and open items
 
