@@ -17,7 +17,7 @@ GENERATOR := layout/generate.tcl layout/geometry.tcl layout/template.tcl \
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup views floorplan liberty signoff second-opinion carry-check reports signoff-nr
+all: setup views floorplan liberty power-check signoff second-opinion carry-check reports signoff-nr
 
 setup:
 	@scripts/setup.sh
