@@ -22,7 +22,10 @@ rows and over the bands, island growth). Its reviewer saw only the issue text,
 the plan and the change as described, rebuilt the project in copies of its
 own, simulated the schematic and the extracted netlist in decks of its own,
 routed trial blocks in OpenROAD and read the LEF, none of which is kept in the
-project. Where a part is not built yet, the row names the row of
+project. Rows L1 to L7 come from building the Liberty and Verilog views, the
+carry-lead bench and the power check: from the characteriser's tests, from
+the arcs check of ``signoff run``, from fine-step decks run against the
+characteriser and from the power check's own deck. Where a part is not built yet, the row names the row of
 ``signoff/pending`` that keeps it open.
 
 .. list-table::
@@ -69,10 +72,15 @@ project. Where a part is not built yet, the row names the row of
        ``carry_lead`` row, which requires CI to reach CO at least 5 % sooner
        than P at 18.6 ps and 1 fF on the CO rising edge.
      - ``swap_p_ci_lvs`` fails LVS in the ``faults`` check of ``signoff
-       run``. The ``carry_lead`` bench and row, with ``swap_p_ci_sim``
-       against that row, come with the characterisation step. Kept open by
-       ``library:fault:swap_p_ci_sim`` and ``cohard:spec:carry_lead``.
-     - partly built
+       run``. The ``carry_lead`` bench (``char/carry_lead.tcl``) gives a lead
+       of 8.58 % at tt and 8.37 % at the slow corner in ``signoff sim``, and
+       ``swap_p_ci_sim`` turns it to -9.38 % and -9.13 %, which the
+       ``faults`` check of ``signoff run`` reports as caught by
+       ``spec:carry_lead``. ``make test`` builds the patched copy and runs
+       ``signoff run --only drc,lvs`` on it, which passes LVS.
+       ``make carry-check`` compares both delays with the Liberty tables at
+       18.6 ps and 1 fF, within 5 %.
+     - built
    * - 3
      - The AO21 pull-up cannot be drawn as legal strips.
      - A strip walks its band's transistor graph and may not end on D, so
@@ -271,9 +279,18 @@ project. Where a part is not built yet, the row names the row of
      - medium
      - The characteriser checks each edge's energy and every leakage state
        once against a separately written simulation.
-     - The characteriser's second-opinion test, with the characterisation
-       step. Kept open by ``cohard:liberty:*`` and ``cohard:arcs:*``.
-     - not built yet
+     - ``make power-check`` (``char/power_check.tcl`` and the separately
+       written deck ``char/power_check_ao21_1.sp``, run in CI) compares all
+       eight leakage states of ``cohard_ao21_1`` within 0.5 % and the rise
+       and fall internal energy of each of its three arcs at 96.6 ps and
+       23.4 fF within 5 %, at both corners. The deck agreed within 2.0 %,
+       while the rise to fall ratio is about 0.35, so swapped tables fail
+       by a factor of about 3, as the case ``swapped_power.lib`` in
+       ``make test`` shows. The states ``G&!P&CI`` and ``G&P&!CI`` leak
+       exactly the same, because with G high both ends of the NMOS stack sit
+       at VSS, so a swap of those two cannot be seen. The check prints that
+       pair in every run.
+     - built, one pair of states cannot be told apart
    * - S1
      - A strike of the wrong polarity passes the critical-charge row and both
        of its cross-checks.
@@ -313,13 +330,15 @@ project. Where a part is not built yet, the row names the row of
        internal power each get one comparison with a hand calculation or a
        separate simulation that catches a factor of 2. Internal power
        excludes the energy delivered to the external load.
-     - Once Liberty exists, the arcs check of ``signoff run`` simulates pin
-       capacitance, three leakage states and each pin's energy (less leakage
-       and the load's CV\ :sup:`2`) again and allows a factor of 1.35, which a
-       factor of 2 exceeds. The characteriser's own comparisons come with it
-       (step 3). Kept open by ``cohard:liberty:*`` and ``cohard:arcs:*``,
-       whose pending reason carries the rule.
-     - not built yet
+     - The arcs check of ``signoff run`` simulates pin capacitance, three
+       leakage states and each pin's rise plus fall energy again and allows
+       a factor of 1.35, which a factor of 2 exceeds. ``make power-check``
+       compares every leakage state and each edge's energy of
+       ``cohard_ao21_1`` with a separate deck. A test in ``make test`` runs
+       the characteriser on ``cohard_inv_1`` and requires the rise energy at
+       300 fF to stay under a tenth of C VDD\ :sup:`2`, so the load energy
+       cannot sit in the internal power.
+     - built
    * - R1
      - Putting G inside P and CI in the AO21 pull-up puts the carry lead at
        the 5 % bar.
@@ -726,9 +745,9 @@ project. Where a part is not built yet, the row names the row of
        gave 79.3 fJ against 80.0 fJ at 4 fF and CI 8.1 fF, but its output
        is a NAND2 rather than an inverter.
      - low
-     - None in this change. The Liberty pin capacitances and the
-       datasheets state it.
-     - The liberty and arcs checks with the characterisation step.
+     - None in this change. The Liberty pin capacitances state it: at tt
+       A 15.1 fF, B 17.3 fF and CI 18.3 fF.
+     - The capacitance items of the arcs check in ``signoff run``.
      - open
    * - F7
      - The height of a band jumper was not checked.
@@ -749,3 +768,85 @@ project. Where a part is not built yet, the row names the row of
        ``.ci/run`` on a clean clone before it lands.
      - The rebuilt check in ``signoff run``.
      - built
+   * - L1
+     - The characteriser's output reader took impossible lines.
+     - A point with an index past the table (i = 7, j = 7 or i = -1) or a
+       fractional index was stored or truncated, a leakage state given twice
+       was overwritten, an unknown state entered the mean, a garbled function
+       stopped with a raw Tcl error, and the Verilog writer checked the size
+       of one table row only. Found by the characteriser's tests.
+     - medium
+     - Indices must be whole numbers within the table, every state must be
+       one of the cell's and appear once, and every row must match the
+       index.
+     - ``tests/liberty.tcl`` in ``make test``, with a case just past each
+       table edge.
+     - built
+   * - L2
+     - The load of the output that a sweep does not toggle depended on the
+       order of the sweeps.
+     - In 10 of the 24 sweeps of ``cohard_fa_1`` CO kept the load of the
+       previous sweep. S moved by 2 fs between 1 fF and 300 fF on CO.
+     - low
+     - Every output carries the table load at every point.
+     - The rebuilt Liberty, and the arcs check of ``signoff run``.
+     - built
+   * - L3
+     - Leakage counted VDD only, while the arcs check counts every source.
+     - With an input held high its driver feeds gate leakage. At tt
+       ``cohard_inv_1`` with A high leaked 105 pW from VDD but 144 pW from
+       all sources, and ``cohard_ao21_1`` with every input high 95 pW against
+       186 pW. The arcs check still passed those items.
+     - medium
+     - Leakage is the power from VDD and from every input driver held high.
+     - The leakage items of the arcs check, and the eight states of
+       ``make power-check``, whose deck counts the drivers on its own.
+     - built
+   * - L4
+     - The time step leaves about 1 ps of slew error at the fastest points.
+     - Fine-step decks (0.5 ps to 1 ps, written for this check and not
+       kept) against the characteriser: the worst slew differs by 1.07 ps on
+       16.7 ps (``cohard_ao21_1`` at tt, 96.6 ps and 1 fF) and 0.93 ps on
+       8.8 ps (``cohard_inv_1`` at tt, 18.6 ps and 1 fF), and delays by at
+       most 1.3 %. The arcs tolerance is 5 % or 2 ps.
+     - low
+     - None. A base step of 3 ps in place of 6 ps would cost about 30 % more
+       time on ``cohard_fa_1``, whose two runs set the stage time.
+     - The delay and slew items of the arcs check in ``signoff run``.
+     - open, within tolerance
+   * - L5
+     - The window ends before a slow inner node of ``cohard_ao21_1`` has
+       drained.
+     - After G rises, node x drains through a PMOS for several ns, so the
+       rise energy of the G arc reads 1.6 % (tt) and 2.0 % (slow) below the
+       power check's deck, whose windows are 2.5 ns long. The power tables
+       also scatter by up to 3 % from point to point along the load axis,
+       where the step grows with the load.
+     - low
+     - None. Both stay within the 5 % of the power check.
+     - ``make power-check``.
+     - open, within tolerance
+   * - L6
+     - An input edge of ``cohard_fa_1`` that toggles S and CO has one
+       supply energy.
+     - Booking it under both outputs would count it twice in a power tool,
+       and splitting it has no measured basis.
+     - low
+     - The whole energy is booked under S, which every input edge toggles,
+       and CO has no internal power group. The Liberty header and the
+       README say so.
+     - The energy items of the arcs check, which compare each input's rise
+       plus fall energy.
+     - built
+   * - L7
+     - The faults check reruns every specification bench.
+     - With ``swap_p_ci_sim``, the first fault against a specification row,
+       the ``faults`` check of ``signoff run`` runs every bench once more in
+       a clean copy, the critical-charge study included, before it runs the
+       patched copy's ``carry_lead`` alone. That adds about the study's own
+       time to the sign-off stage.
+     - medium
+     - None in the project, since the sign-off decides what a fault run
+       takes. ``reports/ci_time.md`` records the sign-off stage.
+     - ``reports/ci_time.md``.
+     - open, within the CI budget

@@ -523,12 +523,11 @@ proc liberty_real_entry {} {
     return [lindex $timing 0]
 }
 
-test "liberty: cohard_inv_1 at typ_1p20V_25C runs through ngspice" {
+# The real runs take the stand-in inverter, built from the kit's devices,
+# because the tests run before any cell is drawn or extracted
+test "liberty: a stand-in cohard_inv_1 at typ_1p20V_25C runs through ngspice" {
     need_tool ngspice
-    set netlist [file join $root build extracted cohard_inv_1.spice]
-    if {![file exists $netlist]} {
-        error "$netlist is missing, so the real run cannot start; run make extract"
-    }
+    set netlist [file join $liberty_netlists cohard_inv_1.spice]
     file delete -force $liberty_real
     set started [clock milliseconds]
     lassign [run_script [file join $root char liberty.tcl] cell cohard_inv_1 typ_1p20V_25C $netlist \
@@ -643,10 +642,7 @@ test "liberty: the library command fails on a cell without figures" {
 
 test "liberty: a window too short to settle fails the run after one try" {
     need_tool ngspice
-    set netlist [file join $root build extracted cohard_inv_1.spice]
-    if {![file exists $netlist]} {
-        error "$netlist is missing, so the run cannot start; run make extract"
-    }
+    set netlist [file join $liberty_netlists cohard_inv_1.spice]
     set folder [file join $liberty_scratch settle cohard_inv_1]
     file delete -force $folder
     file mkdir [file dirname $folder]

@@ -73,7 +73,7 @@ pin Y {n 3}
 
 A point is a diffusion column `{n|p TOKEN}` (tokens counted from 0), a gate contact `{n|p -site K}` or `{n|p -x X}`, either of them moved onto a channel track with `-track T`, or a free point `{-site K -track T}` or `{-x X -track T}`. The channel tracks 1 to 3 are the horizontal Metal1 tracks between the two gate contact rows. `doc/floorplans.md` explains the routing and why crossings go on Metal2.
 
-The build stops with the file, line and reason on an unknown token, a gate without a width, a token drawn shorter than its least length, a strip that starts or ends on D, a D net joined by an odd number of transistors in a band, a tap or source on the wrong supply, a net that the schematic lacks, a wire, jumper or pin whose point lies on another net, a contact whose poly bar would touch another gate, a join that would cross a source, a jumper whose ends are of different kinds, a band jumper whose two columns share no height, a contact-row jumper from a drain column that no wire takes into the row, or a Metal1 island under the least area (M1.d) that has no room to grow. The generator grows every smaller island, such as a gate contact that only a Metal2 jumper joins to its net. Add the new cell to `CELLS` in the Makefile, to `signoff/cohard.toml` with a critical-charge bench, and to `signoff/cohard_nr.toml`.
+The build stops with the file, line and reason on an unknown token, a gate without a width, a token drawn shorter than its least length, a strip that starts or ends on D, a D net joined by an odd number of transistors in a band, a tap or source on the wrong supply, a net that the schematic lacks, a wire, jumper or pin whose point lies on another net, a contact whose poly bar would touch another gate, a join that would cross a source, a jumper whose ends are of different kinds, a band jumper whose two columns share no height, a contact-row jumper from a drain column that no wire takes into the row, or a Metal1 island under the least area (M1.d) that has no room to grow. The generator grows every smaller island, such as a gate contact that only a Metal2 jumper joins to its net. Add the new cell to `CELLS` in the Makefile, to `signoff/cohard.toml` with a critical-charge bench, and to `signoff/cohard_nr.toml`. A logic cell also goes into `LOGIC` in the Makefile and, with the Liberty function of each output, into `char/cells.tcl`, and cells without logic into the `physical` list there.
 
 ## Critical charge
 
@@ -112,10 +112,19 @@ Internal power therefore excludes the energy that charges the external load, as 
 
 `make views-commit` copies both Liberty files and the Verilog models over the committed `lib/` and `verilog/cohard.v`, which `signoff` compares with the rebuilt ones in every run (Liberty figures within 1 %). Every run uses fixed sweep counts, so a rebuild on the same netlists gives the same numbers.
 
+The arcs check of `signoff run` simulates the tables again at sampled points, but compares energy only as rise plus fall and only three leakage states. Two targets of the project fill those gaps:
+
+| Command | What it does |
+|---|---|
+| `make power-check` | runs the separately written deck `char/power_check_ao21_1.sp` on cohard_ao21_1 at both corners and fails unless every one of the eight leakage states in `build/lib/` agrees within 0.5 % and the rise and the fall internal energy of each arc agree within 5 % at 96.6 ps and 23.4 fF |
+| `make carry-check` | after a `signoff run`, compares the two delays of the `carry_lead` bench with the cell_rise tables of cohard_ao21_1 at 18.6 ps and 1 fF, within 5 % |
+
+The `carry_lead` bench (`char/carry_lead.tcl`) runs inside `signoff run` at each corner. It holds G low and one of P and CI high, raises the other with an 18.6 ps edge, and prints the CO rising delay from P and from CI with 1 fF on CO, and `lead_pct` = 100 (t_P - t_CI) / t_P, which the locked row requires to be at least 5 %.
+
 ## Sign-off and open items
 
 `signoff/cohard.toml` includes the locked specification `signoff/cohard.limits.toml`, which holds the corners and the rows for critical charge, energy and carry lead. Both locked files are copies of the project's shared lock and must not be edited. The pending list `signoff/pending` holds every item that is not met yet, and every cell, study and fault of the plan that is not built yet. CI prints it at the end of every run, and no release is cut while it holds a row.
 
-The continuous integration script is `.ci/run`. It runs `make test`, builds every cell, runs the floorplan check, runs `signoff run` on both configurations, `make second-opinion` and `make reports`, and prints the pending list, the nodes under the critical-charge target and the time of each stage.
+The continuous integration script is `.ci/run`. It runs `make test`, builds and extracts every cell, characterises the logic cells, runs `make power-check` and the floorplan check, runs `signoff run` on both configurations, `make second-opinion`, `make carry-check` and `make reports`, and prints the pending list, the nodes under the critical-charge target and the time of each stage.
 
-The planted faults of `signoff/cohard.toml` are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: `drop_tap`, `source_past_bs` and `untied_tap` change the generator and must fail the floorplan check, and `swap_p_ci_lvs` swaps P and CI in the layout of cohard_ao21_1 and must fail LVS.
+The planted faults of `signoff/cohard.toml` are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: `drop_tap`, `source_past_bs` and `untied_tap` change the generator and must fail the floorplan check, `swap_p_ci_lvs` swaps P and CI in the layout of cohard_ao21_1 and must fail LVS, and `swap_p_ci_sim` swaps them in both the schematic and the layout, which LVS accepts, and must fail the `carry_lead` row.
