@@ -20,8 +20,10 @@ namespace eval cohard::liberty {
     variable step_per_farad 300.0
 
     # Window after the ramp, doubled until every toggled output is within
-    # 1 % of VDD of its rail, at most four times
-    variable tail_base 0.4e-9
+    # 1 % of VDD of its rail, at most four times. Its first 1 ns lets the
+    # inner nodes finish charging after the outputs have settled, so that
+    # the energy of the event is in the window
+    variable tail_base 1e-9
     variable tail_per_farad 12e3
     variable tries 4
     variable settle_band 0.01
@@ -178,7 +180,7 @@ proc cohard::liberty::when_text {names side_states} {
 }
 
 # Sweeps (one input edge in one side state) and arc groups (output, input,
-# sense and the side states that give it) of a cell
+# sense and side state) of a cell
 proc cohard::liberty::arcs {inputs functions} {
     set sweeps {}
     set groups {}
@@ -192,8 +194,7 @@ proc cohard::liberty::arcs {inputs functions} {
                 if {$low != $high} {
                     set sense [expr {$high ? "positive_unate" : "negative_unate"}]
                     dict set toggles $output $sense
-                    set key [list $output $input $sense]
-                    dict lappend groups $key $side
+                    lappend groups [list $output $input $sense $side]
                 }
             }
             if {[dict size $toggles] == 0} {
@@ -211,12 +212,14 @@ proc cohard::liberty::arcs {inputs functions} {
         }
     }
 
+    # One group for each side state, so that its delay and slew come from
+    # one simulation; OpenSTA then takes the worst over the groups
     set group_list {}
-    dict for {key sides} $groups {
-        lassign $key output input sense
+    foreach group $groups {
+        lassign $group output input sense side
         set others [lsearch -all -inline -exact -not $inputs $input]
         lappend group_list [dict create output $output input $input sense $sense \
-            sides $sides when [when_text $others $sides]]
+            side $side when [when_text $others [list $side]]]
     }
     return [list $sweeps $group_list]
 }
@@ -256,6 +259,8 @@ proc cohard::liberty::sweep_lines {index sweep inputs outputs vdd} {
     set from [expr {[dict get $sweep edge] eq "rise" ? 0 : $vdd}]
     set to [expr {[dict get $sweep edge] eq "rise" ? $vdd : 0}]
     set cross [expr {[dict get $sweep edge] eq "rise" ? "rise" : "fall"}]
+    set final [dict merge [dict get $sweep side] [list $input [expr {[dict get $sweep edge] eq "rise"}]]]
+    set final_bits [join [lmap name $inputs {dict get $final $name}] ""]
 
     # Settle test and measurements of each toggled output
     set settled {}
@@ -274,6 +279,7 @@ proc cohard::liberty::sweep_lines {index sweep inputs outputs vdd} {
     }
     set input_net [node $input]
 
+    # Double the window until every toggled output has settled
     lappend lines \
         "let i = 0" \
         "while i lt 7" \
@@ -282,12 +288,13 @@ proc cohard::liberty::sweep_lines {index sweep inputs outputs vdd} {
         "    let t1 = edge_at + slews\[i\] / ramp_share" \
         "    let cl = loads\[j\]" \
         "    let tmax = step_base + step_per_farad * cl" \
-        "    let tail = tail_base + tail_per_farad * cl" \
+        "    let ifinal = \$ivdd_$final_bits" \
         "    alter @vin_$input_net\[pwl\] = \[ 0 $from \$&edge_at $from \$&t1 $to \]"
     foreach output $outputs {
         lappend lines "    alter cload_[node $output] = \$&cl"
     }
     lappend lines \
+        "    let tail = tail_base + tail_per_farad * cl" \
         "    let attempt = 0" \
         "    let done = 0" \
         "    while done eq 0" \
@@ -303,7 +310,7 @@ proc cohard::liberty::sweep_lines {index sweep inputs outputs vdd} {
         lappend lines "        $line"
     }
     lappend lines \
-        "        echo point sweep=$index i=\$&i j=\$&j tstop=\$&tstop tin=\$&tin i0=\$&i0 qvdd=\$&qvdd qin=\$&qin [join $fields { }]" \
+        "        echo point sweep=$index i=\$&i j=\$&j tstop=\$&tstop tin=\$&tin i0=\$&i0 ifinal=\$&ifinal qvdd=\$&qvdd qin=\$&qin [join $fields { }]" \
         "      end" \
         "      set settled = \$&ok" \
         "      destroy all" \
@@ -376,7 +383,8 @@ proc cohard::liberty::deck {cell corner ports inputs functions netlist_path swee
                 lappend terms "$vdd * i(vin_[node $name])"
             }
         }
-        lappend lines "op" "let pleak = -([join $terms { + }])" \
+        lappend lines "op" "let pleak = -([join $terms { + }])" "let ivdd = i(vvdd)" \
+            "set ivdd_[state_bits $state] = \$&ivdd" \
             "echo leakage state=[state_bits $state] power=\$&pleak" "destroy all"
     }
 
@@ -449,7 +457,7 @@ proc cohard::liberty::parse_log {text sweeps inputs} {
                         }
                     }
                     set sweep [dict get $fields sweep]
-                    set keys {tstop tin i0 qvdd qin}
+                    set keys {tstop tin i0 ifinal qvdd qin}
                     foreach output [dict keys [dict get [lindex $sweeps $sweep] outputs]] {
                         foreach name {t50 t20 t80 v0 v1} {
                             lappend keys $output.$name
@@ -499,9 +507,13 @@ proc cohard::liberty::point_figures {fields outputs vdd loads_farad output} {
     set delay [expr {[dict get $fields $output.t50] - [dict get $fields tin]}]
     set slew [expr {abs([dict get $fields $output.t80] - [dict get $fields $output.t20])}]
 
-    # Energy from VDD less leakage and less the charge that VDD puts on the loads
+    # Energy from VDD less leakage, that of the first state up to the input's
+    # midpoint and that of the final state after it, and less the charge that
+    # VDD puts on the loads
     set supplied [expr {-$vdd * [dict get $fields qvdd]}]
-    set leaked [expr {-$vdd * [dict get $fields i0] * [dict get $fields tstop]}]
+    set middle [dict get $fields tin]
+    set leaked [expr {-$vdd * ([dict get $fields i0] * $middle
+        + [dict get $fields ifinal] * ([dict get $fields tstop] - $middle))}]
     set charged 0.0
     foreach name [dict keys $outputs] {
         set swing [expr {[dict get $fields $name.v1] - [dict get $fields $name.v0]}]
@@ -510,53 +522,6 @@ proc cohard::liberty::point_figures {fields outputs vdd loads_farad output} {
         }
     }
     return [list $delay $slew [expr {$supplied - $leaked - $charged}]]
-}
-
-# The slowest side state at each point; returns {delays slews} as 7 x 7 lists
-proc cohard::liberty::slowest {candidates} {
-    set delays {}
-    set slews {}
-    for {set i 0} {$i < 7} {incr i} {
-        set delay_row {}
-        set slew_row {}
-        for {set j 0} {$j < 7} {incr j} {
-            set best ""
-            foreach candidate $candidates {
-                lassign [lindex $candidate $i $j] delay slew
-                if {$best eq "" || $delay > [lindex $best 0]} {
-                    set best [list $delay $slew]
-                }
-            }
-            if {$best eq ""} {
-                fail "no side state to choose from"
-            }
-            lappend delay_row [lindex $best 0]
-            lappend slew_row [lindex $best 1]
-        }
-        lappend delays $delay_row
-        lappend slews $slew_row
-    }
-    return [list $delays $slews]
-}
-
-# Mean over side states at each point
-proc cohard::liberty::mean_table {candidates} {
-    if {[llength $candidates] == 0} {
-        fail "no side state to average"
-    }
-    set table {}
-    for {set i 0} {$i < 7} {incr i} {
-        set row {}
-        for {set j 0} {$j < 7} {incr j} {
-            set sum 0.0
-            foreach candidate $candidates {
-                set sum [expr {$sum + [lindex $candidate $i $j]}]
-            }
-            lappend row [expr {$sum / [llength $candidates]}]
-        }
-        lappend table $row
-    }
-    return $table
 }
 
 # Tables, capacitances and leakage of one cell from its parsed run
@@ -595,29 +560,26 @@ proc cohard::liberty::figures {cell corner inputs functions sweeps groups parsed
         set entry [dict create output $output input $input sense [dict get $group sense] when [dict get $group when]]
         foreach direction {rise fall} {
             set edge [expr {$positive == ($direction eq "rise") ? "rise" : "fall"}]
-            set candidates {}
-            set energies {}
+            set found {}
             set index 0
             foreach sweep $sweeps {
                 if {[dict get $sweep input] eq $input && [dict get $sweep edge] eq $edge
-                        && [dict get $sweep side] in [dict get $group sides]} {
-                    set grid [dict get $grids $index $output]
-                    lappend candidates $grid
-                    # Book the event's energy under the first output it toggles
-                    if {[lindex [dict keys [dict get $sweep outputs]] 0] eq $output} {
-                        lappend energies [lmap row $grid {lmap point $row {lindex $point 2}}]
-                    }
+                        && [dict get $sweep side] eq [dict get $group side]} {
+                    lappend found $index
                 }
                 incr index
             }
-            if {[llength $candidates] != [llength [dict get $group sides]]} {
-                fail "$cell: $input to $output $direction has [llength $candidates] sweeps for [llength [dict get $group sides]] side states"
+            if {[llength $found] != 1} {
+                fail "$cell: $input to $output $direction in side state [product [dict get $group side]] has [llength $found] sweeps"
             }
-            lassign [slowest $candidates] delays slews
-            dict set entry cell_$direction $delays
-            dict set entry ${direction}_transition $slews
-            if {[llength $energies] > 0} {
-                dict set entry ${direction}_power [mean_table $energies]
+            set sweep [lindex $sweeps $found]
+            set grid [dict get $grids $found $output]
+            dict set entry cell_$direction [lmap row $grid {lmap point $row {lindex $point 0}}]
+            dict set entry ${direction}_transition [lmap row $grid {lmap point $row {lindex $point 1}}]
+
+            # Book the event's energy under the first output it toggles
+            if {[lindex [dict keys [dict get $sweep outputs]] 0] eq $output} {
+                dict set entry ${direction}_power [lmap row $grid {lmap point $row {lindex $point 2}}]
             }
         }
         lappend timing $entry
@@ -865,7 +827,8 @@ proc cohard::liberty::library {corner_name limits_path folder lef_path output_pa
 
     set lines [list "/* $name: written by char/liberty.tcl from the extracted netlists, do not edit." \
         "   Internal power excludes the energy that VDD spends charging the external load and the" \
-        "   leakage. An event that toggles S and CO of cohard_fa_1 books its whole energy under S. */" \
+        "   leakage. An event that toggles S and CO of cohard_fa_1 books its whole energy under S." \
+        "   Input edges that toggle no output carry no internal power. */" \
         "library ($name) \{" \
         "  comment : \"internal power excludes the energy that charges the external load\";" \
         "  delay_model : table_lookup;" \

@@ -488,44 +488,50 @@ proc cohard::power_check::liberty_energy {library cell what} {
     set pin [child $cell pin $output $what]
     set energies {}
     foreach input $inputs {
-        set expected [arc_benches $input]
-        set matches {}
-        set found {}
+        set groups {}
         foreach group [children $pin internal_power] {
-            if {[attribute $group related_pin "$what pin $output internal_power" ""] ne $input} {
-                continue
-            }
-            set when [attribute $group when "$what pin $output internal_power" ""]
-            set label [expr {$when eq "" ? "no when" : "\"$when\""}]
-            set where "$what pin $output internal_power of $input"
-            if {$when eq ""} {
-                set allowed [arc_benches_all $input]
-            } else {
-                set allowed [when_benches $when $input $where]
-            }
-            lappend found $label
-            if {[lsort $allowed] eq [lsort $expected]} {
-                lappend matches $group
+            if {[attribute $group related_pin "$what pin $output internal_power" ""] eq $input} {
+                lappend groups $group
             }
         }
-        set side [join [lmap bench $expected {side_product $bench $input}] " | "]
-        if {[llength $found] == 0} {
+        if {[llength $groups] == 0} {
             fail "$what pin $output has no internal_power group related to $input"
         }
-        if {[llength $matches] == 0} {
-            fail "$what pin $output has no internal_power group related to $input for \"$side\" (found [join $found {, }])"
-        }
-        if {[llength $matches] > 1} {
-            fail "$what pin $output has [llength $matches] internal_power groups related to $input for \"$side\""
-        }
-        set group [lindex $matches 0]
-        foreach name {rise_power fall_power} {
-            set tables [children $group $name]
-            set where "$what pin $output internal_power of $input, $name"
-            if {[llength $tables] != 1} {
-                fail "$where: found [llength $tables] tables, expected one"
+
+        # One group for each side state, as the characteriser writes them
+        foreach bench [arc_benches $input] {
+            set side [side_product $bench $input]
+            set matches {}
+            set found {}
+            foreach group $groups {
+                set when [attribute $group when "$what pin $output internal_power" ""]
+                set label [expr {$when eq "" ? "no when" : "\"$when\""}]
+                set where "$what pin $output internal_power of $input"
+                if {$when eq ""} {
+                    set allowed [arc_benches_all $input]
+                } else {
+                    set allowed [when_benches $when $input $where]
+                }
+                lappend found $label
+                if {$allowed eq [list $bench]} {
+                    lappend matches $group
+                }
             }
-            dict set energies $input $name [table_value $library [lindex $tables 0] $where]
+            if {[llength $matches] == 0} {
+                fail "$what pin $output has no internal_power group related to $input for \"$side\" (found [join $found {, }])"
+            }
+            if {[llength $matches] > 1} {
+                fail "$what pin $output has [llength $matches] internal_power groups related to $input for \"$side\""
+            }
+            set group [lindex $matches 0]
+            foreach name {rise_power fall_power} {
+                set tables [children $group $name]
+                set where "$what pin $output internal_power of $input when \"$side\", $name"
+                if {[llength $tables] != 1} {
+                    fail "$where: found [llength $tables] tables, expected one"
+                }
+                dict set energies $bench $name [table_value $library [lindex $tables 0] $where]
+            }
         }
     }
     return $energies
@@ -813,19 +819,14 @@ proc cohard::power_check::deck_energy {figures vdd} {
     set leakage [deck_leakage $figures $vdd]
     set result {}
     foreach input $inputs {
-        set sums {rise 0.0 fall 0.0}
-        set benches [arc_benches $input]
-        foreach bench $benches {
+        foreach bench [arc_benches $input] {
             if {![dict exists $figures edges $bench]} {
                 fail "the deck printed no edges for bench $bench"
             }
             set energy [bench_energy $bench [dict get $figures edges $bench] $leakage $vdd]
             foreach name {rise fall} {
-                dict set sums $name [expr {[dict get $sums $name] + [dict get $energy $name]}]
+                dict set result $bench ${name}_power [expr {[dict get $energy $name] * 1e12}]
             }
-        }
-        foreach name {rise fall} {
-            dict set result $input ${name}_power [expr {[dict get $sums $name] / [llength $benches] * 1e12}]
         }
     }
     return $result
@@ -933,24 +934,26 @@ proc cohard::power_check::judge {liberty deck corner_name} {
         lappend notes "leakage: \"[product $first]\" and \"[product $second]\" lie within $percent % of each other, so a swap of the two would pass"
     }
 
-    # Rise and fall energy of every related input
+    # Rise and fall energy of every related input in every side state
     set energy [deck_energy $deck $vdd]
     foreach input $inputs {
-        set when [join [lmap bench [arc_benches $input] {side_product $bench $input}] " | "]
-        foreach name {rise_power fall_power} {
-            lappend checks [check_energy $input $name $when \
-                [dict get $liberty energy $input $name] [dict get $energy $input $name]]
-        }
-        set ratios {}
-        foreach source [list [dict get $liberty energy $input] [dict get $energy $input]] {
-            set fall [dict get $source fall_power]
-            if {$fall == 0} {
-                lappend ratios none
-            } else {
-                lappend ratios [format %.4f [expr {double([dict get $source rise_power]) / $fall}]]
+        foreach bench [arc_benches $input] {
+            set when [side_product $bench $input]
+            foreach name {rise_power fall_power} {
+                lappend checks [check_energy $input $name $when \
+                    [dict get $liberty energy $bench $name] [dict get $energy $bench $name]]
             }
+            set ratios {}
+            foreach source [list [dict get $liberty energy $bench] [dict get $energy $bench]] {
+                set fall [dict get $source fall_power]
+                if {$fall == 0} {
+                    lappend ratios none
+                } else {
+                    lappend ratios [format %.4f [expr {double([dict get $source rise_power]) / $fall}]]
+                }
+            }
+            lappend notes "rise/fall of $input when \"$when\": liberty [lindex $ratios 0], deck [lindex $ratios 1]"
         }
-        lappend notes "rise/fall of $input: liberty [lindex $ratios 0], deck [lindex $ratios 1]"
     }
     return [list $checks $notes]
 }
@@ -965,7 +968,7 @@ proc cohard::power_check::main {liberty_path corner_name folder netlist} {
     corner $corner_name
     puts "power check: $cell in [file normalize $liberty_path] at $corner_name"
     set liberty [liberty_figures $liberty_path]
-    puts "power check: the Liberty holds all 8 leakage states and the three internal_power groups at $slew ns, $load pF"
+    puts "power check: the Liberty holds all 8 leakage states and an internal_power group for every arc and side state at $slew ns, $load pF"
 
     set deck [prepare $corner_name $netlist $folder]
     puts "power check: running [file tail $deck] in [file normalize $folder]"

@@ -186,6 +186,15 @@ proc cohard::verilog::table_value {table cell} {
     return [lindex $values $row $column]
 }
 
+# The larger rise and the larger fall delay of two {rise fall} pairs
+proc cohard::verilog::slower {first second} {
+    if {$first eq ""} {
+        return $second
+    }
+    return [list [expr {max([lindex $first 0], [lindex $second 0])}] \
+        [expr {max([lindex $first 1], [lindex $second 1])}]]
+}
+
 proc cohard::verilog::expression {function} {
     return [string map {! ~} $function]
 }
@@ -223,17 +232,27 @@ proc cohard::verilog::module_lines {cell data} {
 
     lappend lines "" "\tspecify"
     foreach output $outputs {
+        set slowest {}
         foreach group [dict get $data pins $output timing] {
+            set related [dict get $group related]
             set rise [table_value [dict get $group cell_rise] $cell]
             set fall [table_value [dict get $group cell_fall] $cell]
-            set path "([dict get $group related] => $output) = ($rise, $fall);"
+            set path "($related => $output) = ($rise, $fall);"
             if {[dict get $group when] ne ""} {
                 if {[dict get $group sdf_cond] eq ""} {
                     fail "$cell: a timing group with a when has no sdf_cond"
                 }
                 set path "if ([dict get $group sdf_cond]) $path"
+                dict set slowest $related [slower [expr {[dict exists $slowest $related]
+                    ? [dict get $slowest $related] : ""}] [list $rise $fall]]
             }
             lappend lines "\t\t$path"
+        }
+
+        # Give each conditional pair a default path, so that an input change
+        # that meets no condition (two inputs at once) still takes time
+        dict for {related delays} $slowest {
+            lappend lines "\t\tifnone ($related => $output) = ([join $delays {, }]);"
         }
     }
     lappend lines "\tendspecify" "endmodule" "`endcelldefine"

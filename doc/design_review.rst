@@ -25,7 +25,10 @@ routed trial blocks in OpenROAD and read the LEF, none of which is kept in the
 project. Rows L1 to L7 come from building the Liberty and Verilog views, the
 carry-lead bench and the power check: from the characteriser's tests, from
 the arcs check of ``signoff run``, from fine-step decks run against the
-characteriser and from the power check's own deck. Where a part is not built yet, the row names the row of
+characteriser and from the power check's own deck. Rows V1 to V6 come from the
+fresh review of that step, whose reviewer saw only the issue text, the plan and
+the change as described, and simulated the extracted netlists in decks of its
+own with steps down to 0.05 ps, which are not kept in the project. Where a part is not built yet, the row names the row of
 ``signoff/pending`` that keeps it open.
 
 .. list-table::
@@ -282,11 +285,11 @@ characteriser and from the power check's own deck. Where a part is not built yet
      - ``make power-check`` (``char/power_check.tcl`` and the separately
        written deck ``char/power_check_ao21_1.sp``, run in CI) compares all
        eight leakage states of ``cohard_ao21_1`` within 0.5 % and the rise
-       and fall internal energy of each of its three arcs at 96.6 ps and
-       23.4 fF within 5 %, at both corners. The deck agreed within 2.0 %,
-       while the rise to fall ratio is about 0.35, so swapped tables fail
-       by a factor of about 3, as the case ``swapped_power.lib`` in
-       ``make test`` shows. The states ``G&!P&CI`` and ``G&P&!CI`` leak
+       and fall internal energy of each of its five arcs and side states at
+       96.6 ps and 23.4 fF within 5 %, at both corners. The deck agreed
+       within 1.3 %, while the rise to fall ratio is about 0.35, so swapped
+       tables fail by a factor of about 3, as the case ``swapped_power.lib``
+       in ``make test`` shows. The states ``G&!P&CI`` and ``G&P&!CI`` leak
        exactly the same, because with G high both ends of the NMOS stack sit
        at VSS, so a swap of those two cannot be seen. The check prints that
        pair in every run.
@@ -815,15 +818,12 @@ characteriser and from the power check's own deck. Where a part is not built yet
      - The delay and slew items of the arcs check in ``signoff run``.
      - open, within tolerance
    * - L5
-     - The window ends before a slow inner node of ``cohard_ao21_1`` has
-       drained.
-     - After G rises, node x drains through a PMOS for several ns, so the
-       rise energy of the G arc reads 1.6 % (tt) and 2.0 % (slow) below the
-       power check's deck, whose windows are 2.5 ns long. The power tables
-       also scatter by up to 3 % from point to point along the load axis,
-       where the step grows with the load.
+     - The power tables scatter along the load axis.
+     - The power check's reviewer found slow P rise_power reading 0.00539,
+       0.00539, 0.00523 and 0.00546 pJ from 64.8 fF to 300 fF at 174 ps, a
+       dip of 3 % at 180 fF, where the step grows with the load.
      - low
-     - None. Both stay within the 5 % of the power check.
+     - None. It stays within the 5 % of the power check.
      - ``make power-check``.
      - open, within tolerance
    * - L6
@@ -850,3 +850,83 @@ characteriser and from the power check's own deck. Where a part is not built yet
        takes. ``reports/ci_time.md`` records the sign-off stage.
      - ``reports/ci_time.md``.
      - open, within the CI budget
+   * - V1
+     - A delay group that allows several side states took the slew of the
+       slowest one, which the arcs check may rank otherwise.
+     - ``cohard_ao21_1`` G to CO rising at 2.51 ns and 1 fF (tt): side state
+       ``!P&!CI`` gives 544.8 ps and 63.7 ps slew, ``!P&CI`` 543.2 ps and
+       78.1 ps. The delays lie 0.3 % apart and the slews 23 %. A check that
+       ranks the two states the other way compares 78 ps with the table's
+       63.8 ps. The choice was also optimistic for STA: ``cohard_fa_1`` A to
+       CO falling held 20.7 ps where the state ``B&!CI`` gives 62.5 ps.
+     - medium
+     - One timing group and one internal power group for each side state,
+       as the kit does for ``sg13g2_a21o_1``, so every table comes from one
+       simulation and OpenSTA takes the worst over the groups. The Verilog
+       has one path for each group.
+     - The arcs check of ``signoff run`` (278 items), and the test in
+       ``make test`` that every group of the four cells allows exactly one
+       side state.
+     - built
+   * - V2
+     - The window closed before inner node p of ``cohard_fa_1`` had charged.
+     - At tt, 18.6 ps and 1 fF, A rising with B and CI low: the window ended
+       at 0.493 ns with p at 1.096 V, and the VDD energy was 32.04 fJ against
+       35.00 fJ by 4 ns, 8.5 % missed. Other sweeps missed 6 % to 15 % at that
+       point, ``cohard_ao21_1`` G rising 3.7 %.
+     - medium
+     - The window after the ramp starts at 1 ns plus 12 kOhm times the load
+       in place of 0.4 ns, and the leakage after the input's midpoint is the
+       final state's. Against windows of 4 ns plus the load term (decks
+       written for this check and not kept), the large events of
+       ``cohard_fa_1`` now read within 2.1 % at both corners. Small events
+       (CI rising with A and B low, 0.5 fJ to 2 fJ) still read up to 0.2 fJ
+       low, because a node that creeps up through a device near threshold
+       draws a current that falls as 1/t. A window that grew until the
+       charge converged was tried and dropped: it doubled the run time and
+       never converged on that sweep.
+     - ``make power-check``, whose 2.5 ns windows agree within 1.3 %.
+     - built, small events up to 0.2 fJ low
+   * - V3
+     - ABC cannot map logic onto this cell set.
+     - ``yosys synth; abc -liberty lib/cohard_typ_1p20V_25C.lib`` on
+       ``y = a ^ b; z = a | (b & c)`` ends with ``ABC failed``, and
+       ``map`` asks for an AND2 or NAND2. The kit's subset of the same three
+       cells fails the same way, so the cause is the cell set.
+     - medium
+     - None in this step. A block must be written as a structural netlist of
+       the library's cells, which Yosys reads without calling ABC. The README
+       says so. A NAND2 or NOR2 would give ABC a basis.
+     - The routed block, with its structural adder4.
+     - open, a limit of the first release
+   * - V4
+     - The Verilog conditional paths had no default path.
+     - In Icarus with ``-gspecify``, ``cohard_ao21_1`` with G low: P and CI
+       fall together, no condition holds after the change, and CO falls with
+       zero delay.
+     - low
+     - Each conditional pair has an ``ifnone`` path with the slowest rise and
+       fall of its side states, as the kit's models have.
+     - The test of ``slower`` in both orders and of the ``ifnone`` lines of
+       the Verilog case in ``make test``, and the liberty check of
+       ``signoff run``.
+     - built
+   * - V5
+     - Input edges that toggle no output carry no energy.
+     - ``cohard_ao21_1`` at tt, 96.6 ps and 23.4 fF: P toggling with G and CI
+       high costs 1.56 fJ a cycle, CI with G and P low 1.17 fJ, G with P and
+       CI high 0.59 fJ, against about 30 fJ for an output cycle.
+     - low
+     - None. The Liberty header and the README say that such edges carry no
+       internal power.
+     - Not covered.
+     - open
+   * - V6
+     - The per-edge power check was neither run in CI nor recorded.
+     - ``make power-check`` stood outside ``all`` and ``.ci/run`` while the
+       review ran.
+     - low
+     - It runs in ``make`` and as a stage of ``.ci/run``, and this table
+       gives its figures.
+     - The ``power_check`` stage of ``.ci/run``.
+     - built

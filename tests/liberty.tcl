@@ -88,23 +88,38 @@ test "liberty: cohard_xor2_1 gives four groups on !B, B, !A and A and eight swee
     check_equal [llength $sweeps] 8 "sweeps"
 }
 
-test "liberty: the cohard_ao21_1 G group allows exactly the three states with P&CI false" {
+test "liberty: cohard_ao21_1 has three G groups, one for each state with P&CI false" {
     lassign [liberty_arcs cohard_ao21_1 {G P CI}] sweeps groups
-    set found 0
+    set allowed {}
     foreach group $groups {
         if {[dict get $group input] ne "G"} {
             continue
         }
-        incr found
         check_equal [dict get $group sense] positive_unate "G sense"
-        check_equal [llength [dict get $group sides]] 3 "G side states"
-        check_equal [liberty_allowed [dict get $group when] {P CI}] {00 01 10} \
-            "states (P CI) that '[dict get $group when]' allows"
+        set states [liberty_allowed [dict get $group when] {P CI}]
+        check_equal [llength $states] 1 "states (P CI) that '[dict get $group when]' allows"
+        lappend allowed {*}$states
     }
-    check_equal $found 1 "groups on G"
+    check_equal [lsort $allowed] {00 01 10} "states of the G groups"
 }
 
-test "liberty: cohard_fa_1 has 24 sweeps, each toggling S, and S groups on two-state XOR conditions" {
+test "liberty: every group of the four cells allows exactly one side state" {
+    foreach {cell inputs} {cohard_inv_1 {A} cohard_xor2_1 {A B} cohard_ao21_1 {G P CI} cohard_fa_1 {A B CI}} {
+        lassign [liberty_arcs $cell $inputs] sweeps groups
+        foreach group $groups {
+            set others [lsearch -all -inline -exact -not $inputs [dict get $group input]]
+            if {[dict get $group when] eq ""} {
+                check_equal $others {} "$cell: inputs beside one whose group has no when"
+                continue
+            }
+            set states [liberty_allowed [dict get $group when] $others]
+            check_equal [llength $states] 1 \
+                "$cell [dict get $group output] on [dict get $group input]: states that '[dict get $group when]' allows"
+        }
+    }
+}
+
+test "liberty: cohard_fa_1 has 24 sweeps, each toggling S, and 12 S groups, positive where the other inputs agree" {
     lassign [liberty_arcs cohard_fa_1 {A B CI}] sweeps groups
     check_equal [llength $sweeps] 24 "sweeps"
     foreach sweep $sweeps {
@@ -119,12 +134,12 @@ test "liberty: cohard_fa_1 has 24 sweeps, each toggling S, and S groups on two-s
         }
         incr count
         set others [lsearch -all -inline -exact -not {A B CI} [dict get $group input]]
-        # Positive where the other two agree, negative where they differ
-        set expected [expr {[dict get $group sense] eq "positive_unate" ? {00 11} : {01 10}}]
-        check_equal [liberty_allowed [dict get $group when] $others] $expected \
-            "states ($others) that S on [dict get $group input] [dict get $group sense] allows"
+        set state [liberty_allowed [dict get $group when] $others]
+        set agree [expr {[string index $state 0] eq [string index $state 1]}]
+        check_equal [dict get $group sense] [expr {$agree ? "positive_unate" : "negative_unate"}] \
+            "sense of S on [dict get $group input] when [dict get $group when]"
     }
-    check_equal $count 6 "S groups"
+    check_equal $count 12 "S groups"
 }
 
 # Conditions
@@ -147,54 +162,29 @@ test "liberty: when_text joins the products of the allowed states" {
     check_equal [cohard::liberty::when_text {P CI} {{P 0 CI 0} {P 1 CI 1}}] "!P&!CI | P&CI" "two states"
 }
 
-# Slowest side state
-
-# A 7 x 7 grid of {delay slew}, with some points changed
-proc liberty_grid {changes} {
-    set grid [lrepeat 7 [lrepeat 7 {100e-12 40e-12}]]
-    foreach {point value} $changes {
-        lset grid {*}$point $value
-    }
-    return $grid
-}
-
-test "liberty: slowest takes the larger delay and its own slew, in both orders" {
-    # First grid slower at 4,5; second slower at 2,3 where the first has the larger slew
-    set first [liberty_grid {{2 3} {100e-12 80e-12} {4 5} {200e-12 90e-12}}]
-    set second [liberty_grid {{2 3} {150e-12 70e-12}}]
-    foreach {order candidates} [list "first, second" [list $first $second] "second, first" [list $second $first]] {
-        lassign [cohard::liberty::slowest $candidates] delays slews
-        check_equal [lindex $delays 2 3]/[lindex $slews 2 3] 150e-12/70e-12 "point 2,3 ($order)"
-        check_equal [lindex $delays 4 5]/[lindex $slews 4 5] 200e-12/90e-12 "point 4,5 ($order)"
-        check_equal [lindex $delays 0 0]/[lindex $slews 0 0] 100e-12/40e-12 "point 0,0 ($order)"
-        check_equal [llength $delays]/[llength [lindex $slews 6]] 7/7 "table size ($order)"
-    }
-}
-
-test "liberty: slowest with no candidate fails" {
-    check_error {cohard::liberty::slowest {}} {"liberty: no side state to choose from"}
-}
-
 # Point figures
 
 test "liberty: point_figures gives delay, slew and internal energy of a hand-worked point" {
-    # VDD 1.2 V, 100 fF on each output, S rises 0 to 1.2 V and CO falls.
-    # Supplied = -1.2 x -300 fC = 360 fJ. Leakage = 1.2 V x 1 uA x 5 ns = 6 fJ.
+    # VDD 1.2 V, 100 fF on each output, S rises 0 to 1.2 V and CO falls, the
+    # input's midpoint at 0.1 ns and the window 5 ns long.
+    # Supplied = -1.2 x -300 fC = 360 fJ.
+    # Leakage = 1.2 V x (1 uA x 0.1 ns + 2 uA x 4.9 ns) = 11.88 fJ.
     # Load charge = 1.2 V x 100 fF x 1.2 V = 144 fJ, on S only.
-    # Internal = 360 - 6 - 144 = 210 fJ. A factor of 2 on the load gives 66 or 282,
-    # a sign error -510 or 222, the falling CO load as well 66, no leakage 216.
-    set fields {tstop 5e-9 tin 100e-12 i0 -1e-6 qvdd -300e-15 qin -5e-15
+    # Internal = 360 - 11.88 - 144 = 204.12 fJ. The first state's leakage over
+    # the whole window gives 210, the final state's 204, a factor of 2 on the
+    # load 60.12 or 276.12, a sign error -515.88, the falling CO load as well 60.12.
+    set fields {tstop 5e-9 tin 100e-12 i0 -1e-6 ifinal -2e-6 qvdd -300e-15 qin -5e-15
         S.t50 180e-12 S.t20 150e-12 S.t80 210e-12 S.v0 0 S.v1 1.2
         CO.t50 170e-12 CO.t20 190e-12 CO.t80 150e-12 CO.v0 1.2 CO.v1 0}
     set outputs {S rise CO fall}
     lassign [cohard::liberty::point_figures $fields $outputs 1.2 100e-15 S] delay slew energy
     check_equal [format %.4g [expr {$delay * 1e12}]] 80 "S delay, ps"
     check_equal [format %.4g [expr {$slew * 1e12}]] 60 "S slew, ps"
-    check_equal [format %.4g [expr {$energy * 1e15}]] 210 "S internal energy, fJ"
+    check_equal [format %.5g [expr {$energy * 1e15}]] 204.12 "S internal energy, fJ"
     lassign [cohard::liberty::point_figures $fields $outputs 1.2 100e-15 CO] delay slew energy
     check_equal [format %.4g [expr {$delay * 1e12}]] 70 "CO delay, ps"
     check_equal [format %.4g [expr {$slew * 1e12}]] 40 "CO slew, ps"
-    check_equal [format %.4g [expr {$energy * 1e15}]] 210 "CO internal energy, fJ"
+    check_equal [format %.5g [expr {$energy * 1e15}]] 204.12 "CO internal energy, fJ"
 }
 
 # Figures from a parsed run
@@ -206,7 +196,7 @@ proc liberty_parsed {inputs sweeps changes} {
     foreach sweep $sweeps {
         for {set i 0} {$i < 7} {incr i} {
             for {set j 0} {$j < 7} {incr j} {
-                set fields [dict create sweep $index i $i j $j tstop 1e-9 tin 100e-12 i0 0 \
+                set fields [dict create sweep $index i $i j $j tstop 1e-9 tin 100e-12 i0 0 ifinal 0 \
                     qvdd -100e-15 qin -6e-15]
                 dict for {output direction} [dict get $sweep outputs] {
                     lassign [expr {$direction eq "rise" ? {0 1.2} : {1.2 0}}] v0 v1
@@ -261,27 +251,30 @@ test "liberty: pin capacitance is the larger charge over side states, in both or
     }
 }
 
-test "liberty: cohard_fa_1 books each event under S, averaged over the side states" {
+test "liberty: cohard_fa_1 books each event under S, in the group of its own side state" {
     set functions [dict get $cohard::cells::logic cohard_fa_1]
     lassign [cohard::liberty::arcs {A B CI} $functions] sweeps groups
     set quiet [liberty_sweep_index $sweeps A rise {B 0 CI 0}]
     set busy [liberty_sweep_index $sweeps A rise {B 1 CI 1}]
-    # At 1 fF: 120 - 1.44 = 118.56 fJ and 360 - 1.44 = 358.56 fJ, mean 238.56 fJ
+    # At 1 fF: 120 - 1.44 = 118.56 fJ and 360 - 1.44 = 358.56 fJ
     set parsed [liberty_parsed {A B CI} $sweeps [list [list $quiet 0 0] qvdd -100e-15 [list $busy 0 0] qvdd -300e-15]]
     set corner {name typ_1p20V_25C vdd 1.2 temp 25}
     set result [cohard::liberty::figures cohard_fa_1 $corner {A B CI} $functions $sweeps $groups $parsed]
-    set checked 0
+    set checked {}
     foreach entry [dict get $result timing] {
-        set name "[dict get $entry output] on [dict get $entry input] [dict get $entry sense]"
+        set name "[dict get $entry output] on [dict get $entry input] when [dict get $entry when]"
         set booked [expr {[dict exists $entry rise_power] && [dict exists $entry fall_power]}]
         check_equal $booked [expr {[dict get $entry output] eq "S"}] "internal power of $name"
-        if {$name eq "S on A positive_unate"} {
-            check_equal [format %.5g [expr {[lindex [dict get $entry rise_power] 0 0] * 1e15}]] 238.56 \
-                "rise energy of $name at 0,0, fJ"
-            incr checked
+        switch -- $name {
+            "S on A when !B&!CI" {set expected 118.56}
+            "S on A when B&CI" {set expected 358.56}
+            default {continue}
         }
+        check_equal [format %.5g [expr {[lindex [dict get $entry rise_power] 0 0] * 1e15}]] $expected \
+            "rise energy of $name at 0,0, fJ"
+        lappend checked $name
     }
-    check_equal $checked 1 "groups of S on A positive_unate"
+    check_equal [lsort $checked] {{S on A when !B&!CI} {S on A when B&CI}} "groups checked"
 }
 
 # Deck
@@ -748,6 +741,13 @@ proc verilog_models {liberty name} {
     return [read_text $output]
 }
 
+# The default path of a pair is its slowest side state, edge by edge
+test "verilog: slower takes the larger rise and the larger fall, in both orders" {
+    check_equal [cohard::verilog::slower {0.1 0.5} {0.3 0.2}] {0.3 0.5} "first rise slower"
+    check_equal [cohard::verilog::slower {0.3 0.2} {0.1 0.5}] {0.3 0.5} "second rise slower"
+    check_equal [cohard::verilog::slower {} {0.1 0.2}] {0.1 0.2} "no earlier pair"
+}
+
 test "verilog: the models of the case parse with iverilog and yosys" {
     set text [verilog_models [file join $liberty_verilog_cases cells.lib] case_models]
     foreach line {
@@ -755,6 +755,8 @@ test "verilog: the models of the case parse with iverilog and yosys" {
         "\t\tif (!B) (A => Y) = (0.121, 0.151);"
         "\t\tif (B) (A => Y) = (0.221, 0.251);"
         "\t\tif (!P & !CI | !P & CI | P & !CI) (G => CO) = (0.421, 0.451);"
+        "\t\tifnone (A => Y) = (0.221, 0.251);"
+        "\t\tifnone (G => CO) = (0.421, 0.451);"
         "\tassign CO = G | (P & CI);"
         "module cohard_tap_1 ();"
     } {

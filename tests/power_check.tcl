@@ -73,7 +73,7 @@ test "power check: a Liberty for 1.08 V and 125 C fails its supply and temperatu
     dict set liberty temp 125
     set deck [cohard::power_check::deck_figures [read_text [file join $power_cases deck_typ.txt]]]
     lassign [cohard::power_check::judge $liberty $deck typ_1p20V_25C] checks
-    check_equal [lmap check $checks {power_ok $check}] {0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1} verdicts
+    check_equal [lmap check $checks {power_ok $check}] {0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1} verdicts
     check_equal [lmap check [lrange $checks 0 1] {lindex $check 1}] [list \
         "supply of the Liberty: liberty 1.08 V, corner 1.20 V, FAIL" \
         "temperature of the Liberty: liberty 125 C, corner 25 C, FAIL"] lines
@@ -119,10 +119,10 @@ test "power check: a when that names the related pin, an unknown pin or a stray 
 
 # Liberty reader
 
-test "power check: the typical case Liberty gives eight leakage states and six energies" {
+test "power check: the typical case Liberty gives eight leakage states and ten energies" {
     set figures [cohard::power_check::liberty_figures [file join $power_cases good.lib]]
     check_equal [dict get $figures leakage] {000 273.281 001 255.069 010 293.508 011 389.252 100 174.167 101 210.271 110 210.271 111 186.421} leakage
-    check_equal [dict get $figures energy] {G {rise_power 0.00745221 fall_power 0.0227302} P {rise_power 0.00630961 fall_power 0.0201997} CI {rise_power 0.00630541 fall_power 0.0177043}} energy
+    check_equal [dict get $figures energy] {x00 {rise_power 0.00755963 fall_power 0.0225014} x01 {rise_power 0.00752196 fall_power 0.0240535} x10 {rise_power 0.00743652 fall_power 0.0216843} 0x1 {rise_power 0.0063095 fall_power 0.0202514} 01x {rise_power 0.00630542 fall_power 0.0177044}} energy
     check_equal [list [dict get $figures vdd] [dict get $figures temp]] {1.20 25} "supply and temperature"
 }
 
@@ -132,7 +132,7 @@ foreach {liberty expected} {
     garbled.lib {"garbled.lib:59: attribute value does not end with ';'"}
     no_internal_ci.lib {"pin CO has no internal_power group related to CI"}
     no_leakage_state.lib {"has no leakage_power group for \"!G&P&CI\""}
-    no_point.lib {"pin CO internal_power of P, fall_power index_1 has no point at 0.0966"}
+    no_point.lib {"pin CO internal_power of P when \"!G&CI\", fall_power index_1 has no point at 0.0966"}
 } {
     test "power check: $liberty stops the reader" [list apply {{path expected} {
         check_error {cohard::power_check::liberty_figures $path} $expected
@@ -205,12 +205,12 @@ test "power check: an unknown corner fails naming the known ones" {
 
 # Whole script with a stand-in ngspice
 
-test "power check: the case Liberty passes all 16 checks against the recorded run" {
+test "power check: the case Liberty passes all 20 checks against the recorded run" {
     lassign [power_run fake_good good.lib] status output
     check_equal $status 0 "exit status of\n$output\n"
-    check_equal [regexp -all -line {, pass$} $output] 16 "pass lines"
+    check_equal [regexp -all -line {, pass$} $output] 20 "pass lines"
     power_has $output "leakage: \"G&!P&CI\" and \"G&P&!CI\" lie within 0.5 % of each other, so a swap of the two would pass"
-    power_has $output "rise/fall of G: liberty 0.3279, deck 0.3320"
+    power_has $output "rise/fall of G when \"!P&!CI\": liberty 0.3360, deck 0.3390"
     power_has $output "power check: every check passes"
     set spiceinit [read_text [file join $scratch power_check_fake_good .spiceinit]]
     if {![string match "set num_threads=1\nosdi *.osdi\n*" $spiceinit]} {
@@ -218,13 +218,13 @@ test "power check: the case Liberty passes all 16 checks against the recorded ru
     }
 }
 
-test "power check: swapped rise and fall tables fail all six energies" {
+test "power check: swapped rise and fall tables fail all ten energies" {
     lassign [power_run fake_good swapped_power.lib] status output
     check_equal $status 1 "exit status"
-    check_equal [regexp -all -line {^(rise|fall)_power .*, FAIL$} $output] 6 "failed energy lines"
-    check_equal [regexp -all -line {, FAIL$} $output] 6 "failed lines"
-    power_has $output "rise/fall of G: liberty 3.0501, deck 0.3320"
-    power_has $output "power check: 6 checks failed"
+    check_equal [regexp -all -line {^(rise|fall)_power .*, FAIL$} $output] 10 "failed energy lines"
+    check_equal [regexp -all -line {, FAIL$} $output] 10 "failed lines"
+    power_has $output "rise/fall of G when \"!P&!CI\": liberty 2.9765, deck 0.3390"
+    power_has $output "power check: 10 checks failed"
 }
 
 test "power check: swapping two leakage states 7 % apart fails both of them" {

@@ -103,12 +103,14 @@ The tables use the kit's own index values, input transition 18.6 ps to 2.51 ns a
 
 | Figure | How it is measured |
 |---|---|
-| delay and slew | the slowest side state that the timing group's `when` allows, with the slew of that state |
-| internal power | energy drawn from VDD over the event, less leakage and less the charge that VDD puts on every rising load, averaged over the side states of the `when` |
+| delay and slew | one timing group for each side state, so that each `when` allows exactly one state and the delay and slew of a group come from one simulation |
+| internal power | energy drawn from VDD over the event, less the leakage of the first state before the input's midpoint and of the final state after it, and less the charge that VDD puts on every rising load, in the group's own side state |
 | pin capacitance | charge from the input driver over VDD at 18.6 ps and 1 fF, the largest over side states and the larger of both edges |
 | leakage | power from VDD and the input drivers held high (gate leakage), in every input state |
 
-Internal power therefore excludes the energy that charges the external load, as the Liberty header says, so a power tool counts that energy once. An input edge of cohard_fa_1 that toggles both S and CO books its whole energy under S, which toggles on every input edge, so cohard_fa_1 has no internal power group on CO. The tap and filler cells hold no device and get an area and zero leakage. `char/verilog.tcl` writes the Verilog models from the typical Liberty, with each specify delay read at 96.6 ps input transition and 23.4 fF load. The unringed models in `build/verilog/cohard_nr.v` leave the specify blocks out, since no Liberty describes the unringed variants.
+Internal power therefore excludes the energy that charges the external load, as the Liberty header says, so a power tool counts that energy once. The window after the input ramp is 1 ns plus 12 kOhm times the load, doubled until every toggled output is within 1 % of VDD of its rail. Its first nanosecond lets the inner nodes finish charging after the outputs have settled, so the energy of the event falls inside it. A node that creeps up through a device near threshold still draws a current that falls as 1/t, which adds about 0.5 % of the event at each doubling of the window and is left out. Input edges that toggle no output carry no internal power. An input edge of cohard_fa_1 that toggles both S and CO books its whole energy under S, which toggles on every input edge, so cohard_fa_1 has no internal power group on CO. The tap and filler cells hold no device and get an area and zero leakage. `char/verilog.tcl` writes the Verilog models from the typical Liberty, with each specify delay read at 96.6 ps input transition and 23.4 fF load. Each conditional path has an `ifnone` path beside it with the slowest rise and fall of its side states, so that two inputs that change together still take time. The unringed models in `build/verilog/cohard_nr.v` leave the specify blocks out, since no Liberty describes the unringed variants.
+
+Yosys reads the Liberty files, but ABC cannot map generic logic onto the first release's cells, which hold no NAND2 or NOR2, so a block must be written as a structural netlist of the library's cells, which Yosys reads without calling ABC.
 
 `make views-commit` copies both Liberty files and the Verilog models over the committed `lib/` and `verilog/cohard.v`, which `signoff` compares with the rebuilt ones in every run (Liberty figures within 1 %). Every run uses fixed sweep counts, so a rebuild on the same netlists gives the same numbers.
 
