@@ -82,7 +82,9 @@ own with steps down to 0.05 ps, which are not kept in the project. Where a part 
        ``spec:carry_lead``. ``make test`` builds the patched copy and runs
        ``signoff run --only drc,lvs`` on it, which passes LVS.
        ``make carry-check`` compares both delays with the Liberty tables at
-       18.6 ps and 1 fF, within 5 %.
+       18.6 ps and 1 fF, within 5 %. In the CI run of cc9c405 they agreed
+       within 0.25 % (tt, 73.54 ps and 67.24 ps) and 0.17 % (slow, 117.96 ps
+       and 108.09 ps).
      - built
    * - 3
      - The AO21 pull-up cannot be drawn as legal strips.
@@ -839,17 +841,17 @@ own with steps down to 0.05 ps, which are not kept in the project. Where a part 
        plus fall energy.
      - built
    * - L7
-     - The faults check reruns every specification bench.
+     - A fault against a specification row needs the row's passing value.
      - With ``swap_p_ci_sim``, the first fault against a specification row,
-       the ``faults`` check of ``signoff run`` runs every bench once more in
-       a clean copy, the critical-charge study included, before it runs the
-       patched copy's ``carry_lead`` alone. That adds about the study's own
-       time to the sign-off stage.
-     - medium
-     - None in the project, since the sign-off decides what a fault run
-       takes. ``reports/ci_time.md`` records the sign-off stage.
+       ``signoff run --only faults`` ran every bench once more in a clean copy,
+       the critical-charge study included, and took 1031 s with two
+       cores. In the whole run of CI the faults check took 29 s, because
+       the spec check had just run.
+     - low
+     - None. CI runs ``signoff run`` whole. When you run the faults check
+       alone, expect the study's time again.
      - ``reports/ci_time.md``.
-     - open, within the CI budget
+     - built
    * - V1
      - A delay group that allows several side states took the slew of the
        slowest one, which the arcs check may rank otherwise.
