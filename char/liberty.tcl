@@ -20,7 +20,7 @@ namespace eval cohard::liberty {
     variable step_per_farad 300.0
 
     # Window after the ramp, doubled until every toggled output is within
-    # 1 % of VDD of its rail, at most four times. Its first 1 ns lets the
+    # 1 % of VDD of its rail, over at most four runs. Its first 1 ns lets the
     # inner nodes finish charging after the outputs have settled, so that
     # the energy of the event is in the window
     variable tail_base 1e-9
