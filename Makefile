@@ -13,11 +13,11 @@ CHARACTERISER := char/liberty.tcl char/cells.tcl signoff/cohard.limits.toml
 GENERATOR := layout/generate.tcl layout/geometry.tcl layout/template.tcl \
 	layout/describe.tcl layout/rules.tcl layout/lef.tcl build/limits.txt
 
-.PHONY: all setup views extract liberty floorplan views-commit signoff signoff-nr reports second-opinion test clean power-check FORCE
+.PHONY: all setup views extract liberty floorplan views-commit signoff signoff-nr reports second-opinion test clean power-check block block-kit block-report block-check block-commit FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup views floorplan liberty power-check signoff second-opinion carry-check reports signoff-nr
+all: setup views floorplan liberty power-check block block-check signoff second-opinion carry-check reports signoff-nr
 
 setup:
 	@scripts/setup.sh
@@ -110,11 +110,63 @@ views-commit: build/lef/cohard.lef build/doc/template.md build/reports/floorplan
 	cp build/doc/template.md doc/template.md
 	cp build/reports/floorplan.md reports/floorplan.md
 
-signoff: views
+signoff: views block
 	signoff run signoff/cohard.toml
 
 signoff-nr: views
 	signoff run signoff/cohard_nr.toml
+
+# Routed adder4 block, through the flow with a platform written over the kit's
+FLOW := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/adder4/config.mk \
+	WORK_HOME=$(CURDIR)/build/block/cohard COHARD_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
+BLOCK_RESULTS := build/block/cohard/results/ihp-sg13g2/adder4/base
+
+block: $(BLOCK_RESULTS)/6_final.gds
+
+build/block/platform/config.mk: $(FLOW_HOME)/platforms/ihp-sg13g2/config.mk $(wildcard block/platform/*)
+	rm -rf build/block/platform
+	@mkdir -p build/block
+	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 build/block/platform.tmp
+	cp block/platform/* build/block/platform.tmp/
+	mv build/block/platform.tmp build/block/platform
+
+build/block/adder4.v: block/adder4/adder4.v block/adder4/synth.ys lib/cohard_typ_1p20V_25C.lib
+	@mkdir -p build/block
+	yosys -q -s block/adder4/synth.ys -l build/block/yosys.log
+	mv $@.tmp $@
+
+$(BLOCK_RESULTS)/6_final.gds: build/block/platform/config.mk build/block/adder4.v block/adder4/config.mk \
+		block/adder4/adder4.sdc build/lef/cohard.lef $(CELLS:%=build/gds/%.gds)
+	rm -rf build/block/cohard
+	$(FLOW) > build/block/flow.log 2>&1 || { tail -n 30 build/block/flow.log; exit 1; }
+	tclsh block/check.tcl build/block/cohard/logs/ihp-sg13g2/adder4/base/5_1_grt.log build/block/check \
+		$(BLOCK_RESULTS)/6_final.v verilog/cohard.v
+
+# Behavioural adder4 on the kit's own platform, for the block report
+KIT_RESULTS := build/block/kit/results/ihp-sg13g2/adder4/base
+
+block-kit: $(KIT_RESULTS)/6_final.odb
+
+$(KIT_RESULTS)/6_final.odb: block/adder4/kit.mk block/adder4/kit_pdn.tcl block/adder4/adder4_behavioural.v \
+		block/adder4/adder4.sdc
+	rm -rf build/block/kit
+	@mkdir -p build/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/adder4/kit.mk \
+		WORK_HOME=$(CURDIR)/build/block/kit COHARD_ROOT=$(CURDIR) NUM_CORES=$(shell nproc) \
+		> build/block/kit_flow.log 2>&1 || { tail -n 30 build/block/kit_flow.log; exit 1; }
+
+# Side-by-side report of both blocks, from OpenSTA in OpenROAD
+block-report: block block-kit
+	tclsh block/report.tcl build/reports/block.md
+
+# Second simulation of the routed cohard block in ngspice against OpenSTA
+block-check: block-report
+	tclsh block/spice.tcl build/block/figures/cohard_typ_1p20V_25C.figures
+
+# Copy the block reports over the committed ones
+block-commit: block-check
+	cp build/reports/block.md reports/block.md
+	cp build/block/spice/second_opinion.txt reports/block_spice.txt
 
 # Critical-charge report and strike check, from the bench runs of the last signoff run
 reports:

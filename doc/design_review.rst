@@ -28,7 +28,10 @@ the arcs check of ``signoff run``, from fine-step decks run against the
 characteriser and from the power check's own deck. Rows V1 to V6 come from the
 fresh review of that step, whose reviewer saw only the issue text, the plan and
 the change as described, and simulated the extracted netlists in decks of its
-own with steps down to 0.05 ps, which are not kept in the project. Where a part is not built yet, the row names the row of
+own with steps down to 0.05 ps, which are not kept in the project. Rows B1 to B9
+come from building the routed ``adder4`` block and its report: from the flow's
+logs, from OpenSTA runs of ``block/report.tcl`` and from the second simulation
+of ``block/spice.tcl`` in ngspice. Where a part is not built yet, the row names the row of
 ``signoff/pending`` that keeps it open.
 
 .. list-table::
@@ -203,10 +206,9 @@ own with steps down to 0.05 ps, which are not kept in the project. Where a part 
      - medium
      - Vertical straps join the Metal1 follow-pins and carry the VDD and VSS
        pins. Only the TopMetal ring is left out.
-     - DRC and LVS of the routed ``adder4`` block in ``signoff run``, which
-       comes with step 4. Kept open by ``library:block:adder4`` and
-       ``cohard:routed:*``.
-     - not built yet
+     - DRC and LVS of the routed ``adder4`` block in ``signoff run``, whose
+       routed check passed on the block of ``make block`` (row B1).
+     - built
    * - 11
      - Energy at the slow corner would be judged at 1.08 V.
      - The slow corner's own supply is 1.08 V. A plain energy row would be
@@ -395,9 +397,12 @@ own with steps down to 0.05 ps, which are not kept in the project. Where a part 
        ``cohard_tap_1`` columns only, the generated platform sets the Metal2
        tracks to a 0.48 um pitch at a 0.24 um offset, and the block step
        checks that every pin has an access point.
-     - The routed block, with its own step. Kept open by
-       ``library:block:adder4`` and ``cohard:routed:*``.
-     - open
+     - The block's Metal2 straps run over the end cells only, the platform's
+       ``make_tracks.tcl`` puts the vertical tracks on site centres, and
+       ``block/check.tcl`` fails ``make block`` unless the router's
+       pin-access step finds an access point for every cell pin of the
+       block (35 of 35). Its tests hold a log with one pin short.
+     - built
    * - R5
      - The sizing estimates are off, and the XOR output is the worst node.
      - The series-width model ignores the inverter gate on n and the
@@ -727,9 +732,12 @@ own with steps down to 0.05 ps, which are not kept in the project. Where a part 
        obstruction. In OpenROAD trials, 4 and 16 cells still routed with no
        violation.
      - low
-     - None in this change. It belongs to the routed block, with row R4.
-     - The routed check, with the adder4 block (``library:block:adder4``).
-     - open
+     - None in the cells. The block's tracks lie on site centres (row R4).
+     - ``make block``: the router found an access point for every one of the
+       35 cell pins, over the 12 placed patterns of cell and orientation, and
+       detailed routing ended with no violation. Pins of cells in patterns
+       that the block does not place are not covered.
+     - built for the block
    * - F5
      - sn high has 1 fC of margin.
      - sn holds 21 fC at the slow corner with p = CI = 0, restored by the
@@ -931,4 +939,105 @@ own with steps down to 0.05 ps, which are not kept in the project. Where a part 
      - It runs in ``make`` and as a stage of ``.ci/run``, and this table
        gives its figures.
      - The ``power_check`` stage of ``.ci/run``.
+     - built
+   * - B1
+     - The flow's repair and clock-tree steps stop on a library with no
+       buffer.
+     - Timing-driven global placement and ``repair_design`` stop with
+       RSZ-0022 (no buffers found), and ``clock_tree_synthesis`` stops with
+       RSZ-0110 although the only clock is virtual.
+     - medium
+     - The platform turns timing-driven placement off and lays
+       ``block/platform/no_buffer.tcl`` over both steps as the flow's
+       PRE_RESIZE and PRE_CTS hooks, so nothing is buffered or resized. The
+       block report counts slew and capacitance violations, which are 0 at
+       both corners. The cohard Liberty sets no fanout limit, so fanout is
+       not checked.
+     - ``make block`` and the block report of ``make block-check``, both in
+       ``.ci/run``.
+     - built, no buffering until cohard_buf_2
+   * - B2
+     - Taps every 20 um leave no room for cohard_fa_1.
+     - With ``tapcell -distance 20`` the row segments between taps are
+       narrower than cohard_fa_1 (24.96 um), and detailed placement failed
+       on ``bit2`` (DPL-0036).
+     - medium
+     - The taps go on the tapcell checkerboard at 40 um. Every cell carries
+       its own rings, so the taps and end cells close the rows and tie no
+       well that a cell leaves open. Row ROW_1 of the block holds no tap
+       between its end cells, which are 52.3 um apart.
+     - ``make block``, and the routed check of ``signoff run``.
+     - built
+   * - B3
+     - The kit's power grid does not fit a small core.
+     - The kit platform's ``pdn.tcl`` stops with PDN-0185 on the behavioural
+       adder4, whose 32 um core is narrower than its TopMetal1 straps and
+       ring need.
+     - low
+     - The kit block uses ``block/adder4/kit_pdn.tcl``, the kit's Metal1
+       follow-pins and TopMetal1 straps at a 16 um pitch without the ring.
+       The grid does not change the core area that the report compares.
+     - ``make block-kit`` in the ``block_check`` stage of ``.ci/run``.
+     - built
+   * - B4
+     - The kit flow's port buffers overfill the kit core.
+     - The flow added 14 sg13g2_buf_1 on the ports after the floorplan was
+       sized, the core reached 98 % utilization and detailed placement
+       failed.
+     - low
+     - Both blocks run without port buffers, so the two netlists hold only
+       the adder's own cells.
+     - ``make block-kit``.
+     - built
+   * - B5
+     - The full adder's A and B arcs to CO are slow.
+     - In the typical Liberty at 96.6 ps and 23.4 fF, cohard_fa_1's A to CO
+       rise with !B&CI takes 0.449 ns, and B to CO with !A&CI 0.420 ns,
+       against 0.141 ns from CI. The block's worst path therefore starts at
+       a[0] (0.859 ns to s[3] at the typical corner).
+     - medium
+     - None in this change. The A and B arcs wait for the propagate node,
+       and a faster one belongs to a sizing round of cohard_fa_1.
+     - The worst path in ``reports/block.md``.
+     - open
+   * - B6
+     - Vectorless power takes the inputs as independent.
+     - OpenSTA's 254.4 uW for the cohard block, with every input at an
+       activity of 0.5 per 2 ns, is 1.99 times the 127.6 uW that ngspice
+       draws when the inputs change together at random on each clock edge,
+       because transition densities add at every XOR.
+     - low
+     - The report says how OpenSTA propagates the activity. The second
+       simulation judges OpenSTA against inputs that toggle one at a time
+       (267.6 uW, ratio 0.95, within 25 %) and prints the synchronous case
+       beside it.
+     - ``make block-check``, committed as ``reports/block_spice.txt``.
+     - built
+   * - B7
+     - Bit 3 needs an AND gate that the first release lacks.
+     - The generate term a3 & b3 has no cell of its own.
+     - low
+     - It is the complement of a NAND built from three cohard_inv_1 and a
+       cohard_ao21_1 with P and CI tied, 81.2 um2 of cells. The second step's
+       cells may replace it.
+     - The exhaustive testbench of ``block/check.tcl`` in ``make test`` and
+       ``make block``.
+     - open under ``library:block:adder4``
+   * - B8
+     - The power sample of the second simulation is short.
+     - Eight rounds of isolated toggles spread about 10 % over seeds 1 to 4
+       (ratios 0.89 to 1.08).
+     - low
+     - The 25 % tolerance catches a factor of 2 either way, but not an error
+       of 30 %.
+     - The tolerance tests of ``tests/block_spice.tcl``.
+     - open
+   * - B9
+     - The flow platform's kit Liberty is older than the kit's own.
+     - The platform's sg13g2_stdcell Liberty files are revision 0.1.3 and
+       differ in table values from revision 0.1.4 under ``$PDK_ROOT``.
+     - low
+     - The report times the kit block with the platform's copy, which its
+       flow used, and names both revisions.
+     - ``reports/block.md``.
      - built

@@ -15,13 +15,17 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Check the tools that come with the machine image
-for tool in magic netgen klayout ngspice signoff sta yosys iverilog; do
+for tool in magic netgen klayout ngspice signoff sta openroad yosys iverilog vvp; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
 python="${PYTHON_EXE:-python3}"
 "$python" -c 'import klayout.db' 2>/dev/null || { echo "setup: $python has no klayout module"; exit 1; }
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
     echo "setup: PDK_ROOT does not hold ihp-sg13g2"
+    exit 1
+fi
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ] || [ ! -d "$FLOW_HOME/platforms/ihp-sg13g2" ]; then
+    echo "setup: FLOW_HOME does not hold OpenROAD-flow-scripts with the ihp-sg13g2 platform"
     exit 1
 fi
 echo "setup: tools and packages present"

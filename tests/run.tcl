@@ -834,6 +834,9 @@ source [file join $root tests carry_lead.tcl]
 source [file join $root tests liberty.tcl]
 source [file join $root tests power_check.tcl]
 source [file join $root tests carry_check.tcl]
+source [file join $root tests block.tcl]
+source [file join $root tests block_report.tcl]
+source [file join $root tests block_spice.tcl]
 
 # Clean up and report
 

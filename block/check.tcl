@@ -1,0 +1,98 @@
+# adder4 block checks
+
+package require Tcl 8.6
+
+namespace eval cohard::block_check {
+    variable here [file dirname [file normalize [info script]]]
+    variable bench [file join $here adder4 adder4_tb.v]
+    variable vectors 512
+}
+
+proc cohard::block_check::fail {message} {
+    return -code error -errorcode {BLOCK_CHECK} "block_check: $message"
+}
+
+proc cohard::block_check::read_file {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "$what $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Pin-access counts of the router's pin-access step: {pins no_access}.
+# The step prints its counts once in the global-route log.
+proc cohard::block_check::pin_access {log_path} {
+    set text [read_file $log_path "global-route log"]
+    set counts {}
+    foreach {key name} {#stdCellPinCnt pins #stdCellPinNoAp no_access} {
+        set lines [regexp -all -inline -line "^[string map {# \\#} $key]\\s*=.*\$" $text]
+        if {[llength $lines] != 1} {
+            fail "$log_path holds [llength $lines] lines of $key, expected one"
+        }
+        set value [string trim [lindex [split [lindex $lines 0] =] 1]]
+        if {![string is digit -strict $value]} {
+            fail "$log_path gives $key = '$value', which is no count"
+        }
+        dict set counts $name [scan $value %d]
+    }
+    return $counts
+}
+
+# Fail when a pin has no access point or no pin was analysed at all
+proc cohard::block_check::judge_pin_access {counts} {
+    set pins [dict get $counts pins]
+    set no_access [dict get $counts no_access]
+    if {$pins == 0} {
+        fail "the pin-access step analysed no pin"
+    }
+    if {$no_access > 0} {
+        fail "$no_access of $pins cell pins have no access point"
+    }
+    return "every one of $pins cell pins has an access point"
+}
+
+# Run the exhaustive testbench on a netlist with the cell models
+proc cohard::block_check::simulate {folder args} {
+    variable bench
+    variable vectors
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool is not on PATH"
+        }
+    }
+    foreach path $args {
+        read_file $path "Verilog file"
+    }
+    file mkdir $folder
+    set binary [file join $folder adder4_tb.vvp]
+    if {[catch {exec iverilog -o $binary $bench {*}$args 2>@1} message]} {
+        fail "iverilog failed: $message"
+    }
+    if {[catch {exec vvp -n $binary 2>@1} output]} {
+        fail "vvp failed: $output"
+    }
+    if {![regexp -line "^adder4_tb: PASS $vectors vectors\$" $output]} {
+        set lines [regexp -all -inline -line {^adder4_tb: .*$} $output]
+        fail "the testbench did not pass: [join $lines {; }]"
+    }
+    return "$vectors vectors add correctly"
+}
+
+proc cohard::block_check::run {grt_log folder args} {
+    puts "block_check: pin access: [judge_pin_access [pin_access $grt_log]]"
+    puts "block_check: function: [simulate $folder {*}$args]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 3} {
+        puts stderr "usage: tclsh block/check.tcl GRT_LOG FOLDER NETLIST MODELS..."
+        exit 2
+    }
+    if {[catch {cohard::block_check::run {*}$argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

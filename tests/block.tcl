@@ -1,0 +1,52 @@
+# Block check tests
+
+source [file join $root block check.tcl]
+
+set block_fixture [file join $root tests fixtures block_check grt_pin_access.txt]
+
+test "block_check: reads the pin-access counts of a global-route log" {
+    check_equal [cohard::block_check::pin_access $block_fixture] {pins 35 no_access 0} "counts"
+    check_equal [cohard::block_check::judge_pin_access {pins 35 no_access 0}] \
+        "every one of 35 cell pins has an access point" "verdict"
+}
+
+test "block_check: one pin with no access point fails" {
+    set counts [cohard::block_check::pin_access [file join $cases block_check one_pin_no_access.txt]]
+    check_error {cohard::block_check::judge_pin_access $counts} {"1 of 35 cell pins have no access point"}
+}
+
+test "block_check: a log whose step analysed no pin fails" {
+    set counts [cohard::block_check::pin_access [file join $cases block_check no_pins.txt]]
+    check_error {cohard::block_check::judge_pin_access $counts} {"analysed no pin"}
+}
+
+foreach {name words} {
+    no_access_line.txt {"0 lines of #stdCellPinNoAp"}
+    garbled.txt {"#stdCellPinNoAp = 'O'" "no count"}
+    twice.txt {"2 lines of #stdCellPinCnt"}
+    missing.txt {"global-route log" "missing"}
+} {
+    test "block_check: a global-route log $name fails" [list apply {{path words} {
+        check_error {cohard::block_check::pin_access $path} $words
+    }} [file join $cases block_check $name] $words]
+}
+
+test "block_check: the structural adder4 adds all 512 input combinations" {
+    need_tool iverilog
+    check_equal [cohard::block_check::simulate [file join $scratch block_good] \
+        [file join $root block adder4 adder4.v] [file join $root verilog cohard.v]] \
+        "512 vectors add correctly" "result"
+}
+
+test "block_check: an adder4 with a miswired carry fails" {
+    need_tool iverilog
+    check_error {cohard::block_check::simulate [file join $scratch block_wrong] \
+        [file join $cases block_check adder4_wrong_carry.v] [file join $root verilog cohard.v]} \
+        {"the testbench did not pass" "adder4_tb: FAIL"}
+}
+
+test "block_check: a missing netlist fails" {
+    check_error {cohard::block_check::simulate [file join $scratch block_missing] \
+        [file join $cases block_check adder4_missing.v] [file join $root verilog cohard.v]} \
+        {"Verilog file" "missing"}
+}

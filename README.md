@@ -6,14 +6,14 @@ Each cell is drawn by a Magic Tcl generator from a short description and is chec
 
 ## What you need
 
-You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys, Icarus Verilog, Tcl 8.6 with tcllib, GNU Make and the machine's `signoff` command. `signoff` is the project's sign-off tool. A run is signed off only when its last line says `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, and nothing in that state is signed off.
+You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, Icarus Verilog, Tcl 8.6 with tcllib, GNU Make and the machine's `signoff` command. `signoff` is the project's sign-off tool. A run is signed off only when its last line says `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, and nothing in that state is signed off.
 
 ## Building
 
 Two commands do everything, including the set-up of Debian packages on a fresh machine:
 
 ```
-make        # builds every cell and its views, checks their floorplans, characterises the logic cells, runs signoff on the library, the strike check and the critical-charge report, then signoff on the unringed variants
+make        # builds every cell and its views, checks their floorplans, characterises the logic cells, routes the adder4 block, runs signoff on the library, the strike check and the critical-charge report, then signoff on the unringed variants
 make test   # runs the tests, which end with a line "N passed, N failed"
 ```
 
@@ -123,10 +123,28 @@ The arcs check of `signoff run` simulates the tables again at sampled points, bu
 
 The `carry_lead` bench (`char/carry_lead.tcl`) runs inside `signoff run` at each corner. It holds G low and one of P and CI high, raises the other with an 18.6 ps edge, and prints the CO rising delay from P and from CI with 1 fF on CO, and `lead_pct` = 100 (t_P - t_CI) / t_P, which the locked row requires to be at least 5 %.
 
+## Routed block
+
+`block/adder4/adder4.v` is a 4-bit ripple adder (a and b in, ci in, s and co out) written as a structural netlist of the library's logic cells. Bits 0 to 2 are cohard_fa_1. Bit 3 uses two cohard_xor2_1 for propagate and sum and a cohard_ao21_1 for the carry, and its generate term is the complement of a NAND built from three cohard_inv_1 and a cohard_ao21_1 with P and CI tied, because the first release has no AND gate. `block/adder4/adder4.sdc` sets a 2 ns virtual clock with no input or output delay, a 96.6 ps input transition and a 23.4 fF output load.
+
+`make block` places and routes the adder with OpenROAD-flow-scripts from `$FLOW_HOME`. It copies the kit's ihp-sg13g2 platform to `build/block/platform` and lays the files of `block/platform/` over it, so the flow reads cohard's LEF with the kit's technology LEF, the Liberty of `lib/` and the cells' GDS:
+
+| File | What it sets |
+|---|---|
+| config.mk | the cohard views, the site `cohard_site`, cohard_fill_1 as the only filler, no port buffers |
+| tapcell.tcl | cohard_tap_1 as end cell of every row and as tap on the 40 um checkerboard |
+| pdn.tcl | Metal1 follow-pins of the 0.42 um rail width, joined by a Metal2 VDD strap over the left end cells and a Metal2 VSS strap over the right ones, which carry the supply pins |
+| make_tracks.tcl | vertical tracks on site centres, 0.48 um pitch at 0.24 um offset |
+| no_buffer.tcl | leaves out buffer insertion and clock tree synthesis, which stop on a library with no buffer cell |
+
+Neighbouring rows are flipped and share only every second rail, so the straps are what joins the rails of one net. They run over end cells because a Metal2 strap over a logic cell would cross its Metal2 jumpers. The kit's TopMetal ring is left out, since it needs a core of 100 um or more, and the flow's `make lvs` is not used. Yosys checks that the netlist holds only library cells (`block/adder4/synth.ys`) and writes the netlist that the flow takes instead of synthesising. After the flow, `block/check.tcl` fails the target unless every cell pin of the block has a pin-access point in the global-route log and the routed netlist adds all 512 input combinations in Icarus Verilog (`block/adder4/adder4_tb.v` with `verilog/cohard.v`). The results land in `build/block/cohard/results/ihp-sg13g2/adder4/base/`, and the `[routed]` entry of `signoff/cohard.toml` points `signoff run` at its `6_final.odb` and `6_final.gds` for DRC, LVS and the check that the block uses every row cell.
+
+`make block-report` also runs the behavioural `block/adder4/adder4_behavioural.v` through the same flow on the kit's own platform with sg13g2_stdcell (`make block-kit`, with `block/adder4/kit.mk` and a kit-style grid without the ring in `block/adder4/kit_pdn.tcl`), and writes `build/reports/block.md` with `block/report.tcl`. It compares core area, cell counts, the worst path at both corners from OpenSTA with each library's Liberty, slew and capacitance violations, and power at 1.2 V with every input toggling at 0.25 transitions per ns. `reports/block.md` is the committed copy, which names the commit and commands of the run that made it. `make block-check` simulates the routed cohard block again in ngspice, from the extracted cells and the flow's parasitics, and compares the worst path's delay and the power with OpenSTA's figures.
+
 ## Sign-off and open items
 
 `signoff/cohard.toml` includes the locked specification `signoff/cohard.limits.toml`, which holds the corners and the rows for critical charge, energy and carry lead. Both locked files are copies of the project's shared lock and must not be edited. The pending list `signoff/pending` holds every item that is not met yet, and every cell, study and fault of the plan that is not built yet. CI prints it at the end of every run, and no release is cut while it holds a row.
 
-The continuous integration script is `.ci/run`. It runs `make test`, builds and extracts every cell, characterises the logic cells, runs `make power-check` and the floorplan check, runs `signoff run` on both configurations, `make second-opinion`, `make carry-check` and `make reports`, and prints the pending list, the nodes under the critical-charge target and the time of each stage.
+The continuous integration script is `.ci/run`. It runs `make test`, builds and extracts every cell, characterises the logic cells, runs `make power-check` and the floorplan check, routes the block with `make block`, runs `signoff run` on both configurations, `make second-opinion`, `make carry-check`, `make block-check` and `make reports`, and prints the pending list, the nodes under the critical-charge target and the time of each stage.
 
 The planted faults of `signoff/cohard.toml` are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: `drop_tap`, `source_past_bs` and `untied_tap` change the generator and must fail the floorplan check, `swap_p_ci_lvs` swaps P and CI in the layout of cohard_ao21_1 and must fail LVS, and `swap_p_ci_sim` swaps them in both the schematic and the layout, which LVS accepts, and must fail the `carry_lead` row.
