@@ -747,7 +747,8 @@ proc cohard::block::report {all provenance_list} {
         The report does not measure the guard rings' effect on single-event upsets.\n\n"
 
     append text "## How the figures were made\n\n"
-    append text "The figures come from $provenance(commit), with OpenROAD $provenance(version).\
+    append text "This report is written by block/report.tcl (`make block-report`).\
+        The figures come from $provenance(commit), with OpenROAD $provenance(version).\
         The blocks were made with `make block` and `make block-kit`, and the figures with these commands,\
         whose outputs and figures files are kept in [shown $provenance(folder)]:\n\n"
     foreach command $provenance(commands) {
