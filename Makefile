@@ -159,8 +159,9 @@ $(KIT_RESULTS)/6_final.odb: block/adder4/kit.mk block/adder4/kit_pdn.tcl block/a
 block-report: block block-kit
 	tclsh block/report.tcl build/reports/block.md
 
-# Second simulation of the routed cohard block in ngspice against OpenSTA
+# Timing of the routed cohard block, and its second simulation in ngspice against OpenSTA
 block-check: block-report
+	tclsh block/check.tcl timing $(CORNERS:%=build/block/figures/cohard_%.figures)
 	tclsh block/spice.tcl build/block/figures/cohard_typ_1p20V_25C.figures
 
 # Copy the block reports over the committed ones

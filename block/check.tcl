@@ -81,17 +81,71 @@ proc cohard::block_check::simulate {folder args} {
     return "$vectors vectors add correctly"
 }
 
+# Read a figures file of block/report.tcl, one name and value a line
+proc cohard::block_check::read_figures {path} {
+    set figures [dict create]
+    foreach line [split [read_file $path "figures file"] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) (.+)$} $line -> name value]} {
+            fail "$path: cannot read the line '$line'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Fail on negative slack or on any slew or capacitance violation, because the
+# block's flow leaves out buffer insertion and timing repair
+proc cohard::block_check::judge_timing {path} {
+    set figures [read_figures $path]
+    foreach name {corner slack_ns slew_violations cap_violations} {
+        if {![dict exists $figures $name]} {
+            fail "$path gives no $name"
+        }
+    }
+    set slack [dict get $figures slack_ns]
+    if {![string is double -strict $slack]} {
+        fail "$path gives slack_ns '$slack', which is no number"
+    }
+    if {$slack < 0} {
+        fail "$path: the worst path misses the clock by [expr {-$slack}] ns"
+    }
+    foreach name {slew_violations cap_violations} {
+        set count [dict get $figures $name]
+        if {![string is digit -strict $count]} {
+            fail "$path gives $name '$count', which is no count"
+        }
+        if {$count > 0} {
+            fail "$path counts $count $name"
+        }
+    }
+    return "[dict get $figures corner]: slack $slack ns, no slew or capacitance violation"
+}
+
 proc cohard::block_check::run {grt_log folder args} {
     puts "block_check: pin access: [judge_pin_access [pin_access $grt_log]]"
     puts "block_check: function: [simulate $folder {*}$args]"
 }
 
+proc cohard::block_check::timing {args} {
+    foreach path $args {
+        puts "block_check: timing: [judge_timing $path]"
+    }
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 3} {
-        puts stderr "usage: tclsh block/check.tcl GRT_LOG FOLDER NETLIST MODELS..."
+    if {[lindex $argv 0] eq "timing" && [llength $argv] > 1} {
+        set command [list cohard::block_check::timing {*}[lrange $argv 1 end]]
+    } elseif {[llength $argv] >= 3} {
+        set command [list cohard::block_check::run {*}$argv]
+    } else {
+        puts stderr "usage: tclsh block/check.tcl GRT_LOG FOLDER NETLIST MODELS...\n\
+            or: tclsh block/check.tcl timing FIGURES..."
         exit 2
     }
-    if {[catch {cohard::block_check::run {*}$argv} message]} {
+    if {[catch $command message]} {
         puts stderr $message
         exit 1
     }

@@ -532,6 +532,8 @@ proc cohard::block::figures {text path block corner} {
         [dict get $taps $block] [dict get $fillers $block] $path]
     dict set counts logic_area_um2 [format %.4f [dict get $counts logic_area_um2]]
     set figures [dict merge $figures $counts]
+    dict set figures utilization_pct [format %.1f \
+        [expr {100.0 * [dict get $counts logic_area_um2] / [dict get $design core_area_um2]}]]
     set limits [parse_limits [dict get $parts limits] $path]
     foreach {check name} {slew slew capacitance cap fanout fanout} {
         dict set figures ${name}_violations [dict get $limits $check violations]
@@ -647,7 +649,7 @@ proc cohard::block::report {all provenance_list} {
         Buffer insertion and timing repair are left out of its flow, because the library has no buffer cell.\
         The kit block is block/adder4/adder4_behavioural.v, synthesized by the flow into the kit's\
         sg13g2_stdcell cells on the kit's own platform, and is made with `make block-kit`.\
-        Both blocks use the constraints of block/adder4/adder4.sdc, a core utilization of 45 %\
+        Both blocks use the constraints of block/adder4/adder4.sdc, a core utilization target of 45 %\
         and no port buffers.\n\n"
 
     # Figures table
@@ -655,7 +657,7 @@ proc cohard::block::report {all provenance_list} {
     append text "| Figure | cohard | kit | cohard/kit |\n|---|---|---|---|\n"
     set rows {
         "Core area (um²)" core_area_um2 1
-        "Die area (um²)" die_area_um2 1
+        "Core utilization by logic cells (%)" utilization_pct 0
         "Logic cells" logic_cells 1
         "Logic cell area (um²)" logic_area_um2 1
         "Tap and end cells" tap_cells 0
@@ -699,7 +701,11 @@ proc cohard::block::report {all provenance_list} {
 
     # Conditions behind the figures
     append text "Areas come from the final ODB, and the logic cell area is the sum of the logic cells'\
-        LEF footprints. Tap and end cells and fillers are counted apart from the logic cells,\
+        LEF footprints. The flow sizes the core from the synthesized cell area and the 45 % target, then\
+        rounds it down to whole rows of each library's height, so the two cores end at different\
+        utilizations. The logic cell area compares the libraries' density, and the\
+        core area includes the rounding. The dies differ by their margins (2 um for cohard, the kit\
+        platform's 17.5 um) and are not compared. Tap and end cells and fillers are counted apart from the logic cells,\
         and the kit's decap cells count as fillers.\
         Timing comes from OpenSTA inside OpenROAD on 6_final.odb with 6_final.sdc, each block's own\
         Liberty at the corner named, and the flow's 6_final.spef.\
@@ -712,9 +718,10 @@ proc cohard::block::report {all provenance_list} {
         activity of $activity per $period ns clock period, that is $per_ns transitions per ns,\
         with a duty of $duty, and OpenSTA propagates the activity through the cell functions.\
         The propagation takes the inputs as independent, so the transition density at an XOR output is\
-        the sum of its inputs' densities. Inputs that change together on one clock edge toggle the\
-        block's inner nodes less, and the second simulation in ngspice (`make block-check`,\
-        committed as reports/block_spice.txt) measures the power both ways.\
+        the sum of its inputs' densities. The figure is therefore the power of inputs that toggle one at\
+        a time, and it overstates the power of inputs that change together on one clock edge. The second\
+        simulation in ngspice (`make block-check`, committed as reports/block_spice.txt) measures the\
+        cohard block both ways.\
         Switching power counts the nets that cell outputs drive, which include the output loads\
         of the SDC, but not the nets that the input ports drive, because OpenSTA books switching power\
         on the driving cell and an input port has none. Leakage includes every cell with a Liberty\

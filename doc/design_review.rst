@@ -31,7 +31,11 @@ the change as described, and simulated the extracted netlists in decks of its
 own with steps down to 0.05 ps, which are not kept in the project. Rows B1 to B9
 come from building the routed ``adder4`` block and its report: from the flow's
 logs, from OpenSTA runs of ``block/report.tcl`` and from the second simulation
-of ``block/spice.tcl`` in ngspice. Where a part is not built yet, the row names the row of
+of ``block/spice.tcl`` in ngspice. Rows B10 to B17 come from the fresh review
+of the block, whose reviewer saw only the issue text, the plan and the change
+as described, and ran the flow at other core shapes, OpenSTA with a VCD of the
+routed netlists and a grid without its Metal1 to Metal2 vias, in copies of its
+own that are not kept in the project. Where a part is not built yet, the row names the row of
 ``signoff/pending`` that keeps it open.
 
 .. list-table::
@@ -1005,14 +1009,18 @@ of ``block/spice.tcl`` in ngspice. Where a part is not built yet, the row names 
      - OpenSTA's 254.4 uW for the cohard block, with every input at an
        activity of 0.5 per 2 ns, is 1.99 times the 127.6 uW that ngspice
        draws when the inputs change together at random on each clock edge,
-       because transition densities add at every XOR.
-     - low
-     - The report says how OpenSTA propagates the activity. The second
+       because transition densities add at every XOR. The fresh review fed
+       OpenSTA a zero-delay VCD of 4000 such cycles and got 92.4 uW for
+       cohard and 63.0 uW for the kit block, a ratio of 1.47 against the
+       report's 1.60.
+     - medium
+     - The report states that its figure is the power of inputs that toggle
+       one at a time and overstates inputs that change together. The second
        simulation judges OpenSTA against inputs that toggle one at a time
        (267.6 uW, ratio 0.95, within 25 %) and prints the synchronous case
-       beside it.
+       beside it, not judged. A power figure from a VCD is not built.
      - ``make block-check``, committed as ``reports/block_spice.txt``.
-     - built
+     - open for synchronous inputs
    * - B7
      - Bit 3 needs an AND gate that the first release lacks.
      - The generate term a3 & b3 has no cell of its own.
@@ -1040,4 +1048,87 @@ of ``block/spice.tcl`` in ngspice. Where a part is not built yet, the row names 
      - The report times the kit block with the platform's copy, which its
        flow used, and names both revisions.
      - ``reports/block.md``.
+     - built
+   * - B10
+     - The two cores end at different utilizations.
+     - The flow rounds each core down to whole rows. The cohard core
+       holds 55.7 % logic cells and the kit core 66.7 %, so the core ratio
+       of 3.16 lies about 20 % above the logic-area ratio of 2.64. The die
+       row compared a 2 um margin with the kit platform's 17.5 um.
+     - medium
+     - The report gives each core's utilization by logic cells, names the
+       logic cell area as the density comparison, and leaves the die out.
+     - The utilization in the figures test of ``tests/block_report.tcl``,
+       worked by hand, and ``reports/block.md``.
+     - built
+   * - B11
+     - Some reported figures have no second simulation.
+     - The slow-corner delay of the cohard block and every figure of the kit
+       block come from OpenSTA alone, and ``block/spice.tcl`` runs the
+       typical corner only.
+     - low
+     - None. Delay and power are each compared with ngspice once, at the
+       typical corner of the cohard block, and the kit figures come from the
+       same OpenSTA runs with the kit's own Liberty.
+     - ``make block-check``.
+     - open
+   * - B12
+     - The straps sat 0.1 um off the end-cell centres.
+     - pdngen's ``-offset`` places a strap's centre line, so the 0.2 um
+       straps ran from 2.44 um to 2.64 um, left of the site centre at
+       2.64 um. A strap wider than 0.28 um would have reached the next site.
+     - low
+     - The offsets are the site centres of the first and last site.
+     - ``make block`` and the routed check of ``signoff run``.
+     - built
+   * - B13
+     - Nothing failed on timing with the repair steps left out.
+     - The block report printed slack and slew and capacitance violations
+       but failed on none of them, so a later netlist could miss the clock
+       and still pass ``make block`` and the routed check.
+     - medium
+     - ``block/check.tcl timing`` fails ``make block-check`` on negative
+       slack or any slew or capacitance violation at either corner.
+     - The timing cases of ``tests/block.tcl`` (slack -0.1 ps, one violation
+       of each kind, missing and garbled figures) and the ``block_check``
+       stage of ``.ci/run``.
+     - built
+   * - B14
+     - The antenna check of the flow sees no gate area.
+     - ``lef/cohard.lef`` holds no ANTENNAGATEAREA or ANTENNADIFFAREA, so
+       the flow's 0 antenna violations check nothing. With gate areas from
+       the schematics added by hand in the review's copy, the block and a
+       126 um wide variant still gave 0.
+     - low
+     - None in this change. Antenna areas belong to the LEF writer.
+     - Not covered.
+     - open
+   * - B15
+     - The testbench printed a 4-bit expected sum.
+     - With co stuck at 0 it printed "a=0 b=15 ci=1 gives 0, expected 0",
+       although it counted the vector as failing.
+     - low
+     - The expected sum is held in a 5-bit register.
+     - ``make test`` (the miswired adder of ``tests/block.tcl``).
+     - built
+   * - B16
+     - The supply pins were hard to reach from a parent.
+     - The 0.2 um Metal2 straps stopped inside the core, and Metal3 signals
+       at the left edge crossed the VDD strap, so vias from above were
+       blocked at those heights.
+     - low
+     - The straps run to the die edge, so each supply has a pin at the top
+       and the bottom edge.
+     - ``make block`` and the routed check of ``signoff run``.
+     - built
+   * - B17
+     - The grid and the block were tried at one core shape only.
+     - The review routed the block at utilization and aspect 25/1.0,
+       20/0.2, 45/2.0 and 30/0.5 and in an explicit 55.1 um core. All
+       routed, four passed the routed check, and the grid joined every rail.
+       Without the Metal1 to Metal2 vias the flow stopped in its report step
+       (PSM-0038) and the routed check failed LVS.
+     - low
+     - None needed. Only the committed shape runs in CI.
+     - ``make block`` at the committed shape.
      - built

@@ -50,3 +50,24 @@ test "block_check: a missing netlist fails" {
         [file join $cases block_check adder4_missing.v] [file join $root verilog cohard.v]} \
         {"Verilog file" "missing"}
 }
+
+test "block_check: a figures file with positive slack and no violation passes" {
+    check_equal [cohard::block_check::judge_timing [file join $cases block_check timing_good.figures]] \
+        "slow_1p08V_125C: slack 0.6425 ns, no slew or capacitance violation" "verdict"
+    check_equal [cohard::block_check::judge_timing [file join $cases block_check timing_zero_slack.figures]] \
+        "slow_1p08V_125C: slack 0.0000 ns, no slew or capacitance violation" "verdict at zero slack"
+}
+
+foreach {name words} {
+    timing_negative_slack.figures {"misses the clock by 0.0001 ns"}
+    timing_one_slew.figures {"counts 1 slew_violations"}
+    timing_one_cap.figures {"counts 1 cap_violations"}
+    timing_no_slack.figures {"gives no slack_ns"}
+    timing_garbled_slack.figures {"slack_ns '0.6x25'" "no number"}
+    timing_garbled_line.figures {"cannot read the line 'cap_violations'"}
+    timing_missing.figures {"figures file" "missing"}
+} {
+    test "block_check: timing of $name fails" [list apply {{path words} {
+        check_error {cohard::block_check::judge_timing $path} $words
+    }} [file join $cases block_check $name] $words]
+}

@@ -307,6 +307,9 @@ test "block report: the cohard typical figures hold every name the SPICE check r
     }
     check_equal [dict get $figures core_area_um2] 1153.1520 "core area"
     check_equal [dict get $figures fanout_violations] unchecked "fanout violations"
+
+    # Utilization by hand: 3 x 136.28 + 55.04 x 2 + 41.93 x 2 + 13.10 x 3 = 642.10 um2 of 1153.15 um2
+    check_equal [dict get $figures utilization_pct] 55.7 "utilization"
 }
 
 test "block report: a figures file holds one name and value a line" {

@@ -6,6 +6,7 @@ module adder4_tb;
 	reg ci;
 	wire [3:0] s;
 	wire co;
+	reg [4:0] expected;
 	integer vector, errors;
 
 	adder4 dut (.s(s), .co(co), .a(a), .b(b), .ci(ci));
@@ -15,11 +16,12 @@ module adder4_tb;
 		errors = 0;
 		for (vector = 0; vector < 512; vector = vector + 1) begin
 			{a, b, ci} = vector;
+			expected = a + b + ci;
 			#5;
-			if ({co, s} !== a + b + ci) begin
+			if ({co, s} !== expected) begin
 				if (errors < 10)
 					$display("adder4_tb: a=%0d b=%0d ci=%0d gives %0d, expected %0d",
-						a, b, ci, {co, s}, a + b + ci);
+						a, b, ci, {co, s}, expected);
 				errors = errors + 1;
 			end
 		end

@@ -9,7 +9,7 @@ export COHARD_CELLS = cohard_inv_1 cohard_xor2_1 cohard_ao21_1 cohard_fa_1 cohar
 export SYNTH_NETLIST_FILES = $(COHARD_ROOT)/build/block/adder4.v
 export SDC_FILE = $(COHARD_ROOT)/block/adder4/adder4.sdc
 
-# Five rows of about 50 um
+# Four rows of 52.8 um
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 0.5
 export PLACE_DENSITY = 0.60

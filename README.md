@@ -133,13 +133,13 @@ The `carry_lead` bench (`char/carry_lead.tcl`) runs inside `signoff run` at each
 |---|---|
 | config.mk | the cohard views, the site `cohard_site`, cohard_fill_1 as the only filler, no port buffers |
 | tapcell.tcl | cohard_tap_1 as end cell of every row and as tap on the 40 um checkerboard |
-| pdn.tcl | Metal1 follow-pins of the 0.42 um rail width, joined by a Metal2 VDD strap over the left end cells and a Metal2 VSS strap over the right ones, which carry the supply pins |
+| pdn.tcl | Metal1 follow-pins of the 0.42 um rail width, joined by a Metal2 VDD strap centred on the left end cells and a Metal2 VSS strap on the right ones, which run to the die edge and carry the supply pins |
 | make_tracks.tcl | vertical tracks on site centres, 0.48 um pitch at 0.24 um offset |
 | no_buffer.tcl | leaves out buffer insertion and clock tree synthesis, which stop on a library with no buffer cell |
 
 Neighbouring rows are flipped and share only every second rail, so the straps are what joins the rails of one net. They run over end cells because a Metal2 strap over a logic cell would cross its Metal2 jumpers. The kit's TopMetal ring is left out, since it needs a core of 100 um or more, and the flow's `make lvs` is not used. Yosys checks that the netlist holds only library cells (`block/adder4/synth.ys`) and writes the netlist that the flow takes instead of synthesising. After the flow, `block/check.tcl` fails the target unless every cell pin of the block has a pin-access point in the global-route log and the routed netlist adds all 512 input combinations in Icarus Verilog (`block/adder4/adder4_tb.v` with `verilog/cohard.v`). The results land in `build/block/cohard/results/ihp-sg13g2/adder4/base/`, and the `[routed]` entry of `signoff/cohard.toml` points `signoff run` at its `6_final.odb` and `6_final.gds` for DRC, LVS and the check that the block uses every row cell.
 
-`make block-report` also runs the behavioural `block/adder4/adder4_behavioural.v` through the same flow on the kit's own platform with sg13g2_stdcell (`make block-kit`, with `block/adder4/kit.mk` and a kit-style grid without the ring in `block/adder4/kit_pdn.tcl`), and writes `build/reports/block.md` with `block/report.tcl`. It compares core area, cell counts, the worst path at both corners from OpenSTA with each library's Liberty, slew and capacitance violations, and power at 1.2 V with every input toggling at 0.25 transitions per ns. `reports/block.md` is the committed copy, which names the commit and commands of the run that made it. `make block-check` simulates the routed cohard block again in ngspice, from the extracted cells and the flow's parasitics, and compares the worst path's delay and the power with OpenSTA's figures.
+`make block-report` also runs the behavioural `block/adder4/adder4_behavioural.v` through the same flow on the kit's own platform with sg13g2_stdcell (`make block-kit`, with `block/adder4/kit.mk` and a kit-style grid without the ring in `block/adder4/kit_pdn.tcl`), and writes `build/reports/block.md` with `block/report.tcl`. It compares core area, cell counts, the worst path at both corners from OpenSTA with each library's Liberty, slew and capacitance violations, and power at 1.2 V with every input toggling at 0.25 transitions per ns, taken by OpenSTA as independent toggles. `reports/block.md` is the committed copy, which names the commit and commands of the run that made it. `make block-check` fails when the cohard block misses the 2 ns clock or has a slew or capacitance violation at either corner, since its flow does no repair. It then simulates the routed cohard block again in ngspice with `block/spice.tcl`, from the extracted cells and the flow's parasitics, fails unless the worst path's delay is within 5 % of OpenSTA's and the power of inputs toggling one at a time within 25 %, and also prints the power of inputs that change together on each clock edge. `make block-commit` copies both reports over `reports/block.md` and `reports/block_spice.txt`.
 
 ## Sign-off and open items
 
