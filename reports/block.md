@@ -1,13 +1,13 @@
 # adder4 block
 
-The adder4 block is a 4-bit ripple-carry adder (inputs a, b and ci, outputs s and co) that OpenROAD-flow-scripts places and routes twice on the IHP SG13G2 kit. The cohard block is the structural netlist block/adder4/adder4.v in cohard cells, on a copy of the kit's platform with the cohard views (build/block/platform), and is made with `make block`. Buffer insertion and timing repair are left out of its flow, because the library has no buffer cell. The kit block is block/adder4/adder4_behavioural.v, synthesized by the flow into the kit's sg13g2_stdcell cells on the kit's own platform, and is made with `make block-kit`. Both blocks use the constraints of block/adder4/adder4.sdc, a core utilization of 45 % and no port buffers.
+The adder4 block is a 4-bit ripple-carry adder (inputs a, b and ci, outputs s and co) that OpenROAD-flow-scripts places and routes twice on the IHP SG13G2 kit. The cohard block is the structural netlist block/adder4/adder4.v in cohard cells, on a copy of the kit's platform with the cohard views (build/block/platform), and is made with `make block`. Buffer insertion and timing repair are left out of its flow, because the library has no buffer cell. The kit block is block/adder4/adder4_behavioural.v, synthesized by the flow into the kit's sg13g2_stdcell cells on the kit's own platform, and is made with `make block-kit`. Both blocks use the constraints of block/adder4/adder4.sdc, a core utilization target of 45 % and no port buffers.
 
 ## Figures
 
 | Figure | cohard | kit | cohard/kit |
 |---|---|---|---|
 | Core area (um²) | 1153.1520 | 364.6944 | 3.16 |
-| Die area (um²) | 1763.3682 | 3490.8935 | 0.51 |
+| Core utilization by logic cells (%) | 55.7 | 66.7 | n/a |
 | Logic cells | 10 | 21 | 0.48 |
 | Logic cell area (um²) | 642.0960 | 243.1296 | 2.64 |
 | Tap and end cells | 11 | 0 | n/a |
@@ -25,14 +25,14 @@ The adder4 block is a 4-bit ripple-carry adder (inputs a, b and ci, outputs s an
 | Max fanout violations at typ_1p20V_25C | no limit | 0 | n/a |
 | Max fanout violations at slow_1p08V_125C | no limit | 0 | n/a |
 | Internal power at typ_1p20V_25C (uW) | 146.150 | 52.627 | 2.78 |
-| Switching power at typ_1p20V_25C (uW) | 108.286 | 106.106 | 1.02 |
+| Switching power at typ_1p20V_25C (uW) | 108.285 | 106.106 | 1.02 |
 | Leakage power at typ_1p20V_25C (uW) | 0.004 | 0.008 | 0.52 |
-| Total power at typ_1p20V_25C (uW) | 254.441 | 158.742 | 1.60 |
+| Total power at typ_1p20V_25C (uW) | 254.440 | 158.742 | 1.60 |
 | Standard-cell pins without an access point (#stdCellPinNoAp of #stdCellPinCnt) | 0 of 35 | 0 of 69 | n/a |
 
-Areas come from the final ODB, and the logic cell area is the sum of the logic cells' LEF footprints. Tap and end cells and fillers are counted apart from the logic cells, and the kit's decap cells count as fillers. Timing comes from OpenSTA inside OpenROAD on 6_final.odb with 6_final.sdc, each block's own Liberty at the corner named, and the flow's 6_final.spef. The flow extracts the parasitics once, so both corners use the same SPEF. With input and output delays of 0, the data arrival time at the end of the worst path is the path delay. No limit means that STA found no limit to check against in the Liberty or the SDC. The kit block's Liberty is the flow platform's copy, because its flow was run with it: typ_1p20V_25C (revision 0.1.3) differs from the kit's own copy in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib (revision 0.1.4), and slow_1p08V_125C (revision 0.1.3) differs from the kit's own copy in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4).
+Areas come from the final ODB, and the logic cell area is the sum of the logic cells' LEF footprints. The flow sizes the core from the synthesized cell area and the 45 % target, then rounds it down to whole rows of each library's height, so the two cores end at different utilizations. The logic cell area compares the libraries' density, and the core area includes the rounding. The dies differ by their margins (2 um for cohard, the kit platform's 17.5 um) and are not compared. Tap and end cells and fillers are counted apart from the logic cells, and the kit's decap cells count as fillers. Timing comes from OpenSTA inside OpenROAD on 6_final.odb with 6_final.sdc, each block's own Liberty at the corner named, and the flow's 6_final.spef. The flow extracts the parasitics once, so both corners use the same SPEF. With input and output delays of 0, the data arrival time at the end of the worst path is the path delay. No limit means that STA found no limit to check against in the Liberty or the SDC. The kit block's Liberty is the flow platform's copy, because its flow was run with it: typ_1p20V_25C (revision 0.1.3) differs from the kit's own copy in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib (revision 0.1.4), and slow_1p08V_125C (revision 0.1.3) differs from the kit's own copy in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4).
 
-Power is given at 1.2 V and typ_1p20V_25C only. Every input port toggles with an activity of 0.5 per 2 ns clock period, that is 0.25 transitions per ns, with a duty of 0.5, and OpenSTA propagates the activity through the cell functions. The propagation takes the inputs as independent, so the transition density at an XOR output is the sum of its inputs' densities. Inputs that change together on one clock edge toggle the block's inner nodes less, and the second simulation in ngspice (`make block-check`, committed as reports/block_spice.txt) measures the power both ways. Switching power counts the nets that cell outputs drive, which include the output loads of the SDC, but not the nets that the input ports drive, because OpenSTA books switching power on the driving cell and an input port has none. Leakage includes every cell with a Liberty leakage figure, fillers and decap cells too, and OpenSTA files the kit's decap cells under its clock group because they have no output. The total here is the sum over all groups.
+Power is given at 1.2 V and typ_1p20V_25C only. Every input port toggles with an activity of 0.5 per 2 ns clock period, that is 0.25 transitions per ns, with a duty of 0.5, and OpenSTA propagates the activity through the cell functions. The propagation takes the inputs as independent, so the transition density at an XOR output is the sum of its inputs' densities. The figure is therefore the power of inputs that toggle one at a time, and it overstates the power of inputs that change together on one clock edge. The second simulation in ngspice (`make block-check`, committed as reports/block_spice.txt) measures the cohard block both ways. Switching power counts the nets that cell outputs drive, which include the output loads of the SDC, but not the nets that the input ports drive, because OpenSTA books switching power on the driving cell and an input port has none. Leakage includes every cell with a Liberty leakage figure, fillers and decap cells too, and OpenSTA files the kit's decap cells under its clock group because they have no output. The total here is the sum over all groups.
 
 ## Worst paths at typ_1p20V_25C
 
@@ -72,7 +72,7 @@ The report compares setup timing only, and no hold or minimum-delay paths. The s
 
 ## How the figures were made
 
-This report is written by block/report.tcl (`make block-report`). The figures come from commit eecc888, with no uncommitted changes in block/, lib/, lef/, cells/, layout/, with OpenROAD 26Q2. The blocks were made with `make block` and `make block-kit`, and the figures with these commands, whose outputs and figures files are kept in build/block/figures:
+This report is written by block/report.tcl (`make block-report`). The figures come from commit 013f918, with no uncommitted changes in block/, lib/, lef/, cells/, layout/, with OpenROAD 26Q2. The blocks were made with `make block` and `make block-kit`, and the figures with these commands, whose outputs and figures files are kept in build/block/figures:
 
     BLOCK_LIBERTY=lib/cohard_typ_1p20V_25C.lib BLOCK_ODB=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.odb BLOCK_SPEF=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.spef BLOCK_SDC=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.sdc BLOCK_POWER=1 openroad -no_init -no_splash -exit block/figures.tcl
     BLOCK_LIBERTY=lib/cohard_slow_1p08V_125C.lib BLOCK_ODB=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.odb BLOCK_SPEF=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.spef BLOCK_SDC=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.sdc BLOCK_POWER=0 openroad -no_init -no_splash -exit block/figures.tcl
