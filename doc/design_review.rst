@@ -1059,7 +1059,7 @@ own that are not kept in the project. Where a part is not built yet, the row nam
      - The report gives each core's utilization by logic cells, names the
        logic cell area as the density comparison, and leaves the die out.
      - The utilization in the figures test of ``tests/block_report.tcl``,
-       worked by hand, and ``reports/block.md``.
+       worked as a hand calculation, and ``reports/block.md``.
      - built
    * - B11
      - Some reported figures have no second simulation.
@@ -1097,7 +1097,7 @@ own that are not kept in the project. Where a part is not built yet, the row nam
      - The antenna check of the flow sees no gate area.
      - ``lef/cohard.lef`` holds no ANTENNAGATEAREA or ANTENNADIFFAREA, so
        the flow's 0 antenna violations check nothing. With gate areas from
-       the schematics added by hand in the review's copy, the block and a
+       the schematics added in the review's own copy, the block and a
        126 um wide variant still gave 0.
      - low
      - None in this change. Antenna areas belong to the LEF writer.

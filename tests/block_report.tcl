@@ -77,7 +77,7 @@ test "block report: the cohard die area is 57.42 um x 30.71 um" {
     check_equal [format %.6f [dict get $design die_area_um2]] [format %.6f [expr {57.42 * 30.71}]] "die area"
 }
 
-# Logic area by hand: (3 x 24.96 + 2 x 7.68 + 3 x 2.4 + 2 x 10.08) um x 5.46 um
+# Hand calculation of the logic area: (3 x 24.96 + 2 x 7.68 + 3 x 2.4 + 2 x 10.08) um x 5.46 um
 test "block report: the cohard cells are 10 logic cells of 642.096 um2, 11 taps and 184 fillers" {
     set path [block_fixture cohard_typ.sta.txt]
     set design [cohard::block::parse_design [block_section $path design] $path]
@@ -308,7 +308,7 @@ test "block report: the cohard typical figures hold every name the SPICE check r
     check_equal [dict get $figures core_area_um2] 1153.1520 "core area"
     check_equal [dict get $figures fanout_violations] unchecked "fanout violations"
 
-    # Utilization by hand: 3 x 136.28 + 55.04 x 2 + 41.93 x 2 + 13.10 x 3 = 642.10 um2 of 1153.15 um2
+    # Hand calculation of the utilization: 3 x 136.28 + 55.04 x 2 + 41.93 x 2 + 13.10 x 3 = 642.10 um2 of 1153.15 um2
     check_equal [dict get $figures utilization_pct] 55.7 "utilization"
 }
 
