@@ -84,12 +84,18 @@ proc cohard::block_check::simulate {folder args} {
 # Read a figures file of block/report.tcl, one name and value a line
 proc cohard::block_check::read_figures {path} {
     set figures [dict create]
+    set number 0
     foreach line [split [read_file $path "figures file"] \n] {
-        if {[string trim $line] eq ""} {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {![regexp {^(\S+) (.+)$} $line -> name value]} {
-            fail "$path: cannot read the line '$line'"
+        if {![regexp {^(\S+)\s+(.+)$} $line -> name value]} {
+            fail "$path:$number: '$line' is not a name and a value"
+        }
+        if {[dict exists $figures $name]} {
+            fail "$path:$number: $name appears twice"
         }
         dict set figures $name $value
     }

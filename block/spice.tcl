@@ -78,24 +78,11 @@ proc cohard::block_spice::write_text {path text} {
 
 # Figures of STA
 
-# Read a figures file of name and value lines into a dict
+# Read a figures file with the block check's reader, then check what this deck needs
 proc cohard::block_spice::read_figures {path} {
     variable required_figures
-    set figures {}
-    set line_number 0
-    foreach line [split [read_text $path "figures file"] \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^(\S+)\s+(.+)$} $line -> name value]} {
-            fail "$path:$line_number: '$line' is not a name and a value"
-        }
-        if {[dict exists $figures $name]} {
-            fail "$path:$line_number: $name appears twice"
-        }
-        dict set figures $name $value
+    if {[catch {cohard::block_check::read_figures $path} figures]} {
+        fail [string map {{block_check: } {}} $figures]
     }
     foreach name $required_figures {
         if {![dict exists $figures $name]} {

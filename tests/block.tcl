@@ -64,10 +64,18 @@ foreach {name words} {
     timing_one_cap.figures {"counts 1 cap_violations"}
     timing_no_slack.figures {"gives no slack_ns"}
     timing_garbled_slack.figures {"slack_ns '0.6x25'" "no number"}
-    timing_garbled_line.figures {"cannot read the line 'cap_violations'"}
+    timing_garbled_line.figures {"'cap_violations' is not a name and a value"}
     timing_missing.figures {"figures file" "missing"}
 } {
     test "block_check: timing of $name fails" [list apply {{path words} {
         check_error {cohard::block_check::judge_timing $path} $words
     }} [file join $cases block_check $name] $words]
+}
+
+test "block_check: a figures file that gives slack_ns twice fails" {
+    set path [file join $scratch twice.figures]
+    set channel [open $path w]
+    puts $channel "corner typ_1p20V_25C\nslack_ns 1.0\nslack_ns -1.0\nslew_violations 0\ncap_violations 0"
+    close $channel
+    check_error {cohard::block_check::judge_timing $path} [list "$path:3: slack_ns appears twice"]
 }

@@ -13,7 +13,9 @@ export DONT_USE_CELLS =
 export FILL_CELLS = cohard_fill_1
 
 # The first release has no buffer and no tie cell, so the block comes as a
-# mapped netlist and nothing is buffered, tied or resized
+# mapped netlist and nothing is buffered, tied or resized. The flow's repair
+# steps are skipped for that reason, and block/check.tcl timing fails the
+# block on negative slack or any slew or capacitance violation instead.
 export SYNTH_INSBUF = 0
 export SKIP_REPAIR_TIE_FANOUT = 1
 export REMOVE_ABC_BUFFERS = 1
