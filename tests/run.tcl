@@ -710,10 +710,10 @@ setup "build cohard_fa_1 in both variants" {
 
 # Metal2 rectangles of one net whose centre lies at a height
 proc metal2_at {cell net y} {
-    lsearch -all -inline -exact [lmap box [shapes_of $cell m2 $net] {
+    lsearch -all -inline -not -exact [lmap box [shapes_of $cell m2 $net] {
         lassign $box x1 y1 x2 y2
         expr {($y1 + $y2) / 2 == $y ? $box : "-"}
-    }] -nomatch
+    }] -
 }
 
 test "rows: A runs along the NMOS contact row at 1470 nm from the pad at 760 nm to the one at 8665 nm" {
@@ -737,12 +737,24 @@ test "rows: the cn band jumper runs at the 900 nm its description gives, over th
     check_equal $boxes {{8075 800 11520 1000}} "cn over the NMOS band"
 }
 
-# A 1120 nm PMOS finger takes three cuts from 4850 nm down, 4010 to 4850 nm,
-# so the z jumper runs at 4430 nm
-test "rows: the z band jumper runs at the middle of the height both z columns share" {
-    set boxes [shapes_of $adder_ringed m2 z]
-    check_equal [llength $boxes] 1 "z Metal2"
-    check_equal [expr {([lindex $boxes 0 1] + [lindex $boxes 0 3]) / 2}] 4430 "z height"
+test "rows: cn runs along the NMOS contact row from its drain wire at 11375 nm to the inverter pad at 13600 nm" {
+    check_equal [metal2_at $adder_ringed cn 1470] {{11230 1370 13745 1570}} "cn along the row"
+}
+
+# The y join pushes the cuts of the sn column at 18720 nm down to 4190..4690 nm,
+# and the 0.70 um sn column at 21555 nm holds cuts from 4350 to 4850 nm
+test "rows: the sn band jumper runs at the middle of the height both sn columns share" {
+    check_equal [metal2_at $adder_ringed sn 4520] {{18575 4420 21510 4620}} "sn over the PMOS band"
+}
+
+test "rows: z and h of the carry pull-up are joined on the rail side only" {
+    check_equal [shapes_of $adder_ringed m2 z] {} "z Metal2"
+    check_equal [shapes_of $adder_ringed m2 h] {} "h Metal2"
+    foreach net {z h} {
+        if {[llength [lsearch -all -index 1 [shapes_of $adder_ringed m1 $net] 4870]] != 1} {
+            error "$net has no join at 4870 nm"
+        }
+    }
 }
 
 # Metal2 rows 200 nm high and Metal2 space 210 nm apart: the unringed stack

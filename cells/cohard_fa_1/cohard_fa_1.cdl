@@ -16,23 +16,23 @@ MP5 x A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 MP6 x B VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 MP7 p t x VDD sg13_lv_pmos w=0.80u l=0.13u
 MP8 p t x VDD sg13_lv_pmos w=0.80u l=0.13u
-* AOI22 cn = !(A & B | p & CI), CI next to cn in the pull-down
+* Mirror carry cn = !(A & B | CI & (A | B)), CI next to cn
 MN6 cn A g VSS sg13_lv_nmos w=0.60u l=0.13u
 MN7 cn A g VSS sg13_lv_nmos w=0.60u l=0.13u
 MN8 g B VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 MN9 g B VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 MN10 cn CI e VSS sg13_lv_nmos w=0.60u l=0.13u
 MN11 cn CI e VSS sg13_lv_nmos w=0.60u l=0.13u
-MN12 e p VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-MN13 e p VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-MP9 z A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP10 z B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN12 e A VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+MN13 e B VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+MP9 z B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP10 z A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MP11 cn CI z VDD sg13_lv_pmos w=1.12u l=0.13u
 MP12 cn CI z VDD sg13_lv_pmos w=1.12u l=0.13u
-MP13 z A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP14 z B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP15 cn p z VDD sg13_lv_pmos w=1.12u l=0.13u
-MP16 cn p z VDD sg13_lv_pmos w=1.12u l=0.13u
+MP13 h B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP14 h B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP15 cn A h VDD sg13_lv_pmos w=1.12u l=0.13u
+MP16 cn A h VDD sg13_lv_pmos w=1.12u l=0.13u
 * Carry output inverter
 MN14 CO cn VSS VSS sg13_lv_nmos w=0.62u l=0.13u
 MN15 CO cn VSS VSS sg13_lv_nmos w=0.62u l=0.13u
