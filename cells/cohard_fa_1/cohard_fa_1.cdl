@@ -12,19 +12,19 @@ MP4 t B j VDD sg13_lv_pmos w=0.90u l=0.13u
 MN3 p A k VSS sg13_lv_nmos w=0.74u l=0.13u
 MN4 k B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MN5 p t VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MP5 x A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-MP6 x B VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-MP7 p t x VDD sg13_lv_pmos w=0.80u l=0.13u
-MP8 p t x VDD sg13_lv_pmos w=0.80u l=0.13u
+MP5 x A VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+MP6 x B VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+MP7 p t x VDD sg13_lv_pmos w=1.00u l=0.13u
+MP8 p t x VDD sg13_lv_pmos w=1.00u l=0.13u
 * Mirror carry cn = !(A & B | CI & (A | B)), CI next to cn
 MN6 cn A g VSS sg13_lv_nmos w=0.60u l=0.13u
 MN7 cn A g VSS sg13_lv_nmos w=0.60u l=0.13u
 MN8 g B VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 MN9 g B VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-MN10 cn CI e VSS sg13_lv_nmos w=0.60u l=0.13u
-MN11 cn CI e VSS sg13_lv_nmos w=0.60u l=0.13u
-MN12 e A VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-MN13 e B VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+MN10 cn CI e VSS sg13_lv_nmos w=0.74u l=0.13u
+MN11 cn CI e VSS sg13_lv_nmos w=0.74u l=0.13u
+MN12 e A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN13 e B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MP9 z B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MP10 z A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MP11 cn CI z VDD sg13_lv_pmos w=1.12u l=0.13u
@@ -34,8 +34,8 @@ MP14 h B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MP15 cn A h VDD sg13_lv_pmos w=1.12u l=0.13u
 MP16 cn A h VDD sg13_lv_pmos w=1.12u l=0.13u
 * Carry output inverter
-MN14 CO cn VSS VSS sg13_lv_nmos w=0.62u l=0.13u
-MN15 CO cn VSS VSS sg13_lv_nmos w=0.62u l=0.13u
+MN14 CO cn VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN15 CO cn VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MP17 CO cn VDD VDD sg13_lv_pmos w=1.08u l=0.13u
 MP18 CO cn VDD VDD sg13_lv_pmos w=1.08u l=0.13u
 * NAND2 u = !(p & CI), CI next to u
