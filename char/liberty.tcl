@@ -828,7 +828,11 @@ proc cohard::liberty::library {corner_name limits_path folder lef_path output_pa
     set lines [list "/* $name: written by char/liberty.tcl from the extracted netlists, do not edit." \
         "   Internal power excludes the energy that VDD spends charging the external load and the" \
         "   leakage. An event that toggles S and CO of cohard_fa_1 books its whole energy under S." \
-        "   Input edges that toggle no output carry no internal power. */" \
+        "   Input edges that toggle no output carry no internal power." \
+        "   Every output of a cell carries the table's index_2 load at each point, so while the tables" \
+        "   of one output of a two-output cell (cohard_fa_1) are swept, the other output carries the" \
+        "   same load, whether the input edge toggles it or not. Where the edge makes the other output" \
+        "   dip and recover, the energy that recharges its load is in the swept output's internal power. */" \
         "library ($name) \{" \
         "  comment : \"internal power excludes the energy that charges the external load\";" \
         "  delay_model : table_lookup;" \
