@@ -13,11 +13,12 @@ CHARACTERISER := char/liberty.tcl char/cells.tcl signoff/cohard.limits.toml
 GENERATOR := layout/generate.tcl layout/geometry.tcl layout/template.tcl \
 	layout/describe.tcl layout/rules.tcl layout/lef.tcl build/limits.txt
 
-.PHONY: all setup views extract liberty floorplan views-commit signoff signoff-nr reports second-opinion test clean power-check block block-kit block-report block-check block-commit FORCE
+.PHONY: all setup views extract liberty floorplan views-commit signoff signoff-nr reports second-opinion test clean power-check power-check-fa block block-kit block-report block-check block-commit FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup views floorplan liberty power-check block block-check signoff second-opinion carry-check reports signoff-nr
+all: setup views floorplan liberty power-check block block-check signoff second-opinion carry-check reports signoff-nr \
+	power-check-fa
 
 setup:
 	@scripts/setup.sh
@@ -192,3 +193,12 @@ clean:
 power-check:
 	tclsh char/power_check.tcl build/lib/cohard_typ_1p20V_25C.lib typ_1p20V_25C build/power_check/typ_1p20V_25C
 	tclsh char/power_check.tcl build/lib/cohard_slow_1p08V_125C.lib slow_1p08V_125C build/power_check/slow_1p08V_125C
+
+# Second opinion on the S fall energy of cohard_fa_1 in the two states that
+# hold CO high, with CO at 1 fF, on the Liberty files as they stand. Both
+# corners run before the target fails, so that each prints its figures.
+power-check-fa:
+	@status=0; for corner in $(CORNERS); do \
+		tclsh char/power_check_fa_1.tcl build/lib/cohard_$$corner.lib $$corner build/power_check_fa/$$corner \
+			|| status=1; \
+	done; exit $$status
