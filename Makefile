@@ -13,12 +13,12 @@ CHARACTERISER := char/liberty.tcl char/cells.tcl signoff/cohard.limits.toml
 GENERATOR := layout/generate.tcl layout/geometry.tcl layout/template.tcl \
 	layout/describe.tcl layout/rules.tcl layout/lef.tcl build/limits.txt
 
-.PHONY: all setup views extract liberty floorplan views-commit signoff signoff-nr reports second-opinion test clean power-check power-check-fa block block-kit block-report block-check block-commit FORCE
+.PHONY: all setup views extract liberty floorplan views-commit signoff signoff-nr reports second-opinion test clean power-check power-check-fa carry-ratio block block-kit block-report block-check block-commit FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: setup views floorplan liberty power-check block block-check signoff second-opinion carry-check reports signoff-nr \
-	power-check-fa
+	power-check-fa carry-ratio
 
 setup:
 	@scripts/setup.sh
@@ -201,4 +201,10 @@ power-check-fa:
 	@status=0; for corner in $(CORNERS); do \
 		tclsh char/power_check_fa_1.tcl build/lib/cohard_$$corner.lib $$corner build/power_check_fa/$$corner \
 			|| status=1; \
+	done; exit $$status
+
+# A and B to CO of cohard_fa_1 against CI to CO, in the committed Liberty
+carry-ratio:
+	@status=0; for corner in $(CORNERS); do \
+		tclsh char/carry_ratio.tcl lib/cohard_$$corner.lib || status=1; \
 	done; exit $$status

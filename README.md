@@ -13,7 +13,7 @@ You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLa
 Two commands do everything, including the set-up of Debian packages on a fresh machine:
 
 ```
-make        # builds every cell and its views, checks their floorplans, characterises the logic cells, routes the adder4 block, runs signoff on the library, the strike check and the critical-charge report, then signoff on the unringed variants and the check of cohard_fa_1's sum energy
+make        # builds every cell and its views, checks their floorplans, characterises the logic cells, routes the adder4 block, runs signoff on the library, the strike check and the critical-charge report, then signoff on the unringed variants and the two checks of cohard_fa_1's carry and sum arcs
 make test   # runs the tests, which end with a line "N passed, N failed"
 ```
 
@@ -114,15 +114,16 @@ Yosys reads the Liberty files, but ABC cannot map generic logic onto the first r
 
 `make views-commit` copies both Liberty files and the Verilog models over the committed `lib/` and `verilog/cohard.v`, which `signoff` compares with the rebuilt ones in every run (Liberty figures within 1 %). Every run uses fixed sweep counts, so a rebuild on the same netlists gives the same numbers.
 
-The arcs check of `signoff run` simulates the tables again at sampled points, but compares energy only as rise plus fall and only three leakage states. Three targets of the project check the views further:
+The arcs check of `signoff run` simulates the tables again at sampled points, but compares energy only as rise plus fall and only three leakage states. Four targets of the project check the views further:
 
 | Command | What it does |
 |---|---|
 | `make power-check` | runs the separately written deck `char/power_check_ao21_1.sp` on cohard_ao21_1 at both corners and fails unless every one of the eight leakage states in `build/lib/` agrees within 0.5 % and the rise and the fall internal energy of each arc agree within 5 % at 96.6 ps and 23.4 fF |
 | `make carry-check` | after a `signoff run`, compares the two delays of the `carry_lead` bench with the cell_rise tables of cohard_ao21_1 at 18.6 ps and 1 fF, within 5 % |
 | `make power-check-fa` | runs the separately written deck `char/power_check_fa_1.sp` on cohard_fa_1 at both corners, with the table load on S and 1 fF on CO, and fails unless the S fall_power of A when B&CI and of B when A&CI in `build/lib/` agrees within 10 % at 18.6 ps and 96.6 ps and at 1 fF, 23.4 fF, 108 fF and 300 fF |
+| `make carry-ratio` | reads the committed `lib/` at both corners and fails unless the worst A to CO and the worst B to CO delay of cohard_fa_1 at 96.6 ps and 23.4 fF are each within 1.5 times the worst CI to CO delay, where the worst delay of an input is the largest cell_rise or cell_fall over its timing groups |
 
-Because S and CO carry the same load, the S fall_power of cohard_fa_1 holds the energy that recharges CO where an input edge makes CO dip without toggling it, which happens when A falls with B and CI high or B falls with A and CI high. `make power-check-fa` keeps CO at 1 fF, so that energy shows up as a difference that grows with the load. The current cohard_fa_1, whose carry is cn = !(A B + p CI) on p = A ^ B, fails it at most points from 23.4 fF up, by as much as 50 % at 300 fF. `tclsh char/power_check_fa_1.tcl LIB CORNER FOLDER` runs one corner.
+Because S and CO carry the same load, the S fall_power of cohard_fa_1 holds the energy that recharges CO where an input edge makes CO dip without toggling it, which happens when A falls with B and CI high or B falls with A and CI high. `make power-check-fa` keeps CO at 1 fF, so that energy shows up as a difference that grows with the load. The current cohard_fa_1, whose carry is cn = !(A B + p CI) on p = A ^ B, fails it at most points from 23.4 fF up, by as much as 50 % at 300 fF, and fails `make carry-ratio` as well, because A and B reach CO through p and are about three times slower than CI. `tclsh char/power_check_fa_1.tcl LIB CORNER FOLDER` and `tclsh char/carry_ratio.tcl LIB` run one corner.
 
 The `carry_lead` bench (`char/carry_lead.tcl`) runs inside `signoff run` at each corner. It holds G low and one of P and CI high, raises the other with an 18.6 ps edge, and prints the CO rising delay from P and from CI with 1 fF on CO, and `lead_pct` = 100 (t_P - t_CI) / t_P, which the locked row requires to be at least 5 %.
 
@@ -148,6 +149,6 @@ Neighbouring rows are flipped and share only every second rail, so the straps ar
 
 `signoff/cohard.toml` includes the locked specification `signoff/cohard.limits.toml`, which holds the corners and the rows for critical charge, energy and carry lead. Both locked files are copies of the project's shared lock and must not be edited. The pending list `signoff/pending` holds every item that is not met yet, and every cell, study and fault of the plan that is not built yet. CI prints it at the end of every run, and no release is cut while it holds a row.
 
-The continuous integration script is `.ci/run`. It runs `make test`, builds and extracts every cell, characterises the logic cells, runs `make power-check`, `make power-check-fa` and the floorplan check, routes the block with `make block`, runs `signoff run` on both configurations, `make second-opinion`, `make carry-check`, `make block-check` and `make reports`, and prints the pending list, the nodes under the critical-charge target and the time of each stage.
+The continuous integration script is `.ci/run`. It runs `make test`, builds and extracts every cell, characterises the logic cells, runs `make power-check`, `make power-check-fa`, `make carry-ratio` and the floorplan check, routes the block with `make block`, runs `signoff run` on both configurations, `make second-opinion`, `make carry-check`, `make block-check` and `make reports`, and prints the pending list, the nodes under the critical-charge target and the time of each stage.
 
 The planted faults of `signoff/cohard.toml` are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: `drop_tap`, `source_past_bs` and `untied_tap` change the generator and must fail the floorplan check, `swap_p_ci_lvs` swaps P and CI in the layout of cohard_ao21_1 and must fail LVS, and `swap_p_ci_sim` swaps them in both the schematic and the layout, which LVS accepts, and must fail the `carry_lead` row.
