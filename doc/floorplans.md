@@ -32,7 +32,7 @@ Two drains of one net in one run, such as the x drains of an AOI pull-up, are jo
 
 The unringed variant of a cell that routes on channel tracks keeps a channel of as many tracks as its description uses. Its tracks are 240 nm wires at a 420 nm pitch starting M1.b above the NMOS pad row, so the variant's height is its own, while a cell without channel tracks keeps the 3.78 um unringed stack of doc/template.md. A cell that runs Metal2 along a gate contact row also keeps its first track and its PMOS contact row a Metal2 pitch (a 200 nm wire and Mn.b, 410 nm in all) from the contact rows, so its channel starts 30 nm higher than one without.
 
-Three channel tracks are too few for a cell as large as cohard_fa_1, so a jumper may also run in two other places. A jumper between two gate contacts of one band (`jumper A {n -x 760} {n -x 4600}`) runs along that band's contact row, over the pads and wires of other nets, with a via on each pad. One end may instead be a drain column whose wire crosses the contact row (`jumper cn {p 35} {p -x 13600}`), and the generator stops unless such a wire is there. A jumper between two drain columns of one band (`jumper z {p 27} {p 33}`) runs over the diffusion at the middle of the height that both columns share. Where a rail-side join under a column has pushed its cut away from the rail, that middle can leave no room for a landing, so such a jumper may give its height (`jumper sn {n 55} {n 59} -y 900`). The generator stops on a jumper whose two columns share no height, or whose given height puts its via off that shared height. Every Metal2 shape stays a LEF obstruction.
+Three channel tracks are too few for a cell as large as cohard_fa_1, so a jumper may also run in two other places. A jumper between two gate contacts of one band (`jumper A {n -x 760} {n -x 4600}`) runs along that band's contact row, over the pads and wires of other nets, with a via on each pad. One end may instead be a drain column whose wire crosses the contact row (`jumper cn {n 29} {n -x 13600}`), and the generator stops unless such a wire is there. A jumper between two drain columns of one band (`jumper sn {p 57} {p 65}`) runs over the diffusion at the middle of the height that both columns share. Where a rail-side join under a column has pushed its cut away from the rail, that middle can leave no room for a landing, so such a jumper may give its height (`jumper sn {n 55} {n 59} -y 900`). The generator stops on a jumper whose two columns share no height, or whose given height puts its via off that shared height. Every Metal2 shape stays a LEF obstruction.
 
 A pad or drain column that only a via joins to its net forms a Metal1 island of its own, which must still meet M1.d (0.09 um2). A pad with a via landing covers 260 nm x 290 nm, so the generator grows every such island away from the rails in 10 nm steps until it is large enough, a pad towards the channel and a drain column towards its contact row, and stops the build where Metal1 of another net leaves no room.
 
@@ -74,9 +74,9 @@ which writes a copy of the schematic with those widths under `build/sizing/`, ru
 | cohard_fa_1 | c3 | c1 with the NOR2 NMOS at 0.64 um and the NAND2 NMOS at 0.68 um | least state 22 fC (cn, CO, u, sn and S) |
 | cohard_fa_1 | final | c3 with the OAI21 pull-down in one run, p and CI next to sn | sn high 21 fC (A=B=CI=0) |
 | cohard_fa_1 | final2 | final with the AOI21 pull-down in one run at 0.74 um and the AOI22 pull-up split into two halves with middle nets of their own | cn high 18 fC, g 19.5 fC, so the split was dropped |
-| cohard_fa_1 | final3 | final with the AOI21 pull-down in one run at 0.74 um (the drawn cell) | sn high 21 fC, every other node at least 22 fC |
+| cohard_fa_1 | final3 | final with the AOI21 pull-down in one run at 0.74 um (the cell first landed, with an AOI22 carry on p) | sn high 21 fC, every other node at least 22 fC |
 
-The runs of cohard_inv_1, cohard_ao21_1 and cohard_xor2_1 were made while the bench still reported the upper end of its last 0.5 fC interval, the least charge that flipped an output. It now reports the lower end, the largest charge that held (row H3 of the design review), so each value above is 0.5 fC higher than the bench gives today for the same circuit. The runs of cohard_fa_1 were made with today's bench. Its runs up to final were made on earlier schematics, with other finger counts in the AOI21 and OAI21 pull-downs, which are not kept, while final3 is the committed schematic and can be repeated with `tclsh char/sizing.tcl cohard_fa_1 final3`.
+The runs of cohard_inv_1, cohard_ao21_1 and cohard_xor2_1 were made while the bench still reported the upper end of its last 0.5 fC interval, the least charge that flipped an output. It now reports the lower end, the largest charge that held (row H3 of the design review), so each value above is 0.5 fC higher than the bench gives today for the same circuit. The runs of cohard_fa_1 were made with today's bench. Its runs up to final were made on earlier schematics, with other finger counts in the AOI21 and OAI21 pull-downs, which are not kept. final3 was the schematic first landed, whose carry was later replaced, and the section cohard_fa_1 gives the second round that sized the new carry.
 
 At the slow corner the PMOS of the inverter gives about 6.7 fC per um of total width and the NMOS about 15 fC per um, close to the 8 and 13 fC per um that the extracted inverters of the first landing suggested. In cohard_ao21_1 the P and CI devices, not the G pair, set the high state of n, because G is twice as wide already (the G pair at 3.36 um gained 1 fC, the P and CI devices at 2.24 um gained 6 fC). In cohard_xor2_1 the high state of Y needs both the A and B devices and the t pair widened, and its low states need the A and B stack and the t device. The devices of a series path add up to more than their single gains: A and B at 2.24 um gained 2.5 fC alone and the t pair at 1.68 um 2.5 fC alone, but both together (c1) gained 7 fC. The NOR node t meets the target as drawn. The runs at tt gave at least 29 fC for every state of the chosen sets.
 
@@ -203,26 +203,45 @@ The cell is 21 sites (10.08 um x 5.46 um = 55.04 um2, 3.8 times sg13g2_xor2_1 at
 
 ## cohard_fa_1
 
-S = A ^ B ^ CI and CO = majority(A, B, CI), built as seven static CMOS gates with an inverter driving each output. A ripple adder carries CI late, so CI sits next to the output node in every stack that holds it.
+S = A ^ B ^ CI and CO = majority(A, B, CI), built as six static CMOS gates with an inverter driving each output. A ripple adder carries CI late, so CI sits next to the output node in every stack that holds it.
 
 | Gate | Output | Function |
 |---|---|---|
 | NOR2 | t | !(A \| B) |
 | AOI21 | p | !(A & B \| t) = A ^ B |
-| AOI22 | cn | !(A & B \| p & CI) |
+| mirror carry | cn | !(A & B \| CI & (A \| B)) |
 | inverter | CO | !cn |
 | NAND2 | u | !(p & CI) |
 | OAI21 | sn | !((p \| CI) & u) = !(p ^ CI) |
 | inverter | S | !sn |
 
-The cell has 32 devices, drawn as 55 fingers. The 28-transistor mirror adder was not drawn, because its sum gate puts three devices in series in both networks and the library allows two. Of the carries with two-device stacks, the AOI22 on p was compared with the mirror carry !(A & B | CI & (A | B)), which needs 10 devices against 8 but leaves p unloaded. Both were simulated at schematic level with the widths of run c1 in decks written for this choice, which are not kept in the project (tt, 1.2 V, 4 fF on S and CO, 50 ps input edges, each of the 24 single-input transitions from the DC state). The AOI22 gave 78.2 fJ for the largest transition against 80.7 fJ for the mirror carry, and 43.1 fJ against 40.3 fJ on average. The mirror version also dropped p to 19 fC at the slow corner, because p lost the load of the AOI22, so it would need a wider AOI21 and more energy still. The AOI22 was kept, because the largest energy per transition is the library's figure of merit. The ranking holds at schematic level with 4 fF loads, and the extracted cell is discussed below.
+The carry is the consensus form of the mirror adder, with a pull-down and a pull-up of the same shape: a series pair of A and B, beside CI in series with A and B in parallel. It holds CO while A or B changes with the other input and CI high, because the CI branch conducts before and after the edge, and A and B reach cn through one gate, as CI does. The cell first landed with the carry cn = !(A & B | p & CI) on p = A ^ B, which at schematic level gave 2.5 fJ less for the largest transition but let CO fall to the far rail when A fell with B and CI high. The A & B branch turned off at once, p carried 10.2 fF of wiring and rose late, and until it did neither branch conducted. That carry also made A and B reach CO through three gates, about three times slower than CI. The planted fault `landed_carry` brings it back in a copy and must fail the hazard row (`tests/faults/landed_carry.patch`).
+
+The sum keeps its form, so p now drives only the NAND2 and the OAI21. The 28-transistor mirror adder was not drawn, because its sum gate puts three devices in series in both networks and the library allows two. The cell has 34 devices, drawn as 55 fingers.
 
 | Band | String | Nets |
 |---|---|---|
-| NMOS | B S G D G S B S G D G D G S B S G D G D G D G S B S G D G D G D G S B S G D G S B S G D G D G D G S B S G D G D G D G D G D G S B S G D G S B | VSS VSS A t B VSS VSS VSS B k A p t VSS VSS VSS B g A cn A g B VSS VSS VSS p e CI cn CI e p VSS VSS VSS cn CO cn VSS VSS VSS p m CI u CI m p VSS VSS VSS u w p sn p w CI sn CI w u VSS VSS VSS sn S sn VSS VSS |
-| PMOS | B S G D G D G D G S B S G D G D G D G S B S G D G D G D G S B S G D G D G D G S B S G D G S B S G D G S B S G D G D G D G S B S G D G S B S G D G S B | VDD VDD A j B t B j A VDD VDD VDD A x t p t x B VDD VDD VDD B z CI cn CI z A VDD VDD VDD A z p cn p z B VDD VDD VDD cn CO cn VDD VDD VDD CI u p VDD VDD VDD p y CI sn CI y p VDD VDD VDD u sn u VDD VDD VDD sn S sn VDD VDD |
+| NMOS | B S G D G S B S G D G D G S B S G D G D G D G S B S G D G D G D G S B S G D G S B S G D G D G D G S B S G D G D G D G D G D G S B S G D G S B | VSS VSS A t B VSS VSS VSS B k A p t VSS VSS VSS B g A cn A g B VSS VSS VSS A e CI cn CI e B VSS VSS VSS cn CO cn VSS VSS VSS p m CI u CI m p VSS VSS VSS u w p sn p w CI sn CI w u VSS VSS VSS sn S sn VSS VSS |
+| PMOS | B S G D G D G D G S B S G D G D G D G S B S G D G D G D G S B S G D G D G D G S B S G D G S B S G D G S B S G D G D G D G S B S G D G S B S G D G S B | VDD VDD A j B t B j A VDD VDD VDD A x t p t x B VDD VDD VDD B z CI cn CI z A VDD VDD VDD B h A cn A h B VDD VDD VDD cn CO cn VDD VDD VDD CI u p VDD VDD VDD p y CI sn CI y p VDD VDD VDD u sn u VDD VDD VDD sn S sn VDD VDD |
 
-Each gate's pull-down lies under its pull-up, and the middle taps are drawn long enough that the p, cn, CO and S drains of both bands line up and cross the channel straight. Every two-device stack is doubled around its output drain, so its middle net (g, e, m, w, j, x, z, y) has two drains in one run, which a rail-side join connects, and the output drain between them is drawn 460 nm long for drain_space_min. The AOI22 pull-up is two runs that share z, one holding the CI pair and one the p pair, each between an A and a B finger. A layout that gave each run a middle net of its own needs no jumper for z, but with one A and one B finger per half cn high fell to 18 fC (run final2), so the z drains of the two runs are joined over the PMOS band. The OAI21 pull-down is one run, u, w, p, sn, p, w, CI, sn, CI, w, u, because its p and CI devices sit between sn and w and only the two u fingers meet VSS, which saves a run over the order of run base. The AOI21 pull-down is one run of single 0.74 um fingers, B, k, A, p, t, because a join under a 0.45 um drain leaves no room for its cut.
+Each gate's pull-down lies under its pull-up, and the middle taps are drawn long enough that the p, cn, CO and S drains of both bands line up and cross the channel straight. Every two-device stack is doubled around its output drain, so its middle net (g, e, m, w, j, x, z, h, y) has two drains in one run, which a rail-side join connects, and the output drain between them is drawn 460 nm long for drain_space_min. The carry takes two runs in each band, each with its own middle net. In the A and B pair (g, h) both fingers of A sit next to cn. In the CI branch (e, z) the two CI fingers sit next to cn, and single A and B fingers join the middle net to the rail at the ends of the run, because CI doubled around cn gives the middle net its even count with one A and one B. The OAI21 pull-down is one run, u, w, p, sn, p, w, CI, sn, CI, w, u, because its p and CI devices sit between sn and w and only the two u fingers meet VSS. The AOI21 pull-down is one run of single 0.74 um fingers, B, k, A, p, t, because a join under a 0.45 um drain leaves no room for its cut.
+
+### Sizing
+
+The sum part kept the widths of run final3 above, and the carry and the devices around it were sized in a second round at schematic level, with the same bench and the same rule of at most two devices in series. Each run below changes the widths named in the committed schematic, and `tclsh char/sizing.tcl cohard_fa_1 TAG DEVICE=WIDTH ...` repeats it. The figures are the least charge of the states that the named devices restore, at the slow corner.
+
+| Run | Widths (each device of the CDL) | Worst state it restores |
+|---|---|---|
+| m_base | carry NMOS 0.60 um, carry PMOS 1.12 um, AOI21 PMOS 0.80 um, carry inverter NMOS 0.62 um | p high 19 fC (A=0, B=1), k 20 fC, cn high and g 19.5 fC (A=1, B=0, CI=0), cn low 20.5 fC (CI=1, A and B unequal) |
+| m_ab74 | m_base with MN12, MN13 (A and B of the CI branch) at 0.74 um | cn low 22 fC, the rest as m_base |
+| m_aoi100 | m_ab74 with MP5 to MP8 (AOI21 pull-up) at 1.00 um | p high 21.5 fC, k 22.5 fC, t high 21 fC |
+| m_aoi112 | m_ab74 with MP5 to MP8 at 1.12 um | p high 23 fC, k 24 fC, t high 20.5 fC |
+| m_c1 | m_aoi100 with MN14, MN15 (carry inverter NMOS) at 0.74 um | cn high and g 20 fC (A=1, B=0, CI=0), every other node at least 21 fC |
+| m_c2 | m_aoi100 with the PMOS pair split into two stacks, A next to cn in one and B in the other, each with a middle net of its own | cn high 19.5 fC (A=0, B=1, CI=0), so the split was dropped |
+| m_c3 | m_aoi100 with a second A and a second B finger of 1.12 um from z to VDD | cn high 25.5 fC, g 23.5 fC |
+| m_final | m_c1 with MN10, MN11 (CI) at 0.74 um, because the fingers of one run share a width (the drawn cell) | cn high 20 fC and g 20.5 fC (A=1, B=0, CI=0), every other node at least 21 fC, and at tt at least 26 fC |
+
+Runs m_c2 and m_c3 changed the schematic's structure as well as its widths, and those schematics are not kept. In state A=1, B=0, CI=0 only one path restores cn high, the single 1.12 um B finger of the CI branch in series with the two CI fingers, because the A and B pair is cut by A. In state A=0, B=1, CI=0 the pair's middle net h lies on cn through A and adds its capacitance, so that state holds 2 fC more. The carry inverter's NMOS at 0.74 um lowers its switching point, so a strike must pull cn further before CO moves. Run m_c3 shows what a larger margin costs: two more 1.12 um PMOS fingers on A and B and a run of about 2 um, four more sites, for 5 fC more on cn.
 
 | Device | Width | Restores |
 |---|---|---|
@@ -230,11 +249,16 @@ Each gate's pull-down lies under its pull-up, and the middle taps are drawn long
 | NOR2 PMOS A, B | two stacks of 0.90 um, sharing j | t high |
 | AOI21 NMOS A, B | 0.74 um each, in series | p low (A = B = 1) |
 | AOI21 NMOS t | 0.74 um | p low (A = B = 0) |
-| AOI21 PMOS A, B | 0.80 um each, in parallel | p high, with t in series |
-| AOI21 PMOS t | 2 x 0.80 um | p high, with A or B in series |
-| AOI22 NMOS A, B and CI, p | 2 x 0.60 um each, two stacks | cn low |
-| AOI22 PMOS A, B and CI, p | 2 x 1.12 um each, (A \| B) then (CI \| p) | cn high |
-| carry and sum inverter NMOS | 2 x 0.62 um | CO low, S low |
+| AOI21 PMOS A, B | 1.00 um each, in parallel | p high, with t in series |
+| AOI21 PMOS t | 2 x 1.00 um | p high, with A or B in series |
+| carry NMOS A, B (pair) | 2 x 0.60 um each, in series | cn low (A = B = 1) |
+| carry NMOS CI | 2 x 0.74 um | cn low, with A or B in series |
+| carry NMOS A, B (CI branch) | 0.74 um each, in parallel | cn low, with CI in series |
+| carry PMOS A, B (pair) | 2 x 1.12 um each, in series | cn high (A = B = 0) |
+| carry PMOS CI | 2 x 1.12 um | cn high, with A or B in series |
+| carry PMOS A, B (CI branch) | 1.12 um each, in parallel | cn high, with CI in series |
+| carry inverter NMOS | 2 x 0.74 um | CO low |
+| sum inverter NMOS | 2 x 0.62 um | S low |
 | carry and sum inverter PMOS | 2 x 1.08 um | CO high, S high |
 | NAND2 NMOS CI, p | 2 x 0.68 um each, in series | u low |
 | NAND2 PMOS CI, p | 1.12 um each | u high |
@@ -243,48 +267,59 @@ Each gate's pull-down lies under its pull-up, and the middle taps are drawn long
 | OAI21 PMOS CI, p | 2 x 1.12 um each, in series | sn high (p = CI = 0) |
 | OAI21 PMOS u | 2 x 0.70 um | sn high (u = 0) |
 
-The widths are those of run final3. Internal nodes need less than the outputs, because a strike there must pass a further gate before it reaches S or CO: t low holds 22.5 fC at the slow corner with one 0.64 um NMOS on, where an inverter driving 4 fF needs 1.24 um for 20 fC. The weak point is sn high when p = CI = 0, which only the PMOS stack restores. With the OAI21 pull-down of run c3 the w node lay on sn through the u device in that state and added its capacitance, so sn held 22 fC there against 21 fC in one run.
-
-The extracted cell, measured by the bench in the `signoff run` of this change, holds these charges. Each is the largest charge that held in the node's worst state at the slow corner, with the node's least charge at tt beside it, and `reports/qcrit.md` gives every node and names the commit of its run. Every node meets the 20 fC target, sn with 1 fC to spare at the slow corner.
+The extracted cell, measured by the bench with `signoff sim signoff/cohard.toml qcrit_fa_1` on the netlist of commit c3f6188, holds these charges. Each is the largest charge that held in the node's worst state at the slow corner, with the node's least charge at tt beside it, and `reports/qcrit.md` gives every node and names the commit of its run. Every node meets the 20 fC target. cn and g have no charge to spare at the slow corner, because the extraction left cn where the schematic had it and took 0.5 fC from g.
 
 | Node | Worst state at the slow corner | Slow | Typical |
 |---|---|---|---|
-| t low | A=0, B=1, CI=0 | 25.5 fC | 35 fC |
-| k high | A=1, B=0, CI=0 | 27 fC | 33 fC |
-| p high | A=0, B=1, CI=0 | 26.5 fC | 32 fC |
-| g high | A=1, B=0, CI=0 | 23.5 fC | 31 fC |
-| cn high | A=0, B=1, CI=0 | 22 fC | 29.5 fC |
-| e high | A=0, B=0, CI=1 | 28 fC | 37.5 fC |
-| CO high | A=0, B=1, CI=1 | 21.5 fC | 33 fC |
+| t high | A=0, B=0, CI=0 | 24 fC | 30.5 fC |
+| k high | A=1, B=0, CI=0 | 25.5 fC | 31.5 fC |
+| p high | A=0, B=1, CI=0 | 24.5 fC | 30.5 fC |
+| g high | A=1, B=0, CI=0 | 20 fC | 25.5 fC |
+| cn high | A=1, B=0, CI=0 | 20 fC | 25.5 fC |
+| e high | A=0, B=0, CI=1 | 24 fC | 32 fC |
+| CO high | A=1, B=1, CI=1 | 21.5 fC | 32.5 fC |
 | m high | A=0, B=0, CI=1 | 26.5 fC | 34.5 fC |
-| u high | A=0, B=1, CI=0 | 24.5 fC | 32.5 fC |
+| u high | A=0, B=1, CI=0 | 24.5 fC | 33 fC |
 | w high | A=0, B=1, CI=1 | 26.5 fC | 35.5 fC |
 | sn high | A=0, B=0, CI=0 | 21 fC | 28.5 fC |
 | S high | A=0, B=0, CI=1 | 22 fC | 33 fC |
-| j low | A=1, B=0, CI=0 | 28.5 fC | 38.5 fC |
-| x low | A=1, B=1, CI=0 | 31.5 fC | 39.5 fC |
-| z low | A=1, B=1, CI=0 | 27 fC | 36.5 fC |
+| j low | A=1, B=0, CI=0 | 28 fC | 38 fC |
+| x low | A=1, B=1, CI=0 | 28 fC | 35.5 fC |
+| z low | A=1, B=1, CI=0 | 25 fC | 34.5 fC |
+| h low | A=0, B=1, CI=1 | 23.5 fC | 31.5 fC |
 | y low | A=0, B=1, CI=0 | 26 fC | 36 fC |
 
-The extraction raised the internal nodes by 2 fC to 4 fC over the schematic (t 22.5 fC to 25.5 fC, p 22.5 fC to 26.5 fC), because their long wires add capacitance, and left the output nodes and sn where they were. The same wires cost energy. The extraction gives 34.9 fF of wiring capacitance, 10.2 fF of it on p, whose track-2 wire runs from 4.9 um to 19.9 um. The decks of the topology choice, run once more on the extracted netlist, gave 90.9 fJ for the largest transition against 79.6 fJ for the schematic of run final3. A deck written apart by the fresh review of this change gave 80.0 fJ and 91.3 fJ for the same two netlists, and 80.0 fJ against 82.6 fJ for the two carries at schematic level, the same order. The carries were ranked on the schematic, and the 11 fJ that the wiring adds is more than the 2.5 fJ between them, so a floorplan that keeps p short might change the choice (row F2 of the design review). The energy study measures the extracted cell with the project's own bench.
+The extraction gives 35.3 fF of wiring capacitance, against 34.9 fF for the landed carry. p carries 8.2 fF instead of 10.2 fF, and A, B and CI gained about as much, because their wires now reach the second carry run in place of p.
 
-The cell is 52 sites (24.96 um x 5.46 um = 136.28 um2). Yosys maps a one-bit full adder with the kit's typical Liberty to two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1, 50.80 um2 by the area attributes of `sg13g2_stdcell_typ_1p20V_25C.lib`, which equal the SIZE of each cell in `sg13g2_stdcell.lef` (3.84 um, 3.36 um and 2.40 um by 3.78 um). cohard_fa_1 is 2.68 times that. You can repeat the mapping with
+### Area and the kit's mappings
+
+The cell is 52 sites (24.96 um x 5.46 um = 136.28 um2). The kit has no full adder, so the cell is compared with the netlists that Yosys and ABC map a one-bit full adder to with the kit's typical Liberty. The sizes below are the SIZE of each cell in `sg13g2_stdcell.lef`, all 3.78 um high.
+
+| Mapping | Kit cells | Area | cohard_fa_1 against it |
+|---|---|---|---|
+| default script | 2 x sg13g2_xor2_1 (3.84 um), sg13g2_a21o_1 (3.36 um), sg13g2_and2_1 (2.40 um) | 50.80 um2 | 2.68 times |
+| area script (`amap`) | 2 x sg13g2_xor2_1 (3.84 um), sg13g2_a22oi_1 (2.88 um), sg13g2_inv_1 (1.44 um) | 45.36 um2 | 3.00 times |
+
+Yosys's `stat -liberty` reports 50.80 um2 and 45.32 um2, because the Liberty's area of sg13g2_a22oi_1 is 10.849 um2 against 10.886 um2 by its LEF size. Both mappings build the carry on p = A ^ B (CO = A CI + B (A ^ CI) in the default one), the form that glitched in the landed cohard_fa_1, but without wiring between the cells. You can repeat both mappings with Yosys 0.69:
 
     echo 'module fa (input a, b, ci, output s, co); assign {co, s} = a + b + ci; endmodule' > fa.v
     lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
     yosys -p "read_verilog fa.v; synth -top fa; abc -liberty $lib; opt_clean; stat -liberty $lib"
+    yosys -p "read_verilog fa.v; synth -top fa; abc -liberty $lib -script +strash;dch,-f;amap;topo; opt_clean; stat -liberty $lib"
 
 The unringed variant keeps three channel tracks and is 24.96 um x 5.04 um.
 
-The channel's three tracks carry B (track 1), p (track 2), and t, CI and sn (track 3), mostly on Metal2, and A runs on Metal2 along both gate contact rows, joined across the channel at 0.76 um. CI runs along the NMOS contact row as well and joins its track-3 wire at 17.135 um, cn joins its two drain pairs over the NMOS band at 900 nm and reaches the carry inverter along the PMOS contact row, z joins its two runs over the PMOS band, and sn joins its drains over both bands. Where a drain crosses the channel next to a pair of gates of another net, that pair's contact sits outside the pair, 440 nm or more from the drain wire, and the drain beside it is drawn long enough for the contact to clear the next gate by Gat.b (the k and x drains at 500 nm, and the e, m, w, j and z drains at 460 nm). Metal2 covers the contact rows and the channel over most of the cell, so a router cannot cross it on Metal2, which the kit's flow uses for vertical wires. The Metal1 of CI is free of Metal2 above it only at its PMOS contacts at 15.70 um and 18.72 um, because its own wires along the NMOS contact row and on track 3 are Metal2, which the LEF lists as an obstruction.
+### Routing
+
+The channel's three tracks carry B (track 1), p and CI (tracks 2 and 3), t and sn (track 3), mostly on Metal2, and A runs on Metal2 along both gate contact rows. p leaves its AOI21 drain on track 2, moves to track 3 at 7.45 um and runs there to the NAND2 at 15.2 um without a stop in the carry. CI comes down from its first PMOS contact at 8.665 um on track 2, drops to track 1 at 12.9 um and reaches its PMOS contact at 15.70 um, then runs on track 3 and along the NMOS contact row as before. In the unringed variant track 3 lies within M1.b of the via landing on the A pad at 11.86 um in the PMOS contact row, which is why CI rises from its NMOS pad there only as far as track 2. A crosses the channel at 0.76 um and 9.90 um, and B at 2.20 um, 6.70 um and 12.35 um. cn joins its two NMOS drains over the NMOS band at 900 nm and reaches the carry inverter along the NMOS contact row, and sn joins its drains over both bands. Where a drain crosses the channel next to a pair of gates of another net, that pair's contact sits outside the pair, 440 nm or more from the drain wire, and the drain beside it is drawn long enough for the contact to clear the next gate by Gat.b (the k and x drains at 500 nm, and the e, m, w, j, z and h drains at 460 nm). Metal2 covers the contact rows and the channel over most of the cell, so a router cannot cross it on Metal2, which the kit's flow uses for vertical wires. The Metal1 of CI is free of Metal2 above it only at its PMOS contacts at 15.70 um and 18.72 um.
 
 | Limit | Value | cohard_fa_1 |
 |---|---|---|
 | bs_max_n, bs_max_p | 210 nm | every source 210 nm from its tap |
-| drain_space_min | 720 nm | NMOS: g, e, m, w and sn drains 720 nm apart, cn drains 2.70 um apart; PMOS: j, x, z (within each run) and y drains 720 nm apart, the z drains of the two runs 1675 nm apart, cn 2.70 um, sn 2.19 um |
+| drain_space_min | 720 nm | NMOS: g, e, m, w and sn drains 720 nm apart, cn drains 2.70 um apart; PMOS: j, x, z, h and y drains 720 nm apart, cn 2.70 um, sn 2.19 um |
 | ring_width_min | 300 nm | narrowest ring diffusion 360 nm |
 | largest finger | 740 nm, 1120 nm | NMOS 740 nm, PMOS 1120 nm |
-| even degree | | NMOS: t 2, k 2, p 2, g 4, cn 4, e 4, CO 2, m 4, u 2, w 6, sn 4, S 2; PMOS: j 4, t 2, x 4, p 2, z 8, cn 4, CO 2, u 2, y 4, sn 4, S 2 |
+| even degree | | NMOS: t 2, k 2, p 2, g 4, cn 4, e 4, CO 2, m 4, u 2, w 6, sn 4, S 2; PMOS: j 4, t 2, x 4, p 2, z 4, cn 4, h 4, CO 2, u 2, y 4, sn 4, S 2 |
 | strip ends | | both strips start and end on B |
 | site count | | both strips end 24.93 um from the cell edge as drawn, so 52 sites of 0.48 um |
 | area | | 24.96 um x 5.46 um = 136.28 um2 |
