@@ -289,7 +289,7 @@ The extracted cell, measured by the bench with `signoff sim signoff/cohard.toml 
 | h low | A=0, B=1, CI=1 | 23.5 fC | 31.5 fC |
 | y low | A=0, B=1, CI=0 | 26 fC | 36 fC |
 
-The extraction gives 35.3 fF of wiring capacitance, against 34.9 fF for the landed carry. p carries 8.2 fF instead of 10.2 fF, and A, B and CI gained about as much, because their wires now reach the second carry run in place of p.
+The extraction gives 35.3 fF of wiring capacitance, against 34.9 fF for the landed carry. p carries 8.2 fF instead of 10.2 fF, and A, B and CI gained about as much, because their wires now reach the second carry run in place of p. A deck written for this change and not kept in the project simulated both extracted netlists at tt (1.2 V, 4 fF on S and CO, 50 ps input edges, each of the 24 single-input transitions from its DC state, VDD's charge over 2 ns less leakage). The mirror carry gave 84.9 fJ for the largest transition (A falling with B=0, CI=1) against 91.7 fJ for the landed carry (B falling with A=1, CI=1, which is the glitch itself), and 44.5 fJ against 48.5 fJ on average. In the same deck CO of the mirror carry moved at most 5.6 mV (0.46 % of VDD) where its value held, against 1.21 V for the landed carry. The energy study measures the cell with the project's own bench.
 
 ### Area and the kit's mappings
 
