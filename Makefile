@@ -13,7 +13,7 @@ CHARACTERISER := char/liberty.tcl char/cells.tcl signoff/cohard.limits.toml
 GENERATOR := layout/generate.tcl layout/geometry.tcl layout/template.tcl \
 	layout/describe.tcl layout/rules.tcl layout/lef.tcl build/limits.txt
 
-.PHONY: all setup views extract liberty floorplan views-commit signoff signoff-nr reports second-opinion test clean power-check block block-kit block-report block-check block-commit FORCE
+.PHONY: all setup views extract liberty floorplan views-commit signoff signoff-nr reports reports-commit second-opinion hazard-check test clean power-check block block-kit block-report block-check block-commit FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -169,9 +169,13 @@ block-commit: block-check
 	cp build/reports/block.md reports/block.md
 	cp build/block/spice/second_opinion.txt reports/block_spice.txt
 
-# Critical-charge report and strike check, from the bench runs of the last signoff run
+# Critical-charge and held-output reports and strike check, from the bench runs of the last signoff run
 reports:
 	tclsh char/qcrit_report.tcl report reports/qcrit.md
+	tclsh char/hazard_report.tcl build/reports/hazard.md
+
+reports-commit:
+	cp build/reports/hazard.md reports/hazard.md
 
 second-opinion:
 	tclsh char/second_opinion.tcl build/signoff/cohard/spec/qcrit_inv_1/typ_1p20V_25C build/second_opinion
@@ -180,6 +184,13 @@ second-opinion:
 carry-check:
 	$(foreach corner,$(CORNERS),tclsh char/carry_check.tcl lib/cohard_$(corner).lib \
 		build/signoff/cohard/spec/carry_lead/$(corner)/command.log &&) true
+
+# Held carry of the landed cohard_fa_1 against a hand-written deck, from the
+# bench run that signoff keeps of the planted fault landed_carry
+HAZARD_RUN := build/signoff/cohard/faults/landed_carry/run/spec/hazard_fa_1/typ_1p20V_25C
+
+hazard-check:
+	tclsh char/hazard_check.tcl $(HAZARD_RUN) build/hazard_check
 
 test: setup
 	tclsh tests/run.tcl

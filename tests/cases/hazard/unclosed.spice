@@ -1,0 +1,3 @@
+* stand-in carry cell cut off before its .ends
+.subckt cohard_ao21_1 G P CI CO VDD VSS
+Bco CO VSS V = max(v(G), min(v(P), v(CI)))

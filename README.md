@@ -73,7 +73,7 @@ pin Y {n 3}
 
 A point is a diffusion column `{n|p TOKEN}` (tokens counted from 0), a gate contact `{n|p -site K}` or `{n|p -x X}`, either of them moved onto a channel track with `-track T`, or a free point `{-site K -track T}` or `{-x X -track T}`. The channel tracks 1 to 3 are the horizontal Metal1 tracks between the two gate contact rows. `doc/floorplans.md` explains the routing and why crossings go on Metal2.
 
-The build stops with the file, line and reason on an unknown token, a gate without a width, a token drawn shorter than its least length, a strip that starts or ends on D, a D net joined by an odd number of transistors in a band, a tap or source on the wrong supply, a net that the schematic lacks, a wire, jumper or pin whose point lies on another net, a contact whose poly bar would touch another gate, a join that would cross a source, a jumper whose ends are of different kinds, a band jumper whose two columns share no height, a contact-row jumper from a drain column that no wire takes into the row, or a Metal1 island under the least area (M1.d) that has no room to grow. The generator grows every smaller island, such as a gate contact that only a Metal2 jumper joins to its net. Add the new cell to `CELLS` in the Makefile, to `signoff/cohard.toml` with a critical-charge bench, and to `signoff/cohard_nr.toml`. A logic cell also goes into `LOGIC` in the Makefile and, with the Liberty function of each output, into `char/cells.tcl`, and cells without logic into the `physical` list there.
+The build stops with the file, line and reason on an unknown token, a gate without a width, a token drawn shorter than its least length, a strip that starts or ends on D, a D net joined by an odd number of transistors in a band, a tap or source on the wrong supply, a net that the schematic lacks, a wire, jumper or pin whose point lies on another net, a contact whose poly bar would touch another gate, a join that would cross a source, a jumper whose ends are of different kinds, a band jumper whose two columns share no height, a contact-row jumper from a drain column that no wire takes into the row, or a Metal1 island under the least area (M1.d) that has no room to grow. The generator grows every smaller island, such as a gate contact that only a Metal2 jumper joins to its net. Add the new cell to `CELLS` in the Makefile, to `signoff/cohard.toml` with a critical-charge bench (and a held-output bench where some input edge leaves an output at its value), and to `signoff/cohard_nr.toml`. A logic cell also goes into `LOGIC` in the Makefile and, with the Liberty function of each output, into `char/cells.tcl`, and cells without logic into the `physical` list there.
 
 ## Critical charge
 
@@ -88,6 +88,32 @@ After a `signoff run`, two more targets read those runs:
 | `tclsh char/qcrit_report.tcl below 20` | lists the nodes under the target, which CI prints |
 
 `tclsh char/sizing.tcl CELL TAG DEVICE=WIDTH ...` runs the bench on a copy of a schematic with some widths changed, which is how the cells were sized (`doc/floorplans.md`). The transistor models carry no substrate or well potential, so the rings enter the simulation only through their extracted capacitance.
+
+## Held outputs
+
+An output whose logic value does not change across an input edge must stay within 10 % of VDD of its rail. The Liberty files have no arc for such an edge, so timing analysis never sees a glitch on it. The bench `char/hazard.tcl` checks this inside `signoff run`, once for each cell and corner (the `[[bench]]` entries `hazard_ao21_1` and `hazard_fa_1` in `signoff/cohard.toml`), on the extracted netlist that `signoff` hands it. The schematic is not enough: on it the landed carry of cohard_fa_1 dips by 5.5 % of VDD at tt, while the extracted cell swings CO to the opposite rail.
+
+From the Liberty function of each output in `char/cells.tcl`, the bench finds every input edge, in every side state of the other inputs and in both directions, that leaves some output at its value. Those edges alone are simulated, in one single-threaded ngspice process for each corner, and each starts from its own DC operating point:
+
+| Setting | Value |
+|---|---|
+| Input edge | straight ramp from 0 to 100 % of the swing in 50 ps (30 ps from 20 % to 80 %), starting at 50 ps |
+| Load | 4 fF on every output |
+| Supply | the corner's VDD, from `.param vdd` in the header that `signoff` writes |
+| Window | 2 ns from the start, with a largest time step of 2 ps |
+
+For every held output the figure is the largest distance from its rail over the window, below or above it, in percent of VDD. An edge that toggles one output and holds another, such as S and CO of cohard_fa_1, is judged on the held one. The bench prints one line for every held output and marks those past the limit of the locked row, then the worst edge and `worst_pct`, which the row judges. It writes every figure with its edge and side state to `hazard.tsv` in its run folder. Both cells take about 40 s of processor time over both corners.
+
+The bench stops without a figure when the netlist or header is missing, the netlist holds no closed subcircuit of the cell, ngspice fails, its log holds an unreadable line or misses an output of an edge, or an output sits more than 10 % of VDD from the rail that its function gives before the edge. It also stops when an output is not within 1 % of VDD of its final rail by 1 ns after the edge starts, half the window, which shows that the window is long enough. The slowest output, S of cohard_fa_1 at ss, gets there 677 ps after the edge starts. A cell with no held edge, such as cohard_inv_1 or cohard_xor2_1, stops the bench too, because a bench that judged nothing must not print a figure.
+
+| Command | What it does |
+|---|---|
+| `signoff sim signoff/cohard.toml hazard_fa_1` | runs the bench at both corners while you work, and prints the row's verdict |
+| `make reports` | also writes `build/reports/hazard.md` with each cell's worst held output at both corners and a table of every held edge, from the last `signoff run` |
+| `make reports-commit` | copies `build/reports/hazard.md` over `reports/hazard.md` |
+| `make hazard-check` | runs the separately written deck `char/hazard_fa_1.sp` (A falls with B and CI high) on the netlist and corner of a bench run of cohard_fa_1 at tt, and fails unless its CO excursion agrees with the bench's within 1 % of VDD |
+
+`make hazard-check` reads the run of the planted fault `landed_carry`, which puts the landed carry of cohard_fa_1 back into a copy of the project. `signoff run` keeps that run in `build/signoff/cohard/faults/landed_carry/run/spec/hazard_fa_1/typ_1p20V_25C/`, with the copy's extracted netlist as `cells.spice`, while the copy itself is deleted. Until that fault is in `signoff/cohard.toml` the target fails on the missing folder. You can point it at any other run of the bench with `make hazard-check HAZARD_RUN=build/signoff/cohard/spec/hazard_fa_1/typ_1p20V_25C`.
 
 ## Timing views
 
@@ -145,6 +171,6 @@ Neighbouring rows are flipped and share only every second rail, so the straps ar
 
 `signoff/cohard.toml` includes the locked specification `signoff/cohard.limits.toml`, which holds the corners and the rows for critical charge, energy and carry lead. Both locked files are copies of the project's shared lock and must not be edited. The pending list `signoff/pending` holds every item that is not met yet, and every cell, study and fault of the plan that is not built yet. CI prints it at the end of every run, and no release is cut while it holds a row.
 
-The continuous integration script is `.ci/run`. It runs `make test`, builds and extracts every cell, characterises the logic cells, runs `make power-check` and the floorplan check, routes the block with `make block`, runs `signoff run` on both configurations, `make second-opinion`, `make carry-check`, `make block-check` and `make reports`, and prints the pending list, the nodes under the critical-charge target and the time of each stage.
+The continuous integration script is `.ci/run`. It runs `make test`, builds and extracts every cell, characterises the logic cells, runs `make power-check` and the floorplan check, routes the block with `make block`, runs `signoff run` on both configurations, `make second-opinion`, `make carry-check`, `make hazard-check`, `make block-check` and `make reports`, and prints the pending list, the nodes under the critical-charge target and the time of each stage.
 
 The planted faults of `signoff/cohard.toml` are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: `drop_tap`, `source_past_bs` and `untied_tap` change the generator and must fail the floorplan check, `swap_p_ci_lvs` swaps P and CI in the layout of cohard_ao21_1 and must fail LVS, and `swap_p_ci_sim` swaps them in both the schematic and the layout, which LVS accepts, and must fail the `carry_lead` row.
