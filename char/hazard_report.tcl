@@ -313,8 +313,8 @@ proc cohard::hazard_report::main {arguments} {
     }
     set output [lindex $words 0]
 
-    set revision [commit]
     set cells [collect [dict get $options -toml] [dict get $options -runs] 1]
+    set revision [commit]
     set command "tclsh char/hazard_report.tcl [join [lmap word $arguments {shown $word}]]"
     set text [report $cells [dict get $options -limits] $command $revision]
     file mkdir [file dirname $output]
