@@ -13,9 +13,9 @@ namespace eval hazard {
     variable window 2e-9
     variable max_step 2e-12
 
-    # A DC state puts every output within 10 % of VDD of its rail, and the
-    # window must close on outputs within 1 % of their final rail that got
-    # there in its first half
+    # Before its edge an output must sit within 10 % of VDD of its rail, and
+    # it must be within 1 % of its final rail by half the window, so that the
+    # second half shows it settled
     variable rail_band 0.1
     variable settle_band 0.01
     variable settle_share 0.5
@@ -362,6 +362,7 @@ proc hazard::held_rows {edges readings vdd} {
             if {$after_edge > [lindex $latest 0]} {
                 set latest [list $after_edge $output $index]
             }
+            # Count an overshoot past the rail as well as a dip towards the other one
             if {$output in [dict get $edge held]} {
                 set excursion [expr {max(abs($low - $rail), abs($high - $rail))}]
                 set extreme [expr {abs($low - $rail) >= abs($high - $rail) ? $low : $high}]

@@ -91,7 +91,7 @@ After a `signoff run`, two more targets read those runs:
 
 ## Held outputs
 
-An output whose logic value does not change across an input edge must stay within 10 % of VDD of its rail. The Liberty files have no arc for such an edge, so timing analysis never sees a glitch on it. The bench `char/hazard.tcl` checks this inside `signoff run`, once for each cell and corner (the `[[bench]]` entries `hazard_ao21_1` and `hazard_fa_1` in `signoff/cohard.toml`), on the extracted netlist that `signoff` hands it. The schematic is not enough: on it the landed carry of cohard_fa_1 dips by 5.5 % of VDD at tt, while the extracted cell swings CO to the opposite rail.
+An output whose logic value does not change across an input edge must stay within 10 % of VDD of its rail. The Liberty files have no arc for such an edge, so timing analysis never sees a glitch on it. The bench `char/hazard.tcl` checks this inside `signoff run`, once for each cell and corner (the `[[bench]]` entries `hazard_ao21_1` and `hazard_fa_1` in `signoff/cohard.toml`), on the extracted netlist that `signoff` hands it. The schematic is not enough, because on it the landed carry of cohard_fa_1 dips by only 5.5 % of VDD at tt, while the extracted cell swings CO to the opposite rail.
 
 From the Liberty function of each output in `char/cells.tcl`, the bench finds every input edge, in every side state of the other inputs and in both directions, that leaves some output at its value. Those edges alone are simulated, in one single-threaded ngspice process for each corner, and each starts from its own DC operating point:
 
@@ -169,7 +169,7 @@ Neighbouring rows are flipped and share only every second rail, so the straps ar
 
 ## Sign-off and open items
 
-`signoff/cohard.toml` includes the locked specification `signoff/cohard.limits.toml`, which holds the corners and the rows for critical charge, energy and carry lead. Both locked files are copies of the project's shared lock and must not be edited. The pending list `signoff/pending` holds every item that is not met yet, and every cell, study and fault of the plan that is not built yet. CI prints it at the end of every run, and no release is cut while it holds a row.
+`signoff/cohard.toml` includes the locked specification `signoff/cohard.limits.toml`, which holds the corners and the rows for critical charge, energy, carry lead and held outputs. Both locked files are copies of the project's shared lock and must not be edited. The pending list `signoff/pending` holds every item that is not met yet, and every cell, study and fault of the plan that is not built yet. CI prints it at the end of every run, and no release is cut while it holds a row.
 
 The continuous integration script is `.ci/run`. It runs `make test`, builds and extracts every cell, characterises the logic cells, runs `make power-check` and the floorplan check, routes the block with `make block`, runs `signoff run` on both configurations, `make second-opinion`, `make carry-check`, `make hazard-check`, `make block-check` and `make reports`, and prints the pending list, the nodes under the critical-charge target and the time of each stage.
 
