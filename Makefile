@@ -169,10 +169,12 @@ block-commit: block-check
 	cp build/reports/block.md reports/block.md
 	cp build/block/spice/second_opinion.txt reports/block_spice.txt
 
-# Critical-charge and held-output reports and strike check, from the bench runs of the last signoff run
+# Held-output and critical-charge reports and strike check, from the bench runs of the last signoff run.
+# The held-output report goes first, because it records whether the working tree had changes, and the
+# critical-charge report rewrites the committed reports/qcrit.md
 reports:
-	tclsh char/qcrit_report.tcl report reports/qcrit.md
 	tclsh char/hazard_report.tcl build/reports/hazard.md
+	tclsh char/qcrit_report.tcl report reports/qcrit.md
 
 reports-commit:
 	cp build/reports/hazard.md reports/hazard.md
