@@ -2,9 +2,11 @@ Design review table
 ===================
 
 This table lists the faults that the design reviews found, each with the fix
-and the test or run that covers it. Rows 1 to 16 are numbered as in the design
+and the test or run that covers it. Rows 1 to 19 are numbered as in the design
 review of the plan (rows 12 to 16 come from its review of the hardening
-change). Rows S1 and S2 are the cases of a second review of the plan, which
+change, rows 17 to 19 from its review of the change that brought the
+consensus carry, the held-output bench, the split of internal power over both
+edges and the block with every cell). Rows S1 and S2 are the cases of a second review of the plan, which
 were found by reading and have not been simulated. Rows R1 to R12 come from
 the fresh review of the changes made while drawing cohard_xor2_1 and
 cohard_ao21_1 (Metal2 jumpers, channel tracks, rail-side joins and the order
@@ -35,7 +37,12 @@ of ``block/spice.tcl`` in ngspice. Rows B10 to B17 come from the fresh review
 of the block, whose reviewer saw only the issue text, the plan and the change
 as described, and ran the flow at other core shapes, OpenSTA with a VCD of the
 routed netlists and a grid without its Metal1 to Metal2 vias, in copies of its
-own that are not kept in the project. Where a part is not built yet, the row names the row of
+own that are not kept in the project. Rows M1 to M5 are the findings of a
+measurement of the landed ``cohard_fa_1`` made apart from the project's
+benches, with two decks of its own, and rows M6 and M7 the part of the plan's
+review of the consensus carry that concerns held outputs, whose reviewer
+simulated the schematics in decks of its own. None of those decks is kept in
+the project. Where a part is not built yet, the row names the row of
 ``signoff/pending`` that keeps it open.
 
 .. list-table::
@@ -302,6 +309,50 @@ own that are not kept in the project. Where a part is not built yet, the row nam
        at VSS, so a swap of those two cannot be seen. The check prints that
        pair in every run.
      - built, one pair of states cannot be told apart
+   * - 17
+     - A compared block report fails on every landing.
+     - ``reports/block.md`` and ``reports/block_spice.txt`` print the commit
+       of their run (``git rev-parse --short HEAD``). Committing them makes a
+       new commit, so a rebuilt report in CI would name another commit and a
+       ``[[rebuilt]]`` comparison would fail. ``make block`` also takes its
+       thread count from ``nproc``, 2 in CI and 8 on a workstation.
+     - high
+     - The reports name their run by the commit that last touched the
+       sources they read, and the compared run uses a fixed thread count.
+     - Not built. The block reports are not compared yet, which the pending
+       row ``library:block:adder4`` keeps open.
+     - open
+   * - 18
+     - The flow deletes the structural buffers.
+     - The platform sets ``REMOVE_ABC_BUFFERS = 1``, so the floorplan step
+       runs ``remove_buffers``. On a copy with kit cells two
+       ``sg13g2_buf_2`` on output ports were removed, and none once they were
+       ``dont_touch``. The unbuffer move of ``repair_timing`` does the same
+       on negative slack, and the platform names no tie cells.
+     - high
+     - Structural instances are ``dont_touch`` before the flow's removal and
+       repair, the platform names ``cohard_tiehi`` and ``cohard_tielo`` as
+       its tie cells, and the block check compares the routed cells with the
+       structural netlist.
+     - Not built. The library has no buffer or tie cell yet, which the
+       pending rows ``library:cell:cohard_buf_2``, ``library:cell:cohard_tiehi``,
+       ``library:cell:cohard_tielo`` and ``library:block:adder4`` keep open.
+     - open
+   * - 19
+     - An equal split of the internal power would hide swapped tables.
+     - With rise and fall set equal, the G arc of ``cohard_ao21_1`` at the
+       power check's point (7.56 fJ rise, 22.50 fJ fall) becomes 15.03 fJ
+       each, and every line of the per-edge power check fails against its
+       deck. Once both edges are near equal, a swapped table also passes. The
+       kit's rise to fall ratio ranges from 0.48 to 1.16 between cells.
+     - medium
+     - Each edge is the mean of the VDD and VSS energies over its window
+       less half of C VDD^2, computed again in the power check's own deck.
+       The swap test applies where the two edges differ by more than twice
+       the tolerance, and the check says so.
+     - Not built. The Liberty still books the whole cycle on the rising
+       output, which the pending row ``library:study:energy`` keeps open.
+     - open
    * - S1
      - A strike of the wrong polarity passes the critical-charge row and both
        of its cross-checks.
@@ -1000,10 +1051,10 @@ own that are not kept in the project. Where a part is not built yet, the row nam
        against 0.141 ns from CI. The block's worst path therefore starts at
        a[0] (0.859 ns to s[3] at the typical corner).
      - medium
-     - None in this change. The A and B arcs wait for the propagate node,
-       and a faster one belongs to a sizing round of cohard_fa_1.
-     - The worst path in ``reports/block.md``.
-     - open
+     - The mirror carry of row M3 drives cn from A and B directly.
+     - ``make carry-ratio`` and the worst path in ``reports/block.md``, which
+       now starts at b[0] (0.710 ns at the typical corner).
+     - built
    * - B6
      - Vectorless power takes the inputs as independent.
      - OpenSTA's 254.4 uW for the cohard block, with every input at an
@@ -1131,4 +1182,110 @@ own that are not kept in the project. Where a part is not built yet, the row nam
      - low
      - None needed. Only the committed shape runs in CI.
      - ``make block`` at the committed shape.
+     - built
+   * - M1
+     - CO of ``cohard_fa_1`` falls to the far rail while its value holds.
+     - With A falling while B and CI stay high, the extracted cell at tt
+       (50 ps input, 4 fF on each output) took CO down to 0.15 V, under
+       VDD/2 for 115 ps to 182 ps at tt and 165 ps to 294 ps at the slow
+       corner. B falling with A and CI high did the same, and the unringed
+       variant behaved alike.
+     - high
+     - The carry is the consensus form of the mirror adder, cn = !(A & B |
+       CI & (A | B)), whose CI branch conducts before and after such an
+       edge. The fault ``landed_carry`` brings the first carry back in a
+       copy.
+     - The ``hazard_fa_1`` row of ``signoff run`` at both corners
+       (``reports/hazard.md``). The fault ``landed_carry`` fails that row in
+       the ``faults`` check (B falling with A and CI high takes CO 101 % of
+       VDD from its rail at both corners).
+     - built
+   * - M2
+     - No check sees an output that holds its value.
+     - The Liberty has no arc for an edge that leaves an output's logic value
+       unchanged, so the full-swing glitch of M1 passed logic, arcs and the
+       block's timing, and its energy was booked under S.
+     - high
+     - The bench ``char/hazard.tcl`` drives every input edge in every side
+       state with a 50 ps ramp (0 to 100 % of the swing) and 4 fF on each
+       output, and prints the largest excursion of a held output in percent
+       of the corner's VDD for the locked rows ``hazard_ao21_1`` and
+       ``hazard_fa_1``.
+     - ``tests/hazard.tcl`` (excursions in both orders, 10.05 % marked and
+       9.95 % not, a cell with no held edge, a missing, garbled or cut
+       netlist, a garbled log and a failed ngspice run, each failing), the
+       rows in ``signoff run``, and ``make hazard-check``, whose separately
+       written deck ``char/hazard_fa_1.sp`` measures A falling with B and CI
+       high on the fault's copy and must agree with the bench within 1 % of
+       VDD. ``hazard_ha_1`` waits for its cell under
+       ``cohard:spec:hazard_ha_1``.
+     - built
+   * - M3
+     - A and B reach CO through three gates.
+     - In the routed block the A to CO rise of ``cohard_fa_1`` with B low and
+       CI high took 0.438 ns at 96.6 ps and 23.4 fF, against 0.124 ns from
+       CI. It was half of the block's worst path, which was 1.58 times the
+       kit block's.
+     - medium
+     - A and B drive the carry gate directly, as CI does.
+     - ``make carry-ratio`` fails unless the worst A to CO and B to CO delays
+       at 96.6 ps and 23.4 fF are within 1.5 times the worst CI to CO delay at
+       both corners. The committed Liberty gives 1.02 and 1.05 at tt and 1.02
+       and 1.04 at the slow corner. ``reports/block.md`` gives the new worst
+       path, 0.710 ns at tt (1.31 times the kit block) and 1.111 ns at the
+       slow corner (1.35 times).
+     - built
+   * - M4
+     - The S fall power holds the energy of the CO dip.
+     - The characteriser puts the swept table load on CO while it measures
+       S. In the states A to S with B = CI = 1 and B to S with A = CI = 1 the
+       S fall_power of the landed cell held the energy that recharges CO
+       after its dip, 13 % to 53 % above a separate deck, growing with the
+       load.
+     - medium
+     - The mirror carry holds CO in those states. The Liberty header states
+       that every output carries the table's load, and the separately
+       written deck ``char/power_check_fa_1.sp`` loads CO with 1 fF.
+     - ``make power-check-fa`` compares both fall_power tables at 18.6 ps and
+       96.6 ps and 1 fF, 23.4 fF, 108 fF and 300 fF at both corners within
+       10 %. The mirror carry agrees within 0.7 % at all 32 points, with CO
+       down by at most 10 mV. On the landed Liberty 22 of the 32 points
+       failed, by up to 50 %, which ``tests/power_check_fa.tcl`` keeps as a
+       case.
+     - built
+   * - M5
+     - The full adder was compared with one kit mapping only.
+     - ``doc/floorplans.md`` compared ``cohard_fa_1`` with the default ABC
+       mapping (50.80 um2). ABC's area script maps a full adder onto two
+       ``sg13g2_xor2_1``, ``sg13g2_a22oi_1`` and ``sg13g2_inv_1``, 45.36 um2
+       by LEF size, so the cell is 3.00 times the smallest mapping found,
+       not 2.68.
+     - low
+     - ``doc/floorplans.md`` gives both mappings with the Yosys commands that
+       make them, their areas from the kit's LEF and both ratios, and states
+       that both build the carry on an XOR of two inputs.
+     - The two Yosys 0.69 commands in ``doc/floorplans.md``, run for this
+       change and not in CI.
+     - built
+   * - M6
+     - A schematic bench cannot see the glitch.
+     - The landed carry's schematic held CO within 5.4 % of VDD. Only the
+       drawn wiring on p (10.2 fF) made the dip a full swing.
+     - high
+     - The bench runs on the extracted netlist that ``signoff`` hands the
+       command, as the spec rows do.
+     - The ``hazard_*`` rows of ``signoff run``. On the landed carry the
+       bench gave 5.5 % at tt and 3.5 % at the slow corner with ``signoff
+       sim --schematic``, against 101 % on the extracted netlist.
+     - built
+   * - M7
+     - The 10 % limit could be too loose or too tight.
+     - The reviewer's own decks held CO of the consensus carry within 0.4 %
+       of VDD at both corners and CO of ``cohard_ao21_1`` within 0.9 %,
+       against 100 % for the landed carry, so the limit separates the two by
+       a wide margin.
+     - low
+     - None needed. The limit of 10 % stands.
+     - The rows ``hazard_ao21_1`` and ``hazard_fa_1`` of ``signoff run`` at
+       both corners.
      - built

@@ -300,7 +300,7 @@ The cell is 52 sites (24.96 um x 5.46 um = 136.28 um2). The kit has no full adde
 | default script | 2 x sg13g2_xor2_1 (3.84 um), sg13g2_a21o_1 (3.36 um), sg13g2_and2_1 (2.40 um) | 50.80 um2 | 2.68 times |
 | area script (`amap`) | 2 x sg13g2_xor2_1 (3.84 um), sg13g2_a22oi_1 (2.88 um), sg13g2_inv_1 (1.44 um) | 45.36 um2 | 3.00 times |
 
-Yosys's `stat -liberty` reports 50.80 um2 and 45.32 um2, because the Liberty's area of sg13g2_a22oi_1 is 10.849 um2 against 10.886 um2 by its LEF size. Both mappings build the carry on p = A ^ B (CO = A CI + B (A ^ CI) in the default one), the form that glitched in the landed cohard_fa_1, but without wiring between the cells. You can repeat both mappings with Yosys 0.69:
+Yosys's `stat -liberty` reports 50.80 um2 and 45.32 um2, because the Liberty's area of sg13g2_a22oi_1 is 10.849 um2 against 10.886 um2 by its LEF size. Both mappings build the carry as CO = A CI + B (A ^ CI), on an XOR of two inputs, which is the form that glitched in the landed cohard_fa_1, here without wiring between the cells. You can repeat both mappings with Yosys 0.69:
 
     echo 'module fa (input a, b, ci, output s, co); assign {co, s} = a + b + ci; endmodule' > fa.v
     lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
