@@ -1197,8 +1197,9 @@ the project. Where a part is not built yet, the row names the row of
        copy.
      - The ``hazard_fa_1`` row of ``signoff run`` at both corners
        (``reports/hazard.md``). The fault ``landed_carry`` fails that row in
-       the ``faults`` check (B falling with A and CI high takes CO 101 % of
-       VDD from its rail at both corners).
+       the ``faults`` check. In the run of ed70854 B falling with A and CI
+       high took CO 100.92 % of VDD from its rail at tt and 101.02 % at the
+       slow corner, where the mirror carry moves it at most 0.673 %.
      - built
    * - M2
      - No check sees an output that holds its value.
@@ -1287,5 +1288,7 @@ the project. Where a part is not built yet, the row names the row of
      - low
      - None needed. The limit of 10 % stands.
      - The rows ``hazard_ao21_1`` and ``hazard_fa_1`` of ``signoff run`` at
-       both corners.
+       both corners. In the run of ed70854 the bench gave 0.384 % and 0.554 %
+       for ``cohard_ao21_1`` and 0.462 % and 0.673 % for ``cohard_fa_1`` at tt
+       and the slow corner.
      - built

@@ -4,7 +4,7 @@ This file is written by char/hazard_report.tcl. Do not edit it, run the command 
 
     tclsh char/hazard_report.tcl build/reports/hazard.md
 
-The figures come from the signoff run at commit dddb12b, with a clean working tree.
+The figures come from the signoff run at commit ed70854, with a clean working tree.
 
 An output whose logic value does not change across an input edge must stay within 10 % of VDD of its rail. The bench char/hazard.tcl drives every input edge in every side state that leaves an output at its value, with a straight 50 ps ramp (0 to 100 % of the swing) from a settled DC state and 4 fF on every output, on the extracted netlist at each corner. Each figure is the largest distance of the held output from its rail over a 2 ns window, in percent of the corner's VDD. The Liberty files have no arc for these edges, so timing analysis does not see such a glitch. Values past the row's limit are set in bold.
 
@@ -13,7 +13,7 @@ An output whose logic value does not change across an input edge must stay withi
 | Cell | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
 | cohard_ao21_1 | 0.384 % at CO, CI fall at G=1,P=1 | 0.554 % at CO, CI fall at G=1,P=1 |
-| cohard_fa_1 | **100.919 %** at CO, B fall at A=1,CI=1 | **101.020 %** at CO, B fall at A=1,CI=1 |
+| cohard_fa_1 | 0.462 % at CO, CI rise at A=1,B=1 | 0.673 % at CO, CI rise at A=1,B=1 |
 
 ## cohard_ao21_1
 
@@ -42,15 +42,15 @@ The row hazard_fa_1 allows 10 % of VDD.
 
 | Input | Edge | Side state | Held output | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|---|---|
-| A | rise | B=0,CI=0 | CO low | 0.186 % | 0.235 % |
-| A | fall | B=0,CI=0 | CO low | 0.194 % | 0.248 % |
-| A | rise | B=1,CI=1 | CO high | 0.266 % | 0.325 % |
-| A | fall | B=1,CI=1 | CO high | **87.669 %** | **75.091 %** |
-| B | rise | A=0,CI=0 | CO low | 0.120 % | 0.173 % |
-| B | fall | A=0,CI=0 | CO low | 0.142 % | 0.185 % |
-| B | rise | A=1,CI=1 | CO high | 0.238 % | 0.306 % |
-| B | fall | A=1,CI=1 | CO high | **100.919 %** | **101.020 %** |
-| CI | rise | A=0,B=0 | CO low | 0.382 % | 0.550 % |
-| CI | fall | A=0,B=0 | CO low | 0.390 % | 0.582 % |
-| CI | rise | A=1,B=1 | CO high | 0.521 % | 0.850 % |
-| CI | fall | A=1,B=1 | CO high | 0.567 % | 0.781 % |
+| A | rise | B=0,CI=0 | CO low | 0.261 % | 0.369 % |
+| A | fall | B=0,CI=0 | CO low | 0.330 % | 0.428 % |
+| A | rise | B=1,CI=1 | CO high | 0.447 % | 0.580 % |
+| A | fall | B=1,CI=1 | CO high | 0.392 % | 0.464 % |
+| B | rise | A=0,CI=0 | CO low | 0.131 % | 0.191 % |
+| B | fall | A=0,CI=0 | CO low | 0.192 % | 0.253 % |
+| B | rise | A=1,CI=1 | CO high | 0.279 % | 0.355 % |
+| B | fall | A=1,CI=1 | CO high | 0.187 % | 0.248 % |
+| CI | rise | A=0,B=0 | CO low | 0.317 % | 0.455 % |
+| CI | fall | A=0,B=0 | CO low | 0.324 % | 0.471 % |
+| CI | rise | A=1,B=1 | CO high | 0.462 % | 0.673 % |
+| CI | fall | A=1,B=1 | CO high | 0.411 % | 0.587 % |
