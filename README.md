@@ -91,7 +91,7 @@ After a `signoff run`, two more targets read those runs:
 
 ## Held outputs
 
-An output whose logic value does not change across an input edge must stay within 10 % of VDD of its rail. The Liberty files have no arc for such an edge, so timing analysis never sees a glitch on it. The bench `char/hazard.tcl` checks this inside `signoff run`, once for each cell and corner (the `[[bench]]` entries `hazard_ao21_1` and `hazard_fa_1` in `signoff/cohard.toml`), on the extracted netlist that `signoff` hands it. The schematic is not enough, because on it the landed carry of cohard_fa_1 dips by only 5.5 % of VDD at tt, while the extracted cell swings CO to the opposite rail.
+An output whose logic value does not change across an input edge must stay within 10 % of VDD of its rail. The Liberty files have no arc for such an edge, so timing analysis never sees a glitch on it. The bench `char/hazard.tcl` checks this inside `signoff run`, once for each cell and corner (the `[[bench]]` entries `hazard_ao21_1` and `hazard_fa_1` in `signoff/cohard.toml`), on the extracted netlist that `signoff` hands it. The schematic is not enough, because on it the carry that cohard_fa_1 first landed with dips by only 5.5 % of VDD at tt, while the extracted cell swings CO to the opposite rail.
 
 From the Liberty function of each output in `char/cells.tcl`, the bench finds every input edge, in every side state of the other inputs and in both directions, that leaves some output at its value. Those edges alone are simulated, in one single-threaded ngspice process for each corner, and each starts from its own DC operating point:
 
@@ -113,7 +113,7 @@ The bench stops without a figure when the netlist or header is missing, the netl
 | `make reports-commit` | copies `build/reports/hazard.md` over `reports/hazard.md` |
 | `make hazard-check` | runs the separately written deck `char/hazard_fa_1.sp` (A falls with B and CI high) on the netlist and corner of a bench run of cohard_fa_1 at tt, and fails unless its CO excursion agrees with the bench's within 1 % of VDD |
 
-`make hazard-check` reads the run of the planted fault `landed_carry`, which puts the landed carry of cohard_fa_1 back into a copy of the project. `signoff run` keeps that run in `build/signoff/cohard/faults/landed_carry/run/spec/hazard_fa_1/typ_1p20V_25C/`, with the copy's extracted netlist as `cells.spice`, while the copy itself is deleted. Until that fault is in `signoff/cohard.toml` the target fails on the missing folder. You can point it at any other run of the bench with `make hazard-check HAZARD_RUN=build/signoff/cohard/spec/hazard_fa_1/typ_1p20V_25C`.
+`make hazard-check` reads the run of the planted fault `landed_carry`, which puts that first carry of cohard_fa_1 back into a copy of the project. `signoff run` keeps that run in `build/signoff/cohard/faults/landed_carry/run/spec/hazard_fa_1/typ_1p20V_25C/`, with the copy's extracted netlist as `cells.spice`, while the copy itself is deleted. Without that folder the target fails. You can point it at any other run of the bench with `make hazard-check HAZARD_RUN=build/signoff/cohard/spec/hazard_fa_1/typ_1p20V_25C`.
 
 ## Timing views
 
@@ -149,7 +149,7 @@ The arcs check of `signoff run` simulates the tables again at sampled points, bu
 | `make power-check-fa` | runs the separately written deck `char/power_check_fa_1.sp` on cohard_fa_1 at both corners, with the table load on S and 1 fF on CO, and fails unless the S fall_power of A when B&CI and of B when A&CI in `build/lib/` agrees within 10 % at 18.6 ps and 96.6 ps and at 1 fF, 23.4 fF, 108 fF and 300 fF |
 | `make carry-ratio` | reads the committed `lib/` at both corners and fails unless the worst A to CO and the worst B to CO delay of cohard_fa_1 at 96.6 ps and 23.4 fF are each within 1.5 times the worst CI to CO delay, where the worst delay of an input is the largest cell_rise or cell_fall over its timing groups |
 
-Because S and CO carry the same load, the S fall_power of cohard_fa_1 holds the energy that recharges CO where an input edge makes CO dip without toggling it, which happens when A falls with B and CI high or B falls with A and CI high. `make power-check-fa` keeps CO at 1 fF, so that energy shows up as a difference that grows with the load. The current cohard_fa_1, whose carry is cn = !(A B + p CI) on p = A ^ B, fails it at most points from 23.4 fF up, by as much as 50 % at 300 fF, and fails `make carry-ratio` as well, because A and B reach CO through p and are about three times slower than CI. `tclsh char/power_check_fa_1.tcl LIB CORNER FOLDER` and `tclsh char/carry_ratio.tcl LIB` run one corner.
+Because S and CO carry the same load, the S fall_power of cohard_fa_1 would hold the energy that recharges CO wherever an input edge makes CO dip without toggling it. `make power-check-fa` keeps CO at 1 fF, so such energy shows up as a difference that grows with the load. The carry that cohard_fa_1 first landed with, cn = !(A B + p CI) on p = A ^ B, let CO dip when A fell with B and CI high or B fell with A and CI high, and failed the check at most points from 23.4 fF up, by as much as 50 % at 300 fF. It also failed `make carry-ratio`, because A and B reached CO through p, about three times slower than CI. The mirror carry passes both. `tclsh char/power_check_fa_1.tcl LIB CORNER FOLDER` and `tclsh char/carry_ratio.tcl LIB` run one corner.
 
 The `carry_lead` bench (`char/carry_lead.tcl`) runs inside `signoff run` at each corner. It holds G low and one of P and CI high, raises the other with an 18.6 ps edge, and prints the CO rising delay from P and from CI with 1 fF on CO, and `lead_pct` = 100 (t_P - t_CI) / t_P, which the locked row requires to be at least 5 %.
 
