@@ -9,70 +9,12 @@ namespace eval cohard::hazard_report {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 source [file join $cohard::hazard_report::project char hazard.tcl]
+source [file join $cohard::hazard_report::project char qcrit_report.tcl]
 
-proc cohard::hazard_report::read_file {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$what $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Give a path under the project relative to it
-proc cohard::hazard_report::shown {path} {
-    variable project
-    set full [file normalize $path]
-    if {[string first $project/ $full] == 0} {
-        return [string range $full [string length $project/] end]
-    }
-    return $path
-}
-
-# List the hazard benches of a signoff configuration, in file order
-proc cohard::hazard_report::read_benches {path} {
-    set benches {}
-    set current ""
-    set number 0
-    foreach line [split [read_file $path "signoff configuration"] \n] {
-        incr number
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$current ne "" && [dict exists $current name]} {
-                lappend benches $current
-            }
-            set current [expr {$line eq {[[bench]]} ? [dict create line $number] : ""}]
-            continue
-        }
-        if {$current ne "" && [regexp {^(name|cell)\s*=\s*["']([^"']*)["']} $line -> key value]} {
-            dict set current $key $value
-        }
-    }
-    if {$current ne "" && [dict exists $current name]} {
-        lappend benches $current
-    }
-
-    set found {}
-    set names {}
-    foreach bench $benches {
-        set name [dict get $bench name]
-        if {![string match hazard_* $name]} {
-            continue
-        }
-        if {$name in $names} {
-            error "$path:[dict get $bench line]: bench $name is given twice"
-        }
-        if {![dict exists $bench cell]} {
-            error "$path:[dict get $bench line]: bench $name names no cell"
-        }
-        lappend names $name
-        lappend found [dict create bench $name cell [dict get $bench cell]]
-    }
-    if {[llength $found] == 0} {
-        error "$path has no \[\[bench\]\] named hazard_*"
-    }
-    return $found
+# Take the file, bench and commit readers from the critical-charge report
+namespace eval cohard::hazard_report {
+    namespace import ::cohard::qcrit::read_file ::cohard::qcrit::shown \
+        ::cohard::qcrit::read_benches ::cohard::qcrit::commit
 }
 
 # Read one hazard.tsv into a list of row dicts, stopping on the first garbled line
@@ -164,7 +106,7 @@ proc cohard::hazard_report::printed_worst {path rows} {
 proc cohard::hazard_report::collect {toml runs {progress 0}} {
     variable corners
     set cells {}
-    foreach bench [read_benches $toml] {
+    foreach bench [read_benches $toml hazard 1] {
         set cell [dict get $bench cell]
         set folder [file join $runs [dict get $bench bench]]
         if {![file isdirectory $folder]} {
@@ -204,21 +146,6 @@ proc cohard::hazard_report::edge_key {row} {
 
 proc cohard::hazard_report::edge_text {row} {
     return "[dict get $row input] [dict get $row edge] at [dict get $row state]"
-}
-
-# Read the commit of the checkout and whether its working tree had changes
-proc cohard::hazard_report::commit {} {
-    variable project
-    if {[catch {exec git -C $project rev-parse --short HEAD 2>@1} hash]} {
-        error "cannot read the commit of $project: $hash"
-    }
-    if {[catch {exec git -C $project status --porcelain 2>@1} changes]} {
-        error "cannot read the working tree state of $project: $changes"
-    }
-    if {[string trim $changes] eq ""} {
-        return "$hash, with a clean working tree"
-    }
-    return "$hash, with uncommitted changes in the working tree"
 }
 
 # Format one excursion, in bold past the row's limit

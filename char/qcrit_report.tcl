@@ -7,6 +7,7 @@ namespace eval cohard::qcrit {
     variable corners {typ_1p20V_25C slow_1p08V_125C}
     variable target 20
     variable header [join {node vector volts strike result} \t]
+    namespace export read_file shown read_benches commit
 }
 
 # Read a whole file, naming it when it cannot be read
@@ -30,8 +31,10 @@ proc cohard::qcrit::shown {path} {
     return $path
 }
 
-# List the qcrit benches of a signoff configuration, in file order
-proc cohard::qcrit::read_benches {path} {
+# List the benches of a signoff configuration named after the prefix, in file
+# order. A bench without a cell tests cohard_ and the rest of its name, unless
+# the caller needs the cell given.
+proc cohard::qcrit::read_benches {path {prefix qcrit} {need_cell 0}} {
     set benches {}
     set current ""
     set number 0
@@ -57,18 +60,24 @@ proc cohard::qcrit::read_benches {path} {
     set names {}
     foreach bench $benches {
         set name [dict get $bench name]
-        if {![regexp {^qcrit_(.+)$} $name -> short]} {
+        if {[string first ${prefix}_ $name] != 0} {
             continue
         }
         if {$name in $names} {
             error "$path:[dict get $bench line]: bench $name is given twice"
         }
+        if {[dict exists $bench cell]} {
+            set cell [dict get $bench cell]
+        } elseif {$need_cell} {
+            error "$path:[dict get $bench line]: bench $name names no cell"
+        } else {
+            set cell cohard_[string range $name [string length ${prefix}_] end]
+        }
         lappend names $name
-        set cell [expr {[dict exists $bench cell] ? [dict get $bench cell] : "cohard_$short"}]
         lappend found [dict create bench $name cell $cell]
     }
     if {[llength $found] == 0} {
-        error "$path has no \[\[bench\]\] named qcrit_*"
+        error "$path has no \[\[bench\]\] named ${prefix}_*"
     }
     return $found
 }

@@ -355,6 +355,18 @@ test "hazard report: the worst pick takes the larger excursion in both orders" {
     check_equal [cohard::hazard_report::worst [list $high $low]] $high "larger first"
 }
 
+test "hazard report: the bench reader takes only the hazard benches and needs their cells" {
+    set benches [cohard::hazard_report::read_benches [file join $hazard_good cohard.toml] hazard 1]
+    check_equal [lmap bench $benches {dict get $bench bench}] {hazard_ao21_1 hazard_fa_1} benches
+    check_equal [lmap bench $benches {dict get $bench cell}] {cohard_ao21_1 cohard_fa_1} cells
+    set path [file join $scratch hazard_report no_cell.toml]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "\[\[bench\]\]\nname = \"hazard_fa_1\"\ncommand = \"tclsh char/hazard.tcl cohard_fa_1\""
+    close $channel
+    check_error {cohard::hazard_report::read_benches $path hazard 1} [list "$path:1: bench hazard_fa_1 names no cell"]
+}
+
 set hazard_report_failing {
     "a missing run folder" {file delete -force [file join $runs hazard_fa_1]}
         "run folder"
