@@ -21,35 +21,12 @@ proc cohard::carry_ratio::fail {message} {
     return -code error -errorcode {CARRY_RATIO} $message
 }
 
-# One index of a delay table, from the table or else from its template
-proc cohard::carry_ratio::table_index {library table name what} {
-    if {[lsearch -index 0 [dict get $table complex] $name] >= 0} {
-        set source $table
-    } else {
-        set template [lindex [dict get $table args] 0]
-        set source ""
-        foreach candidate [cohard::power_check::children $library lu_table_template] {
-            if {[lindex [dict get $candidate args] 0] eq $template} {
-                set source $candidate
-            }
-        }
-        if {$source eq ""} {
-            fail "$what has no $name and no template $template gives one"
-        }
-    }
-    set arguments [cohard::power_check::complex $source $name $what]
-    if {[llength $arguments] != 1} {
-        fail "$what: $name holds [llength $arguments] strings, expected one"
-    }
-    return [cohard::power_check::numbers [lindex $arguments 0] "$what $name"]
-}
-
 # Value of a delay table at the point, which must be one of its index values
 proc cohard::carry_ratio::table_point {library table what} {
     variable transition
     variable load
-    set first [table_index $library $table index_1 $what]
-    set second [table_index $library $table index_2 $what]
+    set first [cohard::power_check::table_index $library $table index_1 $what lu_table_template]
+    set second [cohard::power_check::table_index $library $table index_2 $what lu_table_template]
     set row [lsearch -exact -real $first $transition]
     set column [lsearch -exact -real $second $load]
     if {$row < 0 || $column < 0} {

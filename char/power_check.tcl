@@ -302,36 +302,40 @@ proc cohard::power_check::position {values wanted what} {
     fail "$what has no point at $wanted (it holds [join $values {, }])"
 }
 
+# One index of a table, from the table or else from its template, which is
+# looked up among the template groups of the given types
+proc cohard::power_check::table_index {library table name what types} {
+    if {[lsearch -index 0 [dict get $table complex] $name] >= 0} {
+        set source $table
+    } else {
+        set template [lindex [dict get $table args] 0]
+        set source ""
+        foreach type $types {
+            foreach candidate [children $library $type] {
+                if {[lindex [dict get $candidate args] 0] eq $template} {
+                    set source $candidate
+                }
+            }
+        }
+        if {$source eq ""} {
+            fail "$what has no $name and no template $template gives one"
+        }
+    }
+    set arguments [complex $source $name $what]
+    if {[llength $arguments] != 1} {
+        fail "$what: $name holds [llength $arguments] strings, expected one"
+    }
+    return [numbers [lindex $arguments 0] "$what $name"]
+}
+
 # Value of a table at the stated point; the index comes from the template
 # where the table does not give its own
 proc cohard::power_check::table_value {library table what} {
     variable slew
     variable load
-    set template [lindex [dict get $table args] 0]
-    set axes {}
-    foreach name {index_1 index_2} {
-        if {[lsearch -index 0 [dict get $table complex] $name] >= 0} {
-            set source $table
-        } else {
-            set source ""
-            foreach type {power_lut_template lu_table_template} {
-                foreach candidate [children $library $type] {
-                    if {[lindex [dict get $candidate args] 0] eq $template} {
-                        set source $candidate
-                    }
-                }
-            }
-            if {$source eq ""} {
-                fail "$what has no $name and no template $template gives one"
-            }
-        }
-        set arguments [complex $source $name "$what"]
-        if {[llength $arguments] != 1} {
-            fail "$what: $name holds [llength $arguments] strings, expected one"
-        }
-        lappend axes [numbers [lindex $arguments 0] "$what $name"]
-    }
-    lassign $axes first second
+    set types {power_lut_template lu_table_template}
+    set first [table_index $library $table index_1 $what $types]
+    set second [table_index $library $table index_2 $what $types]
     set row [position $first $slew "$what index_1"]
     set column [position $second $load "$what index_2"]
 
@@ -628,9 +632,15 @@ proc cohard::power_check::deck_text {corner_name netlist} {
 
 # Write the deck and the ngspice start-up file into the run folder
 proc cohard::power_check::prepare {corner_name netlist folder} {
-    global env
     read_text $netlist netlist
     set text [deck_text $corner_name $netlist]
+    return [write_deck $folder power_check_ao21_1.sp $text]
+}
+
+# Write a deck under its name and a single-threaded .spiceinit that loads the
+# kit's OSDI models; returns the deck's path
+proc cohard::power_check::write_deck {folder name text} {
+    global env
     set osdi_folder [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set osdi_files [lsort [glob -nocomplain -directory $osdi_folder *.osdi]]
     if {[llength $osdi_files] == 0} {
@@ -638,7 +648,7 @@ proc cohard::power_check::prepare {corner_name netlist folder} {
     }
 
     file mkdir $folder
-    set deck [file join $folder power_check_ao21_1.sp]
+    set deck [file join $folder $name]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel

@@ -10,11 +10,6 @@ namespace eval cohard::fa_power {
     variable cell cohard_fa_1
     variable ports {A B CI S CO VDD VSS}
 
-    variable corners {
-        typ_1p20V_25C {process tt vdd 1.20 temp 25}
-        slow_1p08V_125C {process ss vdd 1.08 temp 125}
-    }
-
     # Arcs that hold CO high while S falls: the falling input, the when of
     # its Liberty group and the input states (A B CI) that the when allows
     variable arcs {
@@ -42,7 +37,6 @@ namespace eval cohard::fa_power {
     variable tolerance 0.10
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    variable error_lines {error|could not find|abort|timestep too small|singular matrix|no such vector}
 }
 source [file join $cohard::fa_power::here power_check.tcl]
 
@@ -63,14 +57,6 @@ proc cohard::fa_power::read_text {path what} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-proc cohard::fa_power::corner {name} {
-    variable corners
-    if {![dict exists $corners $name]} {
-        fail "no corner named $name (known: [join [dict keys $corners] {, }])"
-    }
-    return [dict get $corners $name]
 }
 
 # Bench names, each with its falling input, transition and load
@@ -140,29 +126,6 @@ proc cohard::fa_power::position {values wanted what} {
     return $found
 }
 
-# One index of a table, from the table or else from its template
-proc cohard::fa_power::table_index {library table name what} {
-    if {[lsearch -index 0 [dict get $table complex] $name] >= 0} {
-        set source $table
-    } else {
-        set template [lindex [dict get $table args] 0]
-        set source ""
-        foreach candidate [cohard::power_check::children $library power_lut_template] {
-            if {[lindex [dict get $candidate args] 0] eq $template} {
-                set source $candidate
-            }
-        }
-        if {$source eq ""} {
-            fail "$what has no $name and no template $template gives one"
-        }
-    }
-    set arguments [cohard::power_check::complex $source $name $what]
-    if {[llength $arguments] != 1} {
-        fail "$what: $name holds [llength $arguments] strings, expected one"
-    }
-    return [cohard::power_check::numbers [lindex $arguments 0] "$what $name"]
-}
-
 # Every table point of the fall_power table of one arc, in pJ
 proc cohard::fa_power::arc_table {library pin input when states what} {
     variable transitions
@@ -188,8 +151,8 @@ proc cohard::fa_power::arc_table {library pin input when states what} {
         fail "$where: found [llength $tables] tables, expected one"
     }
     set table [lindex $tables 0]
-    set first [table_index $library $table index_1 $where]
-    set second [table_index $library $table index_2 $where]
+    set first [cohard::power_check::table_index $library $table index_1 $where power_lut_template]
+    set second [cohard::power_check::table_index $library $table index_2 $where power_lut_template]
     set rows [cohard::power_check::complex $table values $where]
     if {[llength $rows] != [llength $first]} {
         fail "$where has [llength $rows] rows of values for [llength $first] index_1 points"
@@ -284,7 +247,7 @@ proc cohard::fa_power::deck_text {corner_name netlist} {
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         fail "PDK_ROOT is not set"
     }
-    set corner [corner $corner_name]
+    set corner [cohard::power_check::corner $corner_name]
     set netlist [file normalize $netlist]
     set ports [netlist_ports [read_text $netlist netlist] $netlist]
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
@@ -313,64 +276,8 @@ proc cohard::fa_power::deck_text {corner_name netlist} {
 
 # Write the deck and the ngspice start-up file into the run folder
 proc cohard::fa_power::prepare {corner_name netlist folder} {
-    global env
     set text [deck_text $corner_name $netlist]
-    set osdi_folder [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set osdi_files [lsort [glob -nocomplain -directory $osdi_folder *.osdi]]
-    if {[llength $osdi_files] == 0} {
-        fail "$osdi_folder holds no .osdi file"
-    }
-
-    file mkdir $folder
-    set deck [file join $folder power_check_fa_1.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    foreach path $osdi_files {
-        puts $channel "osdi $path"
-    }
-    close $channel
-    return $deck
-}
-
-# Run the deck in its folder; returns the standard output
-proc cohard::fa_power::run_deck {deck} {
-    variable error_lines
-    set folder [file dirname [file normalize $deck]]
-    set log [file join $folder ngspice.log]
-    set errors [file join $folder ngspice.err]
-    file delete $log $errors
-
-    set here [pwd]
-    cd $folder
-    set failed [catch {
-        exec env SPICE_USERINIT_DIR=$folder ngspice -b [file tail $deck] > $log 2> $errors
-    } message options]
-    cd $here
-
-    # Report the first error line before the exit status
-    set output ""
-    foreach path [list $errors $log] {
-        if {[file exists $path]} {
-            set text [read_text $path "ngspice output"]
-            if {[regexp -nocase -line "^.*($error_lines).*\$" $text line]} {
-                fail "ngspice reported an error: [string trim $line] (see $path)"
-            }
-            if {$path eq $log} {
-                set output $text
-            }
-        }
-    }
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            fail "ngspice exited with status [lindex $code 2] (see $log)"
-        }
-        fail "could not run ngspice: $message"
-    }
-    return $output
+    return [cohard::power_check::write_deck $folder power_check_fa_1.sp $text]
 }
 
 # Leakage currents and bench figures of the deck's output
@@ -495,19 +402,15 @@ proc cohard::fa_power::check_point {input when transition load liberty deck co_l
         $input $when $transition $load $liberty $deck $ratio $co_low [expr {$ok ? "pass" : "FAIL"}]]]
 }
 
-proc cohard::fa_power::check_value {what unit liberty expected} {
-    set ok [expr {abs($liberty - $expected) <= 1e-9 * abs($expected)}]
-    return [list $ok "$what: liberty $liberty $unit, corner $expected $unit, [expr {$ok ? "pass" : "FAIL"}]"]
-}
-
 # Compare the Liberty with the deck; returns a list of {ok line}
 proc cohard::fa_power::judge {liberty deck corner_name} {
     variable arcs
-    set corner [corner $corner_name]
+    set corner [cohard::power_check::corner $corner_name]
     set vdd [dict get $corner vdd]
     set checks [list \
-        [check_value "supply of the Liberty" V [dict get $liberty vdd] $vdd] \
-        [check_value "temperature of the Liberty" C [dict get $liberty temp] [dict get $corner temp]]]
+        [cohard::power_check::check_value "supply of the Liberty" V [dict get $liberty vdd] $vdd] \
+        [cohard::power_check::check_value "temperature of the Liberty" C [dict get $liberty temp] \
+            [dict get $corner temp]]]
     dict for {name bench} [benches] {
         set input [dict get $bench input]
         set transition [dict get $bench transition]
@@ -524,7 +427,7 @@ proc cohard::fa_power::main {liberty_path corner_name folder netlist} {
     variable cell
     variable tolerance
     variable co_load
-    corner $corner_name
+    cohard::power_check::corner $corner_name
     puts "fa power check: $cell in [file normalize $liberty_path] at $corner_name"
     set liberty [liberty_figures $liberty_path]
     puts "fa power check: the Liberty holds both fall_power tables at every point"
@@ -532,7 +435,7 @@ proc cohard::fa_power::main {liberty_path corner_name folder netlist} {
     set deck [prepare $corner_name $netlist $folder]
     puts "fa power check: running [file tail $deck] in [file normalize $folder], [dict size [benches]] benches with $co_load pF on CO"
     set started [clock milliseconds]
-    set output [run_deck $deck]
+    set output [cohard::power_check::run_deck $deck]
     puts "fa power check: ngspice took [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 
     set checks [judge $liberty [deck_figures $output] $corner_name]
