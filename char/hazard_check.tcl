@@ -16,6 +16,7 @@ namespace eval cohard::hazard_check {
     variable error_lines {error|could not find|abort|timestep too small|checkvalid}
 }
 source [file join [file dirname [file normalize [info script]]] hazard_report.tcl]
+source [file join [file dirname [file normalize [info script]]] second_opinion.tcl]
 
 proc cohard::hazard_check::fail {message} {
     return -code error -errorcode {HAZARD_CHECK} $message
@@ -91,36 +92,6 @@ proc cohard::hazard_check::judge {figures bench} {
     return $checks
 }
 
-# Copy the bench inputs and write the ngspice start-up file
-proc cohard::hazard_check::prepare {run_folder scratch} {
-    global env
-    foreach name {header.spice cells.spice} {
-        set path [file join $run_folder $name]
-        if {![file isfile $path] || ![file readable $path]} {
-            fail "$path: the bench input is missing"
-        }
-    }
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        fail "PDK_ROOT is not set"
-    }
-    set osdi_folder [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set osdi_files [lsort [glob -nocomplain -directory $osdi_folder *.osdi]]
-    if {[llength $osdi_files] == 0} {
-        fail "$osdi_folder holds no .osdi file"
-    }
-
-    file mkdir $scratch
-    foreach name {header.spice cells.spice} {
-        file copy -force [file join $run_folder $name] [file join $scratch $name]
-    }
-    set channel [open [file join $scratch .spiceinit] w]
-    puts $channel "set num_threads=1"
-    foreach path $osdi_files {
-        puts $channel "osdi $path"
-    }
-    close $channel
-}
-
 # Run the deck in the scratch folder; returns its output
 proc cohard::hazard_check::run_deck {deck scratch} {
     variable error_lines
@@ -160,7 +131,7 @@ proc cohard::hazard_check::main {run_folder scratch} {
     set bench [bench_excursion [file join $run_folder hazard.tsv]]
     puts "hazard check: the bench gives CO at A fall, B=1,CI=1 an excursion of $bench % of VDD"
 
-    prepare $run_folder $scratch
+    cohard::second_opinion::prepare $run_folder $scratch
     puts "hazard check: running [file tail $deck] in [file normalize $scratch]"
     set started [clock milliseconds]
     set output [run_deck $deck $scratch]
