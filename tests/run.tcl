@@ -734,21 +734,23 @@ test "rows: the cn band jumper runs at the 900 nm its description gives, over th
         lassign $box x1 y1 x2 y2
         expr {$y1 == 800 && $y2 == 1000 ? $box : "-"}
     }] -]
-    check_equal $boxes {{8075 800 11520 1000}} "cn over the NMOS band"
+    check_equal $boxes {{8075 800 13575 1000}} "cn over the NMOS band"
 }
 
-test "rows: cn runs along the NMOS contact row from its drain wire at 11375 nm to the inverter pad at 13600 nm" {
-    check_equal [metal2_at $adder_ringed cn 1470] {{11230 1370 13745 1570}} "cn along the row"
+test "rows: cn runs along the NMOS contact row from its drain wire at 13430 nm to the inverter pad at 15655 nm" {
+    check_equal [metal2_at $adder_ringed cn 1470] {{13285 1370 15800 1570}} "cn along the row"
 }
 
-# The y join pushes the cuts of the sn column at 18720 nm down to 4190..4690 nm,
-# and the 0.70 um sn column at 21555 nm holds cuts from 4350 to 4850 nm
+# The y join pushes the cuts of the sn column at 20775 nm down to 4190..4690 nm,
+# and the 0.70 um sn column at 23420 nm holds cuts from 4350 to 4850 nm
 test "rows: the sn band jumper runs at the middle of the height both sn columns share" {
-    check_equal [metal2_at $adder_ringed sn 4520] {{18575 4420 21510 4620}} "sn over the PMOS band"
+    check_equal [metal2_at $adder_ringed sn 4520] {{20630 4420 23565 4620}} "sn over the PMOS band"
 }
 
-test "rows: z and h of the carry pull-up are joined on the rail side only" {
-    check_equal [shapes_of $adder_ringed m2 z] {} "z Metal2"
+# Both z columns of the CI branch share 4010..4850 nm with the new z column,
+# so the jumper runs at 4430 nm
+test "rows: z joins its second run over the PMOS band, and z and h are joined on the rail side" {
+    check_equal [shapes_of $adder_ringed m2 z] {{8665 4330 11010 4530}} "z Metal2"
     check_equal [shapes_of $adder_ringed m2 h] {} "h Metal2"
     foreach net {z h} {
         if {[llength [lsearch -all -index 1 [shapes_of $adder_ringed m1 $net] 4870]] != 1} {

@@ -33,6 +33,8 @@ MP13 h B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MP14 h B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MP15 cn A h VDD sg13_lv_pmos w=1.12u l=0.13u
 MP16 cn A h VDD sg13_lv_pmos w=1.12u l=0.13u
+MP29 z A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP30 z B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 * Carry output inverter
 MN14 CO cn VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MN15 CO cn VSS VSS sg13_lv_nmos w=0.74u l=0.13u

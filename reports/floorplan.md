@@ -93,13 +93,13 @@ Layout `build/gds/cohard_fa_1.gds`, description `cells/cohard_fa_1/cohard_fa_1.t
 
 | Band | Declared | Read back | Least BS | Greatest BS | Same-node drain spacing |
 |---|---|---|---|---|---|
-| NMOS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:B D:k G:A D:p G:t S:VSS B:VSS S:VSS G:B D:g G:A D:cn G:A D:g G:B S:VSS B:VSS S:VSS G:A D:e G:CI D:cn G:CI D:e G:B S:VSS B:VSS S:VSS G:cn D:CO G:cn S:VSS B:VSS S:VSS G:p D:m G:CI D:u G:CI D:m G:p S:VSS B:VSS S:VSS G:u D:w G:p D:sn G:p D:w G:CI D:sn G:CI D:w G:u S:VSS B:VSS S:VSS G:sn D:S G:sn S:VSS B:VSS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:B D:k G:A D:p G:t S:VSS B:VSS S:VSS G:B D:g G:A D:cn G:A D:g G:B S:VSS B:VSS S:VSS G:A D:e G:CI D:cn G:CI D:e G:B S:VSS B:VSS S:VSS G:cn D:CO G:cn S:VSS B:VSS S:VSS G:p D:m G:CI D:u G:CI D:m G:p S:VSS B:VSS S:VSS G:u D:w G:p D:sn G:p D:w G:CI D:sn G:CI D:w G:u S:VSS B:VSS S:VSS G:sn D:S G:sn S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | t: one drain; k: one drain; p: one drain; g: 720 nm (D 17 and D 21); cn: 2695 nm (D 19 and D 29); e: 720 nm (D 27 and D 31); CO: one drain; m: 720 nm (D 43 and D 47); u: one drain; w: 720 nm (D 53 and D 57); sn: 720 nm (D 55 and D 59); S: one drain |
-| PMOS | B:VDD S:VDD G:A D:j G:B D:t G:B D:j G:A S:VDD B:VDD S:VDD G:A D:x G:t D:p G:t D:x G:B S:VDD B:VDD S:VDD G:B D:z G:CI D:cn G:CI D:z G:A S:VDD B:VDD S:VDD G:B D:h G:A D:cn G:A D:h G:B S:VDD B:VDD S:VDD G:cn D:CO G:cn S:VDD B:VDD S:VDD G:CI D:u G:p S:VDD B:VDD S:VDD G:p D:y G:CI D:sn G:CI D:y G:p S:VDD B:VDD S:VDD G:u D:sn G:u S:VDD B:VDD S:VDD G:sn D:S G:sn S:VDD B:VDD | B:VDD S:VDD G:A D:j G:B D:t G:B D:j G:A S:VDD B:VDD S:VDD G:A D:x G:t D:p G:t D:x G:B S:VDD B:VDD S:VDD G:B D:z G:CI D:cn G:CI D:z G:A S:VDD B:VDD S:VDD G:B D:h G:A D:cn G:A D:h G:B S:VDD B:VDD S:VDD G:cn D:CO G:cn S:VDD B:VDD S:VDD G:CI D:u G:p S:VDD B:VDD S:VDD G:p D:y G:CI D:sn G:CI D:y G:p S:VDD B:VDD S:VDD G:u D:sn G:u S:VDD B:VDD S:VDD G:sn D:S G:sn S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | j: 720 nm (D 3 and D 7); t: one drain; x: 720 nm (D 13 and D 17); p: one drain; z: 720 nm (D 23 and D 27); cn: 2695 nm (D 25 and D 35); h: 720 nm (D 33 and D 37); CO: one drain; u: one drain; y: 720 nm (D 55 and D 59); sn: 2185 nm (D 57 and D 65); S: one drain |
+| NMOS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:B D:k G:A D:p G:t S:VSS B:VSS S:VSS G:B D:g G:A D:cn G:A D:g G:B S:VSS B:VSS S:VSS G:A D:e G:CI D:cn G:CI D:e G:B S:VSS B:VSS S:VSS G:cn D:CO G:cn S:VSS B:VSS S:VSS G:p D:m G:CI D:u G:CI D:m G:p S:VSS B:VSS S:VSS G:u D:w G:p D:sn G:p D:w G:CI D:sn G:CI D:w G:u S:VSS B:VSS S:VSS G:sn D:S G:sn S:VSS B:VSS | B:VSS S:VSS G:A D:t G:B S:VSS B:VSS S:VSS G:B D:k G:A D:p G:t S:VSS B:VSS S:VSS G:B D:g G:A D:cn G:A D:g G:B S:VSS B:VSS S:VSS G:A D:e G:CI D:cn G:CI D:e G:B S:VSS B:VSS S:VSS G:cn D:CO G:cn S:VSS B:VSS S:VSS G:p D:m G:CI D:u G:CI D:m G:p S:VSS B:VSS S:VSS G:u D:w G:p D:sn G:p D:w G:CI D:sn G:CI D:w G:u S:VSS B:VSS S:VSS G:sn D:S G:sn S:VSS B:VSS | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | t: one drain; k: one drain; p: one drain; g: 720 nm (D 17 and D 21); cn: 4750 nm (D 19 and D 29); e: 720 nm (D 27 and D 31); CO: one drain; m: 720 nm (D 43 and D 47); u: one drain; w: 720 nm (D 53 and D 57); sn: 720 nm (D 55 and D 59); S: one drain |
+| PMOS | B:VDD S:VDD G:A D:j G:B D:t G:B D:j G:A S:VDD B:VDD S:VDD G:A D:x G:t D:p G:t D:x G:B S:VDD B:VDD S:VDD G:B D:z G:CI D:cn G:CI D:z G:A S:VDD B:VDD S:VDD G:A D:z G:B S:VDD B:VDD S:VDD G:B D:h G:A D:cn G:A D:h G:B S:VDD B:VDD S:VDD G:cn D:CO G:cn S:VDD B:VDD S:VDD G:CI D:u G:p S:VDD B:VDD S:VDD G:p D:y G:CI D:sn G:CI D:y G:p S:VDD B:VDD S:VDD G:u D:sn G:u S:VDD B:VDD S:VDD G:sn D:S G:sn S:VDD B:VDD | B:VDD S:VDD G:A D:j G:B D:t G:B D:j G:A S:VDD B:VDD S:VDD G:A D:x G:t D:p G:t D:x G:B S:VDD B:VDD S:VDD G:B D:z G:CI D:cn G:CI D:z G:A S:VDD B:VDD S:VDD G:A D:z G:B S:VDD B:VDD S:VDD G:B D:h G:A D:cn G:A D:h G:B S:VDD B:VDD S:VDD G:cn D:CO G:cn S:VDD B:VDD S:VDD G:CI D:u G:p S:VDD B:VDD S:VDD G:p D:y G:CI D:sn G:CI D:y G:p S:VDD B:VDD S:VDD G:u D:sn G:u S:VDD B:VDD S:VDD G:sn D:S G:sn S:VDD B:VDD | 210 nm (S 1 to B 0) | 210 nm (S 1 to B 0) | j: 720 nm (D 3 and D 7); t: one drain; x: 720 nm (D 13 and D 17); p: one drain; z: 720 nm (D 23 and D 27); cn: 4750 nm (D 25 and D 41); h: 720 nm (D 39 and D 43); CO: one drain; u: one drain; y: 720 nm (D 61 and D 65); sn: 2185 nm (D 63 and D 71); S: one drain |
 
 | Ring | Least diffusion width | Closed |
 |---|---|---|
-| ptap | 360 nm at x 12480, y 1890 | yes |
-| ntap | 420 nm at x 12480, y 5460 | yes |
+| ptap | 360 nm at x 13680, y 1890 | yes |
+| ntap | 420 nm at x 13680, y 5460 | yes |
 
 | Invariant | Verdict | Findings |
 |---|---|---|
