@@ -460,3 +460,12 @@ test "hazard check: a run folder without the netlist stops the check" {
         error "unexpected output:\n$output"
     }
 }
+
+test "hazard check: a run folder that does not exist stops the check" {
+    set run [file join $scratch hazard_check no_such_run]
+    lassign [run_script [file join $root char hazard_check.tcl] $run [file join $scratch hazard_check no_such_run_deck]] status output
+    check_equal $status 1 "exit status"
+    if {[string first "no_such_run/hazard.tsv is missing or unreadable" $output] < 0} {
+        error "unexpected output:\n$output"
+    }
+}
