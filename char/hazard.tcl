@@ -20,6 +20,10 @@ namespace eval hazard {
     variable settle_band 0.01
     variable settle_share 0.5
 
+    # Every input must start and end each edge within 1 % of VDD of the
+    # level that the edge drives it to
+    variable input_band 0.01
+
     variable limits [file join [file dirname $here] signoff cohard.limits.toml]
     variable number_form {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -42,6 +46,50 @@ proc hazard::read_file {path what} {
 proc hazard::is_number {text} {
     variable number_form
     return [regexp $number_form $text]
+}
+
+# Exact value of a decimal number as {integer power}, worth integer * 10^power
+proc hazard::decimal {text} {
+    if {![regexp {^([-+]?)([0-9]*)\.?([0-9]*)(?:[eE]([-+]?[0-9]+))?$} $text -> sign whole fraction exponent]
+            || "$whole$fraction" eq ""} {
+        fail "'$text' is not a decimal number"
+    }
+    set digits [string trimleft $whole$fraction 0]
+    if {$digits eq ""} {
+        set digits 0
+    }
+    set power [expr {($exponent eq "" ? 0 : [scan $exponent %d]) - [string length $fraction]}]
+    return [list [expr {$sign eq "-" ? -$digits : $digits}] $power]
+}
+
+# Distance of a value from a rail in percent of VDD, rounded up to three
+# decimals so that the printed figure is never below the reading. Work in
+# exact decimals, because in binary 1.2 - 1.104 would round 8 % up to 8.001.
+proc hazard::percent_up {value rail vdd} {
+    lassign [decimal $value] value_digits value_power
+    lassign [decimal $rail] rail_digits rail_power
+    lassign [decimal $vdd] vdd_digits vdd_power
+    if {$vdd_digits <= 0} {
+        fail "VDD $vdd is not positive"
+    }
+    set power [expr {min($value_power, $rail_power)}]
+    set distance [expr {abs($value_digits * 10**($value_power - $power) - $rail_digits * 10**($rail_power - $power))}]
+
+    # Count thousandths of a percent, rounding up
+    set numerator [expr {100000 * $distance}]
+    set denominator $vdd_digits
+    if {$power >= $vdd_power} {
+        set numerator [expr {$numerator * 10**($power - $vdd_power)}]
+    } else {
+        set denominator [expr {$denominator * 10**($vdd_power - $power)}]
+    }
+    set thousandths [expr {($numerator + $denominator - 1) / $denominator}]
+    return [expr {$thousandths / 1000}].[string range 00[expr {$thousandths % 1000}] end-2 end]
+}
+
+# Percentage rounded up to the three decimals that every figure is printed with
+proc hazard::pct_text {pct} {
+    return [percent_up $pct 0 100]
 }
 
 # Supply from the header's .param vdd, else from SIGNOFF_VDD
@@ -226,7 +274,8 @@ proc hazard::deck {cell ports inputs outputs edges vdd header netlist} {
         lappend lines "Cload_$output out_[node $output] 0 $load"
     }
 
-    # Run each edge from its own operating point, and read every output
+    # Run each edge from its own operating point, then read every input, to
+    # show that its source followed the edge, and every output
     set edge_end [expr {$edge_at + $ramp}]
     set stop [expr {$edge_at + $window}]
     lappend lines .control "set num_threads=1"
@@ -241,6 +290,13 @@ proc hazard::deck {cell ports inputs outputs edges vdd header netlist} {
         lassign [expr {[dict get $edge edge] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
         lappend lines "alter @vin_[node $input]\[pwl\] = \[ 0 $from $edge_at $from $edge_end $to \]" \
             "tran $max_step $stop 0 $max_step"
+        foreach name $inputs {
+            set net v(in_[node $name])
+            lappend lines \
+                "let hz_start = $net\[0\]" \
+                "let hz_end = $net\[length(time) - 1\]" \
+                "echo hazard_input $index $name \$&hz_start \$&hz_end"
+        }
         foreach output $outputs {
             set net v(out_[node $output])
             set final [expr {[lindex [dict get $edge levels $output] 1] ? $vdd : 0}]
@@ -259,10 +315,12 @@ proc hazard::deck {cell ports inputs outputs edges vdd header netlist} {
     return [join $lines \n]\n
 }
 
-# Readings of a log: edge index -> output -> {start low high end settle}
-proc hazard::parse_log {text edges outputs} {
+# Readings of a log, as a dict of outputs (edge index -> output ->
+# {start low high end settle}) and inputs (edge index -> input -> {start end})
+proc hazard::parse_log {text edges inputs outputs} {
     set error_line {(?i)^\s*(error|fatal)\y|simulation\(s\) aborted|interrupted due to error|timestep too small|no such (command|vector|variable)|unable to (open|find)|undefined parameter|too (few|many) parameters|unknown subckt|not available|failed!}
     set readings {}
+    set levels {}
     set done 0
     set number 0
     foreach line [split $text \n] {
@@ -306,6 +364,17 @@ proc hazard::parse_log {text edges outputs} {
                 }
                 dict set readings $index $output $values
             }
+            hazard_input {
+                lassign $words - index input start end
+                if {[llength $words] != 5 || ![string is digit -strict $index] || $index >= [llength $edges]
+                        || $input ni $inputs || ![is_number $start] || ![is_number $end]} {
+                    fail $garbled
+                }
+                if {[dict exists $levels $index $input]} {
+                    fail "edge $index ([edge_label [lindex $edges $index]]) reads input $input twice, again on log line $number"
+                }
+                dict set levels $index $input [list $start $end]
+            }
             default {
                 fail $garbled
             }
@@ -321,13 +390,48 @@ proc hazard::parse_log {text edges outputs} {
                 fail "the log has no reading of $output for edge $index ([edge_label $edge])"
             }
         }
+        foreach input $inputs {
+            if {![dict exists $levels $index $input]} {
+                fail "the log has no reading of input $input for edge $index ([edge_label $edge])"
+            }
+        }
         incr index
     }
-    return $readings
+    return [dict create outputs $readings inputs $levels]
+}
+
+# Check that every input started and ended each edge where the deck drives
+# it, so that an alter that ngspice ignored cannot pass as a quiet output
+proc hazard::check_inputs {edges levels vdd} {
+    variable input_band
+    set band [expr {$input_band * $vdd}]
+    set index 0
+    foreach edge $edges {
+        set label [edge_label $edge]
+        dict for {input reading} [dict get $levels $index] {
+            lassign $reading start end
+            if {$input eq [dict get $edge input]} {
+                set from [expr {[dict get $edge edge] eq "rise" ? 0.0 : $vdd}]
+                set to [expr {$vdd - $from}]
+            } else {
+                set from [expr {[dict get $edge side $input] ? $vdd : 0.0}]
+                set to $from
+            }
+            foreach {when value rail} [list starts $start $from ends $end $to] {
+                if {abs($value - $rail) > $band} {
+                    fail "input $input $when edge $index ($label) at $value V, not within\
+                        [format %g [expr {$input_band * 100}]] % of VDD of [format %g $rail] V,\
+                        so ngspice did not drive the edge that the deck asks for"
+                }
+            }
+        }
+        incr index
+    }
 }
 
 # Check the levels and settling of every output, then give one row for each
-# held output: {index output level extreme_v pct}, and the latest settle
+# held output: {index output level extreme_v pct}, with pct rounded up to
+# three decimals, and the latest settle
 proc hazard::held_rows {edges readings vdd} {
     variable rail_band
     variable settle_band
@@ -364,9 +468,13 @@ proc hazard::held_rows {edges readings vdd} {
             }
             # Count an overshoot past the rail as well as a dip towards the other one
             if {$output in [dict get $edge held]} {
-                set excursion [expr {max(abs($low - $rail), abs($high - $rail))}]
+                set pct [percent_up $low $rail $vdd]
+                set high_pct [percent_up $high $rail $vdd]
+                if {$high_pct > $pct} {
+                    set pct $high_pct
+                }
                 set extreme [expr {abs($low - $rail) >= abs($high - $rail) ? $low : $high}]
-                lappend rows [list $index $output $before $extreme [expr {100.0 * $excursion / $vdd}]]
+                lappend rows [list $index $output $before $extreme $pct]
             }
         }
         incr index
@@ -391,8 +499,8 @@ proc hazard::worst {rows} {
 # One summary line of a held output, marked when past the row's limit
 proc hazard::summary_line {edge row limit row_name} {
     lassign $row index output level extreme pct
-    set line [format "edge %s: %s held %s, %.3f %% of VDD (%.4f V)" \
-        [edge_label $edge] $output [expr {$level ? "high" : "low"}] $pct $extreme]
+    set line [format "edge %s: %s held %s, %s %% of VDD (%.4f V)" \
+        [edge_label $edge] $output [expr {$level ? "high" : "low"}] [pct_text $pct] $extreme]
     if {$pct > $limit} {
         append line ", over the [format %g $limit] % of row $row_name"
     }
@@ -471,8 +579,9 @@ proc hazard::run {cell} {
         fail "ngspice failed ($message): [join [lrange $shown 0 2] { / }]; see $log_path"
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set readings [parse_log [read_file $log_path log] $edges $outputs]
-    lassign [held_rows $edges $readings $vdd] rows latest
+    set readings [parse_log [read_file $log_path log] $edges $inputs $outputs]
+    check_inputs $edges [dict get $readings inputs] $vdd
+    lassign [held_rows $edges [dict get $readings outputs] $vdd] rows latest
 
     # Report every held output and write the table
     set table [list [join {input edge state output level extreme_v excursion_pct} \t]]
@@ -486,7 +595,7 @@ proc hazard::run {cell} {
         }
         lappend table [join [list [dict get $edge input] [dict get $edge edge] \
             [state_label [dict get $edge side]] $output $level \
-            [format %.6g $extreme] [format %.3f $pct]] \t]
+            [format %.6g $extreme] [pct_text $pct]] \t]
     }
     set channel [open [file join $folder hazard.tsv] w]
     puts $channel [join $table \n]
@@ -504,9 +613,9 @@ proc hazard::run {cell} {
     puts "hazard: $over of [llength $rows] held outputs over the [format %g $limit] % of row $row_name"
     set best [worst $rows]
     lassign $best index output level extreme pct
-    puts [format "worst: %s held %s at edge %s, %.3f %% of VDD (%.4f V)" \
-        $output [expr {$level ? "high" : "low"}] [edge_label [lindex $edges $index]] $pct $extreme]
-    puts [format "worst_pct = %.3f" $pct]
+    puts [format "worst: %s held %s at edge %s, %s %% of VDD (%.4f V)" \
+        $output [expr {$level ? "high" : "low"}] [edge_label [lindex $edges $index]] [pct_text $pct] $extreme]
+    puts "worst_pct = [pct_text $pct]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

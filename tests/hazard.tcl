@@ -93,6 +93,21 @@ test "hazard: 10.05 % is marked over the limit and 9.95 % is not" {
         "edge P rise at G=0,CI=0: CO held low, 9.950 % of VDD (0.1194 V)" "just under"
 }
 
+test "hazard: a figure is rounded up, so 10.0004 % prints above 10 and 9.9996 % does not" {
+    check_equal [hazard::pct_text 10.0004] 10.001 "10.0004 %"
+    check_equal [hazard::pct_text 9.9996] 10.000 "9.9996 %"
+    check_equal [hazard::pct_text 10.05] 10.050 "10.05 %"
+    check_equal [hazard::percent_up 0.120005 0.0 1.2] 10.001 "0.120005 V above 0 V at 1.2 V"
+    check_equal [hazard::percent_up 1.104 1.2 1.2] 8.000 "0.096 V below 1.2 V, exact in decimals"
+    check_equal [hazard::percent_up -0.0022 0.0 1.2] 0.184 "0.0022 V below 0 V"
+    check_equal [hazard::percent_up 1.2e-07 0.0 1.08] 0.001 "a trace above 0 V"
+    set edge [lindex [hazard::edges {G P CI} [dict get $cohard::cells::logic cohard_ao21_1]] 2]
+    check_equal [hazard::summary_line $edge {2 CO 0 0.1200048 10.0004} 10 hazard_ao21_1] \
+        "edge P rise at G=0,CI=0: CO held low, 10.001 % of VDD (0.1200 V), over the 10 % of row hazard_ao21_1" \
+        "summary just past"
+    check_error {hazard::percent_up 1.2.3 0 1.2} {"'1.2.3' is not a decimal number"}
+}
+
 test "hazard: a limits file without the row, or with a row that judges another figure, stops the bench" {
     check_error {hazard::read_limit $hazard::limits hazard_inv_1} {"holds 0 [[spec]] rows named hazard_inv_1"}
     set path [file join $hazard_cases limits_other_figure.toml]
@@ -113,6 +128,8 @@ test "hazard: the deck ramps each edge over 50 ps with 4 fF loads and one thread
         {(?n)^set num_threads=1$}
         {(?n)^\* edge 3: A fall at B=1,CI=1\nalter @vin_b\[pwl\] = \[ 0 1.08 1 1.08 \]\nalter @vin_ci\[pwl\] = \[ 0 1.08 1 1.08 \]\nalter @vin_a\[pwl\] = \[ 0 1.08 50e-12 1.08 1e-10 0 \]\ntran 2e-12 }
         {(?n)^let hz_settle = vecmax\(time \* \(abs\(v\(out_co\) - 1.08\) gt 0.0108\)\)$}
+        {(?n)^tran [^\n]*\nlet hz_start = v\(in_a\)\[0\]\nlet hz_end = v\(in_a\)\[length\(time\) - 1\]\necho hazard_input 0 A \$&hz_start \$&hz_end$}
+        {(?n)^echo hazard_input 11 CI }
         {(?n)^echo hazard_output 11 CO }
     } {
         if {![regexp $pattern $text]} {
@@ -144,41 +161,78 @@ test "hazard: the ports come from a closed subcircuit" {
 # One held edge of a single-input stand-in function: A rises with Y held
 set hazard_edges [list [dict create input A edge rise side {} levels {Y {1 1} Z {0 1}} held Y]]
 
-test "hazard: the log reader takes every output of every edge" {
-    set log "hazard_output 0 Y 1.2 1.1 1.2 1.2 0\nhazard_output 0 Z 0 0 1.2 1.2 2.1e-10\nhazard_done\n"
-    check_equal [hazard::parse_log $log $hazard_edges {Y Z}] {0 {Y {1.2 1.1 1.2 1.2 0} Z {0 0 1.2 1.2 2.1e-10}}} "readings"
+set hazard_input_line "hazard_input 0 A 0 1.2\n"
+
+test "hazard: the log reader takes every input and output of every edge" {
+    set log "${hazard_input_line}hazard_output 0 Y 1.2 1.1 1.2 1.2 0\nhazard_output 0 Z 0 0 1.2 1.2 2.1e-10\nhazard_done\n"
+    check_equal [hazard::parse_log $log $hazard_edges A {Y Z}] \
+        {outputs {0 {Y {1.2 1.1 1.2 1.2 0} Z {0 0 1.2 1.2 2.1e-10}}} inputs {0 {A {0 1.2}}}} "readings"
 }
 
 test "hazard: the log reader refuses garbled, short, doubled and failed logs" {
-    set good "hazard_output 0 Y 1.2 1.1 1.2 1.2 0\n"
-    check_error {hazard::parse_log "${good}hazard_output 0 Z 0 0 1.2 1.2 fast\nhazard_done\n" $hazard_edges {Y Z}} \
-        {"cannot read log line 2 'hazard_output 0 Z 0 0 1.2 1.2 fast'"}
-    check_error {hazard::parse_log "${good}hazard_output 0 Z 0 0 1.2\nhazard_done\n" $hazard_edges {Y Z}} \
-        {"cannot read log line 2"}
-    check_error {hazard::parse_log "${good}hazard_output 1 Z 0 0 1.2 1.2 0\nhazard_done\n" $hazard_edges {Y Z}} \
-        {"cannot read log line 2"}
-    check_error {hazard::parse_log "${good}hazard_output 0 Z 0.5 0.6 1.2 1.2 0\nhazard_done\n" $hazard_edges {Y Z}} \
-        {"cannot read log line 2"}
-    check_error {hazard::parse_log "${good}hazard_outputs 0 Z 0 0 1.2 1.2 0\nhazard_done\n" $hazard_edges {Y Z}} \
-        {"cannot read log line 2"}
-    check_error {hazard::parse_log "${good}hazard_done\n" $hazard_edges {Y Z}} \
+    set good "${hazard_input_line}hazard_output 0 Y 1.2 1.1 1.2 1.2 0\n"
+    check_error {hazard::parse_log "${good}hazard_output 0 Z 0 0 1.2 1.2 fast\nhazard_done\n" $hazard_edges A {Y Z}} \
+        {"cannot read log line 3 'hazard_output 0 Z 0 0 1.2 1.2 fast'"}
+    check_error {hazard::parse_log "${good}hazard_output 0 Z 0 0 1.2\nhazard_done\n" $hazard_edges A {Y Z}} \
+        {"cannot read log line 3"}
+    check_error {hazard::parse_log "${good}hazard_output 1 Z 0 0 1.2 1.2 0\nhazard_done\n" $hazard_edges A {Y Z}} \
+        {"cannot read log line 3"}
+    check_error {hazard::parse_log "${good}hazard_output 0 Z 0.5 0.6 1.2 1.2 0\nhazard_done\n" $hazard_edges A {Y Z}} \
+        {"cannot read log line 3"}
+    check_error {hazard::parse_log "${good}hazard_outputs 0 Z 0 0 1.2 1.2 0\nhazard_done\n" $hazard_edges A {Y Z}} \
+        {"cannot read log line 3"}
+    check_error {hazard::parse_log "${good}hazard_done\n" $hazard_edges A {Y Z}} \
         {"the log has no reading of Z for edge 0 (A rise at none)"}
-    check_error {hazard::parse_log "${good}${good}" $hazard_edges {Y Z}} {"edge 0 (A rise at none) reads Y twice"}
-    check_error {hazard::parse_log $good $hazard_edges {Y Z}} {"stopped before the end of its deck"}
-    check_error {hazard::parse_log "${good}hazard_done\nhazard_output 0 Z 0 0 1.2 1.2 0\n" $hazard_edges {Y Z}} \
-        {"log line 3 follows the closing line"}
-    check_error {hazard::parse_log "Error: no such vector out_y\nhazard_done\n" $hazard_edges {Y Z}} {"ngspice says"}
+    check_error {hazard::parse_log "${good}${good}" $hazard_edges A {Y Z}} {"edge 0 (A rise at none) reads input A twice"}
+    check_error {hazard::parse_log "${good}hazard_output 0 Y 1.2 1.1 1.2 1.2 0\n" $hazard_edges A {Y Z}} \
+        {"edge 0 (A rise at none) reads Y twice, again on log line 3"}
+    check_error {hazard::parse_log $good $hazard_edges A {Y Z}} {"stopped before the end of its deck"}
+    check_error {hazard::parse_log "${good}hazard_done\nhazard_output 0 Z 0 0 1.2 1.2 0\n" $hazard_edges A {Y Z}} \
+        {"log line 4 follows the closing line"}
+    check_error {hazard::parse_log "Error: no such vector out_y\nhazard_done\n" $hazard_edges A {Y Z}} {"ngspice says"}
+}
+
+test "hazard: the log reader refuses a missing, doubled or garbled input line" {
+    set outputs "hazard_output 0 Y 1.2 1.1 1.2 1.2 0\nhazard_output 0 Z 0 0 1.2 1.2 0\n"
+    check_error {hazard::parse_log "${outputs}hazard_done\n" $hazard_edges A {Y Z}} \
+        {"the log has no reading of input A for edge 0 (A rise at none)"}
+    check_error {hazard::parse_log "${outputs}${hazard_input_line}hazard_input 0 A 0 0\nhazard_done\n" $hazard_edges A {Y Z}} \
+        {"edge 0 (A rise at none) reads input A twice, again on log line 4"}
+    foreach line {
+        "hazard_input 0 A 0 1.2O"
+        "hazard_input 0 A 0"
+        "hazard_input 0 A 0 1.2 1.2"
+        "hazard_input 1 A 0 1.2"
+        "hazard_input 0 B 0 1.2"
+        "hazard_input x A 0 1.2"
+    } {
+        check_error {hazard::parse_log "${outputs}$line\nhazard_done\n" $hazard_edges A {Y Z}} \
+            [list "cannot read log line 3 '$line'"]
+    }
+}
+
+test "hazard: an input that did not follow its edge, or a side input off its level, stops the bench" {
+    check_equal [hazard::check_inputs $hazard_edges {0 {A {0 1.2}}} 1.2] "" "A rises"
+    check_equal [hazard::check_inputs $hazard_edges {0 {A {0.011 1.189}}} 1.2] "" "A within 1 % of VDD"
+    check_error {hazard::check_inputs $hazard_edges {0 {A {0 0}}} 1.2} \
+        {"input A ends edge 0 (A rise at none) at 0 V, not within 1 % of VDD of 1.2 V, so ngspice did not drive the edge"}
+    check_error {hazard::check_inputs $hazard_edges {0 {A {1.2 1.2}}} 1.2} \
+        {"input A starts edge 0 (A rise at none) at 1.2 V, not within 1 % of VDD of 0 V"}
+    check_error {hazard::check_inputs $hazard_edges {0 {A {0 1.187}}} 1.2} {"input A ends edge 0 (A rise at none) at 1.187 V"}
+    set edges [lrange [hazard::edges {G P CI} [dict get $cohard::cells::logic cohard_ao21_1]] 2 2]
+    check_equal [hazard::check_inputs $edges {0 {G {0 0} P {0 1.2} CI {0 0}}} 1.2] "" "P rises with G and CI low"
+    check_error {hazard::check_inputs $edges {0 {G {0 0} P {0 1.2} CI {0 1.2}}} 1.2} \
+        {"input CI ends edge 0 (P rise at G=0,CI=0) at 1.2 V, not within 1 % of VDD of 0 V"}
 }
 
 test "hazard: a held output is judged by its larger excursion, either way from its rail" {
     set readings {0 {Y {1.2 1.1 1.23 1.2 0} Z {0 -0.01 1.2 1.2 2.1e-10}}}
     lassign [hazard::held_rows $hazard_edges $readings 1.2] rows latest
     check_equal [llength $rows] 1 "rows, the toggled Z left out"
-    lassign [lindex $rows 0] index output level extreme pct
-    check_equal [list $index $output $level $extreme [format %.3f $pct]] {0 Y 1 1.1 8.333} "row of Y"
+    check_equal [lindex $rows 0] {0 Y 1 1.1 8.334} "row of Y, 8.3333 % rounded up"
     check_equal [lrange $latest 1 2] {Z 0} "latest settle"
     lassign [hazard::held_rows $hazard_edges {0 {Y {1.2 1.19 1.29 1.2 0} Z {0 0 1.2 1.2 0}}} 1.2] rows
-    check_equal [format %.3f [lindex $rows 0 4]] 7.500 "overshoot past VDD"
+    check_equal [lindex $rows 0 4] 7.500 "overshoot past VDD"
 }
 
 test "hazard: an output off its rail before the edge, or still moving at the end, stops the bench" {
@@ -204,6 +258,10 @@ test "hazard: P at 8 % before CI at 5 % gives a worst of 8 % on a P edge" {
     hazard_line $output {^worst: CO held (high|low) at edge P (rise|fall) at G=.,CI=., 8.000 % of VDD}
     check_equal [llength $rows] 14 "table rows"
     check_equal [lindex $rows 8] "CI\trise\tG=0,P=0\tCO\t0\t0.06\t5.000" "row of CI rise at G=0,P=0"
+    set log [read_text [file join $scratch hazard p8_ci5 hazard.log]]
+    check_equal [regexp -all -line {^hazard_input \d+ (G|P|CI) \S+ \S+$} $log] 42 "input lines"
+    hazard_line $log {^hazard_input 2 P 0 1.2$}
+    hazard_line $log {^hazard_input 3 P 1.2 0$}
 }
 
 test "hazard: P at 5 % before CI at 8 % gives a worst of 8 % on a CI edge" {
@@ -228,6 +286,20 @@ test "hazard: an edge that toggles S and holds CO is judged on CO" {
     check_equal $figures {worst_pct 3.000} "figures"
     hazard_line $output {^worst: CO held (high|low) at edge A }
     check_equal [lsort -unique [lmap row $rows {lindex [split $row \t] 3}]] CO "outputs in the table"
+}
+
+test "hazard: an excursion of 10.0004 % prints a worst_pct above 10, and 9.9996 % does not" {
+    lassign [hazard_bench fine_over cohard_ao21_1 p8_ci5.spice fake_ngspice_over] status output figures rows
+    check_equal $status 0 "exit status ($output)"
+    check_equal $figures {worst_pct 10.001} "figures past the limit"
+    hazard_line $output {^edge P rise at G=0,CI=0: CO held low, 10.001 % of VDD \(0.1200 V\), over the 10 % of row hazard_ao21_1$}
+    hazard_line $output {^hazard: 1 of 14 held outputs over the 10 % of row hazard_ao21_1$}
+    check_equal [lindex $rows 2] "P\trise\tG=0,CI=0\tCO\t0\t0.120005\t10.001" "table row"
+    lassign [hazard_bench fine_under cohard_ao21_1 p8_ci5.spice fake_ngspice_under] status output figures rows
+    check_equal $status 0 "exit status ($output)"
+    check_equal $figures {worst_pct 10.000} "figures within the limit"
+    hazard_line $output {^edge P rise at G=0,CI=0: CO held low, 10.000 % of VDD \(0.1200 V\)$}
+    hazard_line $output {^hazard: 0 of 14 held outputs over the 10 % of row hazard_ao21_1$}
 }
 
 set hazard_failing 0
@@ -257,9 +329,11 @@ foreach {title cell netlist fake expected} {
     "ngspice that exits with status 1, whatever it printed" cohard_ao21_1 p8_ci5.spice fake_ngspice_exit
         "ngspice failed (child process exited abnormally)"
     "a garbled line in the ngspice log" cohard_ao21_1 p8_ci5.spice fake_ngspice_garbled
-        "cannot read log line 2 'hazard_output 1 CO 1.2 1.1 1.2 1.2 O'"
+        "cannot read log line 8 'hazard_output 1 CO 1.2 1.1 1.2 1.2 O'"
     "an edge missing from the ngspice log" cohard_ao21_1 p8_ci5.spice fake_ngspice_missing
         "the log has no reading of CO for edge 1 (G fall at P=1,CI=1)"
+    "an input whose source ignored its edge" cohard_ao21_1 p8_ci5.spice fake_ngspice_stuck
+        "input P ends edge 2 (P rise at G=0,CI=0) at 0 V, not within 1 % of VDD of 1.2 V"
 } {
     incr hazard_failing
     test "hazard: $title fails the bench" \

@@ -102,9 +102,16 @@ From the Liberty function of each output in `char/cells.tcl`, the bench finds ev
 | Supply | the corner's VDD, from `.param vdd` in the header that `signoff` writes |
 | Window | 2 ns from the start, with a largest time step of 2 ps |
 
-For every held output the figure is the largest distance from its rail over the window, below or above it, in percent of VDD. An edge that toggles one output and holds another, such as S and CO of cohard_fa_1, is judged on the held one. The bench prints one line for every held output and marks those past the limit of the locked row, then the worst edge and `worst_pct`, which the row judges. It writes every figure with its edge and side state to `hazard.tsv` in its run folder. Both cells take about 40 s of processor time over both corners.
+For every held output the figure is the largest distance from its rail over the window, below or above it, in percent of VDD. An edge that toggles one output and holds another, such as S and CO of cohard_fa_1, is judged on the held one. The bench prints one line for every held output and marks those past the limit of the locked row, then the worst edge and `worst_pct`, which the row judges. Every figure is rounded up to three decimals, so an excursion of 10.0004 % is printed as 10.001 % and fails a limit of 10 %. The bench writes every figure with its edge and side state to `hazard.tsv` in its run folder. Both cells take about 40 s of processor time over both corners.
 
-The bench stops without a figure when the netlist or header is missing, the netlist holds no closed subcircuit of the cell, ngspice fails, its log holds an unreadable line or misses an output of an edge, or an output sits more than 10 % of VDD from the rail that its function gives before the edge. It also stops when an output is not within 1 % of VDD of its final rail by 1 ns after the edge starts, half the window, which shows that the window is long enough. The slowest output, S of cohard_fa_1 at ss, gets there 677 ps after the edge starts. A cell with no held edge, such as cohard_inv_1 or cohard_xor2_1, stops the bench too, because a bench that judged nothing must not print a figure.
+After each edge the deck reads back every input and every output, and ngspice writes them to `hazard.log` in the run folder:
+
+| Line | Values |
+|---|---|
+| `hazard_input INDEX INPUT start end` | the input at the start and at the end of the window, in V |
+| `hazard_output INDEX OUTPUT start low high end settle` | the output at the start, its lowest and highest value, its value at the end, in V, and the last time it was more than 1 % of VDD from its final rail, in s |
+
+The bench stops without a figure when the netlist or header is missing, the netlist holds no closed subcircuit of the cell, ngspice fails, its log holds an unreadable line, misses an input or output of an edge or reads one twice, or an output sits more than 10 % of VDD from the rail that its function gives before the edge. It also stops when an output is not within 1 % of VDD of its final rail by 1 ns after the edge starts, half the window, which shows that the window is long enough. The slowest output, S of cohard_fa_1 at ss, gets there 677 ps after the edge starts. The switched input must start within 1 % of VDD of the rail it leaves and end within 1 % of VDD of the other rail, and every side input must stay within 1 % of VDD of its level at both ends of the window, or the bench stops too. This check is needed because no edge of cohard_ao21_1 toggles an output, so an edge whose source ngspice did not alter would read a quiet output and pass. A cell with no held edge, such as cohard_inv_1 or cohard_xor2_1, stops the bench too, because a bench that judged nothing must not print a figure.
 
 | Command | What it does |
 |---|---|
