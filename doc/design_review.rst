@@ -42,7 +42,10 @@ measurement of the landed ``cohard_fa_1`` made apart from the project's
 benches, with two decks of its own, and rows M6 and M7 the part of the plan's
 review of the consensus carry that concerns held outputs, whose reviewer
 simulated the schematics in decks of its own. None of those decks is kept in
-the project. Where a part is not built yet, the row names the row of
+the project. Rows N1 to N10 come from the fresh review of this change, whose
+reviewer saw only the issue text, the plan and the change as described, and
+rebuilt and simulated the project in a copy of its own, with decks that are
+not kept in the project. Where a part is not built yet, the row names the row of
 ``signoff/pending`` that keeps it open.
 
 .. list-table::
@@ -761,9 +764,9 @@ the project. Where a part is not built yet, the row names the row of
        parasitics again.
      - medium
      - The carry was later replaced by the mirror form for its held output
-       (row M1), which leaves p to the sum and cuts its wiring to 8.2 fF. A
+       (row M1), which leaves p to the sum and cuts its wiring to 8.9 fF. A
        deck run on both extracted netlists for that change, not kept in the
-       project, gave 84.9 fJ for the mirror carry's largest transition
+       project, gave 87.4 fJ for the mirror carry's largest transition
        against 91.7 fJ for the AOI22 carry. ``doc/floorplans.md`` gives these
        figures.
      - The energy study (``library:study:energy``) on the extracted cells.
@@ -1294,4 +1297,114 @@ the project. Where a part is not built yet, the row names the row of
        both corners. In the run of ed70854 the bench gave 0.384 % and 0.554 %
        for ``cohard_ao21_1`` and 0.462 % and 0.673 % for ``cohard_fa_1`` at tt
        and the slow corner.
+     - built
+   * - N1
+     - The committed held-output report showed the landed carry failing.
+     - ``reports/hazard.md`` came from a run on the bench's own branch, whose
+       ``cohard_fa_1`` still had the AOI22 carry, and gave 100.919 % at tt and
+       101.020 % at the slow corner. Row M1 named that file.
+     - high
+     - The report was written again from a ``signoff run`` of the merged
+       cell (fed3486, the run of ed70854), and again from the run named in
+       the report after the carry gained its second A and B fingers.
+     - ``reports/hazard.md``. No ``[[rebuilt]]`` entry compares it with a
+       rebuilt one, as for ``reports/qcrit.md``, because both are written
+       from the bench runs after ``signoff run``.
+     - built, report not compared
+   * - N2
+     - ``reports/qcrit.md`` still described the landed cell.
+     - It had no node h and gave the AOI22 cell's g and cn, while the bench
+       on the mirror carry gave g and cn 20 fC at the slow corner.
+     - medium
+     - The report is written again from the same run as ``reports/hazard.md``.
+     - ``reports/qcrit.md``, not compared with a rebuilt one.
+     - built, report not compared
+   * - N3
+     - CI to CO became about a quarter slower, and cn kept no margin.
+     - At 96.6 ps and 23.4 fF the worst CI to CO delay rose from 155.27 ps to
+       192.62 ps at tt and from 229.78 ps to 291.89 ps at the slow corner,
+       because the CI branch's pull-up had single 1.12 um A and B fingers. In
+       the routed block each CI to CO step took 0.176 ns to 0.180 ns against
+       0.124 ns to 0.133 ns. The same fingers left cn and g at exactly 20 fC
+       at the slow corner. The reviewer's deck with those two devices doubled
+       in width gave 156.9 ps and 232.3 ps.
+     - medium
+     - A second A and a second B finger of 1.12 um join z to VDD (MP29, MP30,
+       run m_final2), in a new PMOS run, at five more sites.
+     - The bench on the extracted cell gives cn 23 fC and g 24.5 fC at the
+       slow corner (``reports/qcrit.md``). ``make carry-ratio`` gives the
+       worst CI to CO delay as 169.3 ps at tt and 256.6 ps at the slow
+       corner, now a rise through the single A or B finger of the NMOS CI
+       branch, still 9 % and 12 % above the landed carry. ``doc/floorplans.md``
+       states this and what a second NMOS finger would cost.
+     - built, CI to CO 9 % to 12 % slower than the landed carry
+   * - N4
+     - The README described the landed cell as current.
+     - The paragraph on ``make power-check-fa`` said the current
+       ``cohard_fa_1`` failed it and ``make carry-ratio``, and the section on
+       held outputs gave the landed cell's slowest settling time.
+     - low
+     - Both passages describe the mirror carry, and the settling time is
+       taken from the run that the README names.
+     - Reading the README against ``reports/hazard.md``.
+     - built
+   * - N5
+     - The bench's 50 ps ramp is not the Liberty's 50 ps transition.
+     - The bench ramps from 0 to 100 % of the swing in 50 ps (30 ps from 20 %
+       to 80 %), while a Liberty transition of 50 ps is measured from 20 % to
+       80 %, an 83.3 ps full ramp. With that slower ramp the reviewer found
+       0.275 % instead of 0.462 % for the mirror carry at tt and 100.852 %
+       instead of 100.919 % for the landed carry.
+     - low
+     - None. The bench keeps the faster, harsher edge and states it in its
+       output, in ``reports/hazard.md`` and in the README. The wording of the
+       locked rows is the lock's.
+     - ``tests/hazard.tcl`` checks the deck's ramp.
+     - open, stated
+   * - N6
+     - The bench did not check that the switched input moved.
+     - No simulated edge of ``cohard_ao21_1`` toggles an output, so an edge
+       whose PWL source ngspice ignored would read about 0 % and pass.
+     - low
+     - Every edge echoes the switched input's start and end, and the bench
+       fails unless it starts and ends within 1 % of VDD of its rails.
+     - The input cases of ``tests/hazard.tcl`` (an input that never moved, a
+       missing, doubled or garbled input line).
+     - built
+   * - N7
+     - Review row F2 quoted removed text.
+     - Its fix column said the ranking held at schematic level only, which
+       ``doc/floorplans.md`` no longer says.
+     - low
+     - Row F2 gives the extracted figures of the mirror carry.
+     - Reading row F2 against ``doc/floorplans.md``.
+     - built
+   * - N8
+     - The held-output report names the commit checked out when it is
+       written, not the commit of the run.
+     - ``make reports`` takes the commit from the working tree, so a report
+       written after a later checkout can name the wrong run. ``make
+       hazard-check`` also relies on where ``signoff`` keeps a fault's run,
+       which its help does not describe.
+     - low
+     - None for the name, which ``reports/qcrit.md`` shares. ``make
+       hazard-check`` fails with the missing path when the run is not there.
+     - ``tests/hazard.tcl`` (a missing run folder).
+     - open
+   * - N9
+     - The CI stage times were not measured again.
+     - ``reports/ci_time.md`` came from aaa46f3, before the hazard benches,
+       the fault ``landed_carry`` and three new stages.
+     - low
+     - ``reports/ci_time.md`` gives the 2-core times of a clean clone of the
+       commit it names.
+     - ``reports/ci_time.md``.
+     - built
+   * - N10
+     - A figure just past the limit could print as within it.
+     - ``worst_pct`` was printed with three decimals, so 10.0004 % would print
+       as 10.000 and pass the row's max of 10.
+     - low
+     - The bench rounds the printed figure up, towards the larger excursion.
+     - The rounding cases of ``tests/hazard.tcl`` (10.0004 % and 9.9996 %).
      - built

@@ -38,7 +38,7 @@ make test   # runs the tests, which end with a line "N passed, N failed"
 | cohard_inv_1 | Y = !A | 2.40 x 5.46 |
 | cohard_xor2_1 | Y = A ^ B | 10.08 x 5.46 |
 | cohard_ao21_1 | CO = G \| (P & CI), CI the fast input | 7.68 x 5.46 |
-| cohard_fa_1 | S = A ^ B ^ CI, CO = majority, CI the late input | 24.96 x 5.46 |
+| cohard_fa_1 | S = A ^ B ^ CI, CO = majority, CI the late input | 27.36 x 5.46 |
 | cohard_tap_1 | well and substrate ties, row end | 0.48 x 5.46 |
 | cohard_fill_1 | rings only | 0.48 x 5.46 |
 

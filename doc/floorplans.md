@@ -217,14 +217,14 @@ S = A ^ B ^ CI and CO = majority(A, B, CI), built as six static CMOS gates with 
 
 The carry is the consensus form of the mirror adder, with a pull-down and a pull-up of the same shape: a series pair of A and B, beside CI in series with A and B in parallel. It holds CO while A or B changes with the other input and CI high, because the CI branch conducts before and after the edge, and A and B reach cn through one gate, as CI does. The cell first landed with the carry cn = !(A & B | p & CI) on p = A ^ B, which at schematic level gave 2.5 fJ less for the largest transition but let CO fall to the far rail when A fell with B and CI high. The A & B branch turned off at once, p carried 10.2 fF of wiring and rose late, and until it did neither branch conducted. That carry also made A and B reach CO through three gates, about three times slower than CI. The planted fault `landed_carry` brings it back in a copy and must fail the hazard row (`tests/faults/landed_carry.patch`).
 
-The sum keeps its form, so p now drives only the NAND2 and the OAI21. The 28-transistor mirror adder was not drawn, because its sum gate puts three devices in series in both networks and the library allows two. The cell has 34 devices, drawn as 55 fingers.
+The sum keeps its form, so p now drives only the NAND2 and the OAI21. The 28-transistor mirror adder was not drawn, because its sum gate puts three devices in series in both networks and the library allows two. The cell has 34 devices, drawn as 57 fingers.
 
 | Band | String | Nets |
 |---|---|---|
 | NMOS | B S G D G S B S G D G D G S B S G D G D G D G S B S G D G D G D G S B S G D G S B S G D G D G D G S B S G D G D G D G D G D G S B S G D G S B | VSS VSS A t B VSS VSS VSS B k A p t VSS VSS VSS B g A cn A g B VSS VSS VSS A e CI cn CI e B VSS VSS VSS cn CO cn VSS VSS VSS p m CI u CI m p VSS VSS VSS u w p sn p w CI sn CI w u VSS VSS VSS sn S sn VSS VSS |
-| PMOS | B S G D G D G D G S B S G D G D G D G S B S G D G D G D G S B S G D G D G D G S B S G D G S B S G D G S B S G D G D G D G S B S G D G S B S G D G S B | VDD VDD A j B t B j A VDD VDD VDD A x t p t x B VDD VDD VDD B z CI cn CI z A VDD VDD VDD B h A cn A h B VDD VDD VDD cn CO cn VDD VDD VDD CI u p VDD VDD VDD p y CI sn CI y p VDD VDD VDD u sn u VDD VDD VDD sn S sn VDD VDD |
+| PMOS | B S G D G D G D G S B S G D G D G D G S B S G D G D G D G S B S G D G S B S G D G D G D G S B S G D G S B S G D G S B S G D G D G D G S B S G D G S B S G D G S B | VDD VDD A j B t B j A VDD VDD VDD A x t p t x B VDD VDD VDD B z CI cn CI z A VDD VDD VDD A z B VDD VDD VDD B h A cn A h B VDD VDD VDD cn CO cn VDD VDD VDD CI u p VDD VDD VDD p y CI sn CI y p VDD VDD VDD u sn u VDD VDD VDD sn S sn VDD VDD |
 
-Each gate's pull-down lies under its pull-up, and the middle taps are drawn long enough that the p, cn, CO and S drains of both bands line up and cross the channel straight. Every two-device stack is doubled around its output drain, so its middle net (g, e, m, w, j, x, z, h, y) has two drains in one run, which a rail-side join connects, and the output drain between them is drawn 460 nm long for drain_space_min. The carry takes two runs in each band, each with its own middle net. In the A and B pair (g, h) both fingers of A sit next to cn. In the CI branch (e, z) the two CI fingers sit next to cn, and single A and B fingers join the middle net to the rail at the ends of the run, because CI doubled around cn gives the middle net its even count with one A and one B. The OAI21 pull-down is one run, u, w, p, sn, p, w, CI, sn, CI, w, u, because its p and CI devices sit between sn and w and only the two u fingers meet VSS. The AOI21 pull-down is one run of single 0.74 um fingers, B, k, A, p, t, because a join under a 0.45 um drain leaves no room for its cut.
+Each gate's pull-down lies under its pull-up, and the middle taps are drawn long enough that the p, cn, CO and S drains of both bands line up and cross the channel straight. Every two-device stack is doubled around its output drain, so its middle net (g, e, m, w, j, x, z, h, y) has two drains in one run, which a rail-side join connects, and the output drain between them is drawn 460 nm long for drain_space_min. The carry takes two runs in each band, each with its own middle net. In the A and B pair (g, h) both fingers of A sit next to cn. In the CI branch (e, z) the two CI fingers sit next to cn, and single A and B fingers join the middle net to the rail at the ends of the run, because CI doubled around cn gives the middle net its even count with one A and one B. The PMOS side adds a second A and B finger in a run of its own, S A z B S, whose z drain a Metal2 jumper joins to the first z drain of the CI branch over the PMOS band, so z has six transistors. The NMOS middle tap between the two carry runs is drawn 2.37 um long, so that the drains to its right line up with the PMOS strip. The OAI21 pull-down is one run, u, w, p, sn, p, w, CI, sn, CI, w, u, because its p and CI devices sit between sn and w and only the two u fingers meet VSS. The AOI21 pull-down is one run of single 0.74 um fingers, B, k, A, p, t, because a join under a 0.45 um drain leaves no room for its cut.
 
 ### Sizing
 
@@ -239,9 +239,10 @@ The sum part kept the widths of run final3 above, and the carry and the devices 
 | m_c1 | m_aoi100 with MN14, MN15 (carry inverter NMOS) at 0.74 um | cn high and g 20 fC (A=1, B=0, CI=0), every other node at least 21 fC |
 | m_c2 | m_aoi100 with the PMOS pair split into two stacks, A next to cn in one and B in the other, each with a middle net of its own | cn high 19.5 fC (A=0, B=1, CI=0), so the split was dropped |
 | m_c3 | m_aoi100 with a second A and a second B finger of 1.12 um from z to VDD | cn high 25.5 fC, g 23.5 fC |
-| m_final | m_c1 with MN10, MN11 (CI) at 0.74 um, because the fingers of one run share a width (the drawn cell) | cn high 20 fC and g 20.5 fC (A=1, B=0, CI=0), every other node at least 21 fC, and at tt at least 26 fC |
+| m_final | m_c1 with MN10, MN11 (CI) at 0.74 um, because the fingers of one run share a width (the cell as first drawn) | cn high 20 fC and g 20.5 fC (A=1, B=0, CI=0), every other node at least 21 fC, and at tt at least 26 fC |
+| m_final2 | m_final with a second A and B finger of 1.12 um from z to VDD (MP29, MP30), the drawn cell | cn low 23 fC (A=0, B=1, CI=1), cn high 24 fC (A=1, B=0, CI=0), every node at least 21 fC (sn and t), and at tt at least 27.5 fC |
 
-Runs m_c2 and m_c3 changed the schematic's structure as well as its widths, and those schematics are not kept. In state A=1, B=0, CI=0 only one path restores cn high, the single 1.12 um B finger of the CI branch in series with the two CI fingers, because the A and B pair is cut by A. In state A=0, B=1, CI=0 the pair's middle net h lies on cn through A and adds its capacitance, so that state holds 2 fC more. The carry inverter's NMOS at 0.74 um lowers its switching point, so a strike must pull cn further before CO moves. Run m_c3 shows what a larger margin costs: two more 1.12 um PMOS fingers on A and B and a run of about 2 um, four more sites, for 5 fC more on cn.
+Runs m_c2 and m_c3 changed the schematic's structure as well as its widths, and their schematics are not kept. Run m_final2 is the committed schematic and repeats with `tclsh char/sizing.tcl cohard_fa_1 m_final2`. With a single A and B finger in the CI branch (run m_final), only one path restores cn high in state A=1, B=0, CI=0: the B finger in series with the two CI fingers, because the A and B pair is cut by A. In state A=0, B=1, CI=0 the pair's middle net h lies on cn through A and adds its capacitance, so that state holds 2 fC more. The carry inverter's NMOS at 0.74 um lowers its switching point, so a strike must pull cn further before CO moves. The cell was first drawn with run m_final at 52 sites. It held 20 fC on cn and g at the slow corner, with nothing to spare, and its CI to CO fall, through the same single finger, was the slowest carry arc: 192.6 ps at tt and 291.9 ps at the slow corner at 96.6 ps and 23.4 fF, against 155.3 ps and 229.8 ps for the landed carry. The second A and B finger of run m_final2 restore both, at the cost of five sites (the new run is 2.055 um long) and 1.12 um more PMOS gate on each of A and B.
 
 | Device | Width | Restores |
 |---|---|---|
@@ -256,7 +257,7 @@ Runs m_c2 and m_c3 changed the schematic's structure as well as its widths, and 
 | carry NMOS A, B (CI branch) | 0.74 um each, in parallel | cn low, with CI in series |
 | carry PMOS A, B (pair) | 2 x 1.12 um each, in series | cn high (A = B = 0) |
 | carry PMOS CI | 2 x 1.12 um | cn high, with A or B in series |
-| carry PMOS A, B (CI branch) | 1.12 um each, in parallel | cn high, with CI in series |
+| carry PMOS A, B (CI branch) | 2 x 1.12 um each, in parallel | cn high, with CI in series |
 | carry inverter NMOS | 2 x 0.74 um | CO low |
 | sum inverter NMOS | 2 x 0.62 um | S low |
 | carry and sum inverter PMOS | 2 x 1.08 um | CO high, S high |
@@ -267,38 +268,40 @@ Runs m_c2 and m_c3 changed the schematic's structure as well as its widths, and 
 | OAI21 PMOS CI, p | 2 x 1.12 um each, in series | sn high (p = CI = 0) |
 | OAI21 PMOS u | 2 x 0.70 um | sn high (u = 0) |
 
-The extracted cell, measured by the bench with `signoff sim signoff/cohard.toml qcrit_fa_1` on the netlist of commit c3f6188, holds these charges. Each is the largest charge that held in the node's worst state at the slow corner, with the node's least charge at tt beside it, and `reports/qcrit.md` gives every node and names the commit of its run. Every node meets the 20 fC target. cn and g have no charge to spare at the slow corner, because the extraction left cn where the schematic had it and took 0.5 fC from g.
+The extracted cell, measured by the bench with `signoff sim signoff/cohard.toml qcrit_fa_1` on the netlist of commit e5918e0, holds these charges. Each is the largest charge that held in the node's worst state at the slow corner, with the node's least charge at tt beside it, and `reports/qcrit.md` gives every node and names the commit of its run. Every node meets the 20 fC target, sn with 1 fC to spare at the slow corner, as in the landed cell. The cell as first drawn with run m_final held cn and g at exactly 20 fC there.
 
 | Node | Worst state at the slow corner | Slow | Typical |
 |---|---|---|---|
-| t high | A=0, B=0, CI=0 | 24 fC | 30.5 fC |
-| k high | A=1, B=0, CI=0 | 25.5 fC | 31.5 fC |
-| p high | A=0, B=1, CI=0 | 24.5 fC | 30.5 fC |
-| g high | A=1, B=0, CI=0 | 20 fC | 25.5 fC |
-| cn high | A=1, B=0, CI=0 | 20 fC | 25.5 fC |
-| e high | A=0, B=0, CI=1 | 24 fC | 32 fC |
+| t high | A=0, B=0, CI=0 | 24 fC | 31 fC |
+| k high | A=1, B=0, CI=0 | 26 fC | 32 fC |
+| p high | A=0, B=1, CI=0 | 25 fC | 31 fC |
+| g high | A=1, B=0, CI=0 | 24.5 fC | 32 fC |
+| cn low | A=0, B=1, CI=1 | 23 fC | 31.5 fC |
+| e high | A=0, B=0, CI=1 | 24.5 fC | 32 fC |
 | CO high | A=1, B=1, CI=1 | 21.5 fC | 32.5 fC |
 | m high | A=0, B=0, CI=1 | 26.5 fC | 34.5 fC |
 | u high | A=0, B=1, CI=0 | 24.5 fC | 33 fC |
 | w high | A=0, B=1, CI=1 | 26.5 fC | 35.5 fC |
 | sn high | A=0, B=0, CI=0 | 21 fC | 28.5 fC |
 | S high | A=0, B=0, CI=1 | 22 fC | 33 fC |
-| j low | A=1, B=0, CI=0 | 28 fC | 38 fC |
-| x low | A=1, B=1, CI=0 | 28 fC | 35.5 fC |
-| z low | A=1, B=1, CI=0 | 25 fC | 34.5 fC |
+| j low | A=1, B=0, CI=0 | 28.5 fC | 38.5 fC |
+| x low | A=1, B=1, CI=0 | 28.5 fC | 36 fC |
+| z low | A=1, B=1, CI=0 | 26.5 fC | 36 fC |
 | h low | A=0, B=1, CI=1 | 23.5 fC | 31.5 fC |
 | y low | A=0, B=1, CI=0 | 26 fC | 36 fC |
 
-The extraction gives 35.3 fF of wiring capacitance, against 34.9 fF for the landed carry. p carries 8.2 fF instead of 10.2 fF, and A, B and CI gained about as much, because their wires now reach the second carry run in place of p. A deck written for this change and not kept in the project simulated both extracted netlists at tt (1.2 V, 4 fF on S and CO, 50 ps input edges, each of the 24 single-input transitions from its DC state, VDD's charge over 2 ns less leakage). The mirror carry gave 84.9 fJ for the largest transition (A falling with B=0, CI=1) against 91.7 fJ for the landed carry (B falling with A=1, CI=1, which is the glitch itself), and 44.5 fJ against 48.5 fJ on average. In the same deck CO of the mirror carry moved at most 5.6 mV (0.46 % of VDD) where its value held, against 1.21 V for the landed carry. The energy study measures the cell with the project's own bench.
+At 96.6 ps and 23.4 fF the worst CI to CO delay of the drawn cell is now the rise, 169.3 ps at tt and 256.6 ps at the slow corner, which goes through the single A or B finger of the NMOS CI branch. That is 9 % and 12 % slower than the landed carry's 155.3 ps and 229.8 ps, while A and B reach CO in 175.0 ps and 182.0 ps at tt instead of 448.8 ps and 420.4 ps (`make carry-ratio`). The NMOS band's 2.37 um middle tap between the carry runs is about as long as a run with a second A and B finger would need, so such a run could recover the delay without widening the cell, at the cost of more gate capacitance on A and B. It was not drawn.
+
+The extraction gives 37.8 fF of wiring capacitance, against 34.9 fF for the landed carry. p carries 8.9 fF instead of 10.2 fF, while A, B and CI gained more than that, because their wires now reach the second carry run and the run of the second A and B finger. A deck written for this change and not kept in the project simulated both extracted netlists at tt (1.2 V, 4 fF on S and CO, 50 ps input edges from 0 to 100 %, each of the 24 single-input transitions from its DC state, VDD's charge over 2 ns less leakage). The mirror carry of the drawn cell gave 87.4 fJ for the largest transition (A falling with B=0, CI=1) against 91.7 fJ for the landed carry (B falling with A=1, CI=1, which is the glitch itself), and 45.2 fJ against 48.5 fJ on average. The same deck on the 52-site cell of run m_final gave 84.9 fJ and 44.5 fJ, so the second A and B finger cost about 2.5 fJ on the largest transition. In the deck CO of the mirror carry moved at most 5.7 mV (0.47 % of VDD) where its value held, against 1.21 V for the landed carry. The energy study measures the cell with the project's own bench.
 
 ### Area and the kit's mappings
 
-The cell is 52 sites (24.96 um x 5.46 um = 136.28 um2). The kit has no full adder, so the cell is compared with the netlists that Yosys and ABC map a one-bit full adder to with the kit's typical Liberty. The sizes below are the SIZE of each cell in `sg13g2_stdcell.lef`, all 3.78 um high.
+The cell is 57 sites (27.36 um x 5.46 um = 149.39 um2). The kit has no full adder, so the cell is compared with the netlists that Yosys and ABC map a one-bit full adder to with the kit's typical Liberty. The sizes below are the SIZE of each cell in `sg13g2_stdcell.lef`, all 3.78 um high.
 
 | Mapping | Kit cells | Area | cohard_fa_1 against it |
 |---|---|---|---|
-| default script | 2 x sg13g2_xor2_1 (3.84 um), sg13g2_a21o_1 (3.36 um), sg13g2_and2_1 (2.40 um) | 50.80 um2 | 2.68 times |
-| area script (`amap`) | 2 x sg13g2_xor2_1 (3.84 um), sg13g2_a22oi_1 (2.88 um), sg13g2_inv_1 (1.44 um) | 45.36 um2 | 3.00 times |
+| default script | 2 x sg13g2_xor2_1 (3.84 um), sg13g2_a21o_1 (3.36 um), sg13g2_and2_1 (2.40 um) | 50.80 um2 | 2.94 times |
+| area script (`amap`) | 2 x sg13g2_xor2_1 (3.84 um), sg13g2_a22oi_1 (2.88 um), sg13g2_inv_1 (1.44 um) | 45.36 um2 | 3.29 times |
 
 Yosys's `stat -liberty` reports 50.80 um2 and 45.32 um2, because the Liberty's area of sg13g2_a22oi_1 is 10.849 um2 against 10.886 um2 by its LEF size. Both mappings build the carry as CO = A CI + B (A ^ CI), on an XOR of two inputs, which is the form that glitched in the landed cohard_fa_1, here without wiring between the cells. You can repeat both mappings with Yosys 0.69:
 
@@ -307,22 +310,22 @@ Yosys's `stat -liberty` reports 50.80 um2 and 45.32 um2, because the Liberty's a
     yosys -p "read_verilog fa.v; synth -top fa; abc -liberty $lib; opt_clean; stat -liberty $lib"
     yosys -p "read_verilog fa.v; synth -top fa; abc -liberty $lib -script +strash;dch,-f;amap;topo; opt_clean; stat -liberty $lib"
 
-The unringed variant keeps three channel tracks and is 24.96 um x 5.04 um.
+The unringed variant keeps three channel tracks and is 27.36 um x 5.04 um.
 
 ### Routing
 
-The channel's three tracks carry B (track 1), p and CI (tracks 2 and 3), t and sn (track 3), mostly on Metal2, and A runs on Metal2 along both gate contact rows. p leaves its AOI21 drain on track 2, moves to track 3 at 7.45 um and runs there to the NAND2 at 15.2 um without a stop in the carry. CI comes down from its first PMOS contact at 8.665 um on track 2, drops to track 1 at 12.9 um and reaches its PMOS contact at 15.70 um, then runs on track 3 and along the NMOS contact row as before. In the unringed variant track 3 lies within M1.b of the via landing on the A pad at 11.86 um in the PMOS contact row, which is why CI rises from its NMOS pad there only as far as track 2. A crosses the channel at 0.76 um and 9.90 um, and B at 2.20 um, 6.70 um and 12.35 um. cn joins its two NMOS drains over the NMOS band at 900 nm and reaches the carry inverter along the NMOS contact row, and sn joins its drains over both bands. Where a drain crosses the channel next to a pair of gates of another net, that pair's contact sits outside the pair, 440 nm or more from the drain wire, and the drain beside it is drawn long enough for the contact to clear the next gate by Gat.b (the k and x drains at 500 nm, and the e, m, w, j, z and h drains at 460 nm). Metal2 covers the contact rows and the channel over most of the cell, so a router cannot cross it on Metal2, which the kit's flow uses for vertical wires. The Metal1 of CI is free of Metal2 above it only at its PMOS contacts at 15.70 um and 18.72 um.
+The channel's three tracks carry B (track 1), p and CI (tracks 2 and 3), t and sn (track 3), mostly on Metal2, and A runs on Metal2 along both gate contact rows. p leaves its AOI21 drain on track 2, moves to track 3 at 7.45 um and runs there to the NAND2 at 17.255 um without a stop in the carry. CI comes down from its first PMOS contact at 8.665 um on track 2, drops to track 1 at 14.955 um and reaches its PMOS contact at 17.755 um, then runs on track 3 and along the NMOS contact row. In the unringed variant track 3 lies within M1.b of the via landing on the A pad at 13.915 um in the PMOS contact row, which is why CI rises from its NMOS pad there only as far as track 2. A crosses the channel at 0.76 um and 9.90 um, and B at 2.20 um, 6.70 um and 14.405 um. cn joins its two NMOS drains over the NMOS band at 900 nm and reaches the carry inverter along the NMOS contact row, z joins the drain of the second A and B run over the PMOS band, and sn joins its drains over both bands. Where a drain crosses the channel next to a pair of gates of another net, that pair's contact sits outside the pair, 440 nm or more from the drain wire, and the drain beside it is drawn long enough for the contact to clear the next gate by Gat.b (the k and x drains at 500 nm, and the e, m, w, j, z and h drains at 460 nm). Metal2 covers the contact rows and the channel over most of the cell, so a router cannot cross it on Metal2, which the kit's flow uses for vertical wires. The Metal1 of CI is free of Metal2 above it only at its PMOS contacts at 17.755 um and 20.775 um.
 
 | Limit | Value | cohard_fa_1 |
 |---|---|---|
 | bs_max_n, bs_max_p | 210 nm | every source 210 nm from its tap |
-| drain_space_min | 720 nm | NMOS: g, e, m, w and sn drains 720 nm apart, cn drains 2.70 um apart; PMOS: j, x, z, h and y drains 720 nm apart, cn 2.70 um, sn 2.19 um |
+| drain_space_min | 720 nm | NMOS: g, e, m, w and sn drains 720 nm apart, cn drains 4.75 um apart; PMOS: j, x, h and y drains 720 nm apart, z 720 nm within the CI branch and 1675 nm to the drain of the second A and B run, cn 4.75 um, sn 2.19 um |
 | ring_width_min | 300 nm | narrowest ring diffusion 360 nm |
 | largest finger | 740 nm, 1120 nm | NMOS 740 nm, PMOS 1120 nm |
-| even degree | | NMOS: t 2, k 2, p 2, g 4, cn 4, e 4, CO 2, m 4, u 2, w 6, sn 4, S 2; PMOS: j 4, t 2, x 4, p 2, z 4, cn 4, h 4, CO 2, u 2, y 4, sn 4, S 2 |
+| even degree | | NMOS: t 2, k 2, p 2, g 4, cn 4, e 4, CO 2, m 4, u 2, w 6, sn 4, S 2; PMOS: j 4, t 2, x 4, p 2, z 6, cn 4, h 4, CO 2, u 2, y 4, sn 4, S 2 |
 | strip ends | | both strips start and end on B |
-| site count | | both strips end 24.93 um from the cell edge as drawn, so 52 sites of 0.48 um |
-| area | | 24.96 um x 5.46 um = 136.28 um2 |
+| site count | | both strips end 26.985 um from the cell edge as drawn, so 57 sites of 0.48 um |
+| area | | 27.36 um x 5.46 um = 149.39 um2 |
 
 ## cohard_tap_1
 
