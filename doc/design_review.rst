@@ -1059,7 +1059,7 @@ not kept in the project. Where a part is not built yet, the row names the row of
      - medium
      - The mirror carry of row M3 drives cn from A and B directly.
      - ``make carry-ratio`` and the worst path in ``reports/block.md``, which
-       now starts at b[0] (0.710 ns at the typical corner).
+       now starts at b[0] (0.652 ns at the typical corner).
      - built
    * - B6
      - Vectorless power takes the inputs as independent.
@@ -1237,10 +1237,10 @@ not kept in the project. Where a part is not built yet, the row names the row of
      - A and B drive the carry gate directly, as CI does.
      - ``make carry-ratio`` fails unless the worst A to CO and B to CO delays
        at 96.6 ps and 23.4 fF are within 1.5 times the worst CI to CO delay at
-       both corners. The committed Liberty gives 1.02 and 1.05 at tt and 1.02
-       and 1.04 at the slow corner. ``reports/block.md`` gives the new worst
-       path, 0.710 ns at tt (1.31 times the kit block) and 1.111 ns at the
-       slow corner (1.35 times).
+       both corners. The committed Liberty gives 1.03 and 1.08 at tt and 1.03
+       and 1.07 at the slow corner. ``reports/block.md`` gives the new worst
+       path, 0.652 ns at tt (1.20 times the kit block) and 1.028 ns at the
+       slow corner (1.25 times).
      - built
    * - M4
      - The S fall power holds the energy of the CO dip.
@@ -1335,8 +1335,10 @@ not kept in the project. Where a part is not built yet, the row names the row of
        slow corner (``reports/qcrit.md``). ``make carry-ratio`` gives the
        worst CI to CO delay as 169.3 ps at tt and 256.6 ps at the slow
        corner, now a rise through the single A or B finger of the NMOS CI
-       branch, still 9 % and 12 % above the landed carry. ``doc/floorplans.md``
-       states this and what a second NMOS finger would cost.
+       branch, still 9 % and 12 % above the landed carry. In the routed block
+       each CI to CO step takes 0.155 ns to 0.156 ns at tt, against 0.124 ns
+       to 0.133 ns with the landed carry. ``doc/floorplans.md`` states this
+       and what a second NMOS finger would cost.
      - built, CI to CO 9 % to 12 % slower than the landed carry
    * - N4
      - The README described the landed cell as current.

@@ -6,28 +6,28 @@ The adder4 block is a 4-bit ripple-carry adder (inputs a, b and ci, outputs s an
 
 | Figure | cohard | kit | cohard/kit |
 |---|---|---|---|
-| Core area (um²) | 1153.1520 | 364.6944 | 3.16 |
-| Core utilization by logic cells (%) | 55.7 | 66.7 | n/a |
+| Core area (um²) | 1184.6016 | 364.6944 | 3.25 |
+| Core utilization by logic cells (%) | 57.5 | 66.7 | n/a |
 | Logic cells | 10 | 21 | 0.48 |
-| Logic cell area (um²) | 642.0960 | 243.1296 | 2.64 |
+| Logic cell area (um²) | 681.4080 | 243.1296 | 2.8 |
 | Tap and end cells | 11 | 0 | n/a |
-| Filler and decap cells | 184 | 20 | n/a |
-| Worst path delay at typ_1p20V_25C (ns) | 0.7103 | 0.5428 | 1.31 |
-| Worst path at typ_1p20V_25C | b[0] fall to s[3] fall | ci fall to s[3] rise | n/a |
-| Slack at typ_1p20V_25C against the 2 ns clock (ns) | 1.2897 | 1.4572 | n/a |
-| Worst path delay at slow_1p08V_125C (ns) | 1.1113 | 0.8226 | 1.35 |
-| Worst path at slow_1p08V_125C | b[0] fall to s[3] fall | ci fall to s[3] rise | n/a |
-| Slack at slow_1p08V_125C against the 2 ns clock (ns) | 0.8887 | 1.1774 | n/a |
+| Filler and decap cells | 181 | 20 | n/a |
+| Worst path delay at typ_1p20V_25C (ns) | 0.6522 | 0.5428 | 1.20 |
+| Worst path at typ_1p20V_25C | b[0] rise to s[3] rise | ci fall to s[3] rise | n/a |
+| Slack at typ_1p20V_25C against the 2 ns clock (ns) | 1.3478 | 1.4572 | n/a |
+| Worst path delay at slow_1p08V_125C (ns) | 1.0276 | 0.8226 | 1.25 |
+| Worst path at slow_1p08V_125C | b[0] rise to s[3] rise | ci fall to s[3] rise | n/a |
+| Slack at slow_1p08V_125C against the 2 ns clock (ns) | 0.9724 | 1.1774 | n/a |
 | Max slew violations at typ_1p20V_25C | 0 | 0 | n/a |
 | Max slew violations at slow_1p08V_125C | 0 | 0 | n/a |
 | Max capacitance violations at typ_1p20V_25C | 0 | 0 | n/a |
 | Max capacitance violations at slow_1p08V_125C | 0 | 0 | n/a |
 | Max fanout violations at typ_1p20V_25C | no limit | 0 | n/a |
 | Max fanout violations at slow_1p08V_125C | no limit | 0 | n/a |
-| Internal power at typ_1p20V_25C (uW) | 134.733 | 52.627 | 2.56 |
-| Switching power at typ_1p20V_25C (uW) | 107.657 | 106.106 | 1.01 |
-| Leakage power at typ_1p20V_25C (uW) | 0.004 | 0.008 | 0.53 |
-| Total power at typ_1p20V_25C (uW) | 242.394 | 158.742 | 1.53 |
+| Internal power at typ_1p20V_25C (uW) | 136.375 | 52.627 | 2.59 |
+| Switching power at typ_1p20V_25C (uW) | 109.146 | 106.106 | 1.03 |
+| Leakage power at typ_1p20V_25C (uW) | 0.005 | 0.008 | 0.54 |
+| Total power at typ_1p20V_25C (uW) | 245.526 | 158.742 | 1.55 |
 | Standard-cell pins without an access point (#stdCellPinNoAp of #stdCellPinCnt) | 0 of 35 | 0 of 69 | n/a |
 
 Areas come from the final ODB, and the logic cell area is the sum of the logic cells' LEF footprints. The flow sizes the core from the synthesized cell area and the 45 % target, then rounds it down to whole rows of each library's height, so the two cores end at different utilizations. The logic cell area compares the libraries' density, and the core area includes the rounding. The dies differ by their margins (2 um for cohard, the kit platform's 17.5 um) and are not compared. Tap and end cells and fillers are counted apart from the logic cells, and the kit's decap cells count as fillers. Timing comes from OpenSTA inside OpenROAD on 6_final.odb with 6_final.sdc, each block's own Liberty at the corner named, and the flow's 6_final.spef. The flow extracts the parasitics once, so both corners use the same SPEF. With input and output delays of 0, the data arrival time at the end of the worst path is the path delay. No limit means that STA found no limit to check against in the Liberty or the SDC. The kit block's Liberty is the flow platform's copy, because its flow was run with it: typ_1p20V_25C (revision 0.1.3) differs from the kit's own copy in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib (revision 0.1.4), and slow_1p08V_125C (revision 0.1.3) differs from the kit's own copy in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib (revision 0.1.4).
@@ -40,16 +40,16 @@ The worst path of the cohard block runs from b[0] to s[3].
 
 | Pin | Edge | Arrival (ns) |
 |---|---|---|
-| b[0] | fall | 0.0000 |
-| bit0/B | fall | 0.0012 |
-| bit0/CO | fall | 0.1959 |
-| bit1/CI | fall | 0.1984 |
-| bit1/CO | fall | 0.3748 |
-| bit2/CI | fall | 0.3773 |
-| bit2/CO | fall | 0.5570 |
-| sum3/B | fall | 0.5585 |
-| sum3/Y | fall | 0.7092 |
-| s[3] | fall | 0.7103 |
+| b[0] | rise | 0.0000 |
+| bit0/B | rise | 0.0012 |
+| bit0/CO | rise | 0.1790 |
+| bit1/CI | rise | 0.1799 |
+| bit1/CO | rise | 0.3359 |
+| bit2/CI | rise | 0.3387 |
+| bit2/CO | rise | 0.4936 |
+| sum3/B | rise | 0.4951 |
+| sum3/Y | rise | 0.6511 |
+| s[3] | rise | 0.6522 |
 
 The worst path of the kit block runs from ci to s[3].
 
@@ -72,7 +72,7 @@ The report compares setup timing only, and no hold or minimum-delay paths. The s
 
 ## How the figures were made
 
-This report is written by block/report.tcl (`make block-report`). The figures come from commit ea2cfde, with no uncommitted changes in block/, lib/, lef/, cells/, layout/, with OpenROAD 26Q2. The blocks were made with `make block` and `make block-kit`, and the figures with these commands, whose outputs and figures files are kept in build/block/figures:
+This report is written by block/report.tcl (`make block-report`). The figures come from commit 2e6f9a8, with no uncommitted changes in block/, lib/, lef/, cells/, layout/, with OpenROAD 26Q2. The blocks were made with `make block` and `make block-kit`, and the figures with these commands, whose outputs and figures files are kept in build/block/figures:
 
     BLOCK_LIBERTY=lib/cohard_typ_1p20V_25C.lib BLOCK_ODB=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.odb BLOCK_SPEF=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.spef BLOCK_SDC=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.sdc BLOCK_POWER=1 openroad -no_init -no_splash -exit block/figures.tcl
     BLOCK_LIBERTY=lib/cohard_slow_1p08V_125C.lib BLOCK_ODB=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.odb BLOCK_SPEF=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.spef BLOCK_SDC=build/block/cohard/results/ihp-sg13g2/adder4/base/6_final.sdc BLOCK_POWER=0 openroad -no_init -no_splash -exit block/figures.tcl
