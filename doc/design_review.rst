@@ -1203,9 +1203,9 @@ not kept in the project. Where a part is not built yet, the row names the row of
        copy.
      - The ``hazard_fa_1`` row of ``signoff run`` at both corners
        (``reports/hazard.md``). The fault ``landed_carry`` fails that row in
-       the ``faults`` check. In the run of ed70854 B falling with A and CI
+       the ``faults`` check. In the run of 97331f2 B falling with A and CI
        high took CO 100.92 % of VDD from its rail at tt and 101.02 % at the
-       slow corner, where the mirror carry moves it at most 0.673 %.
+       slow corner, where the mirror carry moves it at most 0.665 %.
      - built
    * - M2
      - No check sees an output that holds its value.
@@ -1255,7 +1255,7 @@ not kept in the project. Where a part is not built yet, the row names the row of
        written deck ``char/power_check_fa_1.sp`` loads CO with 1 fF.
      - ``make power-check-fa`` compares both fall_power tables at 18.6 ps and
        96.6 ps and 1 fF, 23.4 fF, 108 fF and 300 fF at both corners within
-       10 %. The mirror carry agrees within 0.7 % at all 32 points, with CO
+       10 %. The mirror carry agrees within 0.8 % at all 32 points, with CO
        down by at most 10 mV. On the landed Liberty 22 of the 32 points
        failed, by up to 50 %, which ``tests/power_check_fa.tcl`` keeps as a
        case.
@@ -1294,8 +1294,8 @@ not kept in the project. Where a part is not built yet, the row names the row of
      - low
      - None needed. The limit of 10 % stands.
      - The rows ``hazard_ao21_1`` and ``hazard_fa_1`` of ``signoff run`` at
-       both corners. In the run of ed70854 the bench gave 0.384 % and 0.554 %
-       for ``cohard_ao21_1`` and 0.462 % and 0.673 % for ``cohard_fa_1`` at tt
+       both corners. In the run of 97331f2 the bench gave 0.385 % and 0.554 %
+       for ``cohard_ao21_1`` and 0.475 % and 0.665 % for ``cohard_fa_1`` at tt
        and the slow corner.
      - built
    * - N1

@@ -111,7 +111,7 @@ After each edge the deck reads back every input and every output, and ngspice wr
 | `hazard_input INDEX INPUT start end` | the input at the start and at the end of the window, in V |
 | `hazard_output INDEX OUTPUT start low high end settle` | the output at the start, its lowest and highest value, its value at the end, in V, and the last time it was more than 1 % of VDD from its final rail, in s |
 
-The bench stops without a figure when the netlist or header is missing, the netlist holds no closed subcircuit of the cell, ngspice fails, its log holds an unreadable line, misses an input or output of an edge or reads one twice, or an output sits more than 10 % of VDD from the rail that its function gives before the edge. It also stops when an output is not within 1 % of VDD of its final rail by 1 ns after the edge starts, half the window, which shows that the window is long enough. The slowest output, S of cohard_fa_1 at ss, gets there 677 ps after the edge starts. The switched input must start within 1 % of VDD of the rail it leaves and end within 1 % of VDD of the other rail, and every side input must stay within 1 % of VDD of its level at both ends of the window, or the bench stops too. This check is needed because no edge of cohard_ao21_1 toggles an output, so an edge whose source ngspice did not alter would read a quiet output and pass. A cell with no held edge, such as cohard_inv_1 or cohard_xor2_1, stops the bench too, because a bench that judged nothing must not print a figure.
+The bench stops without a figure when the netlist or header is missing, the netlist holds no closed subcircuit of the cell, ngspice fails, its log holds an unreadable line, misses an input or output of an edge or reads one twice, or an output sits more than 10 % of VDD from the rail that its function gives before the edge. It also stops when an output is not within 1 % of VDD of its final rail by 1 ns after the edge starts, half the window, which shows that the window is long enough. In the run that `reports/hazard.md` names, the slowest output, S of cohard_fa_1 at the slow corner, got there 555 ps after the edge started. The switched input must start within 1 % of VDD of the rail it leaves and end within 1 % of VDD of the other rail, and every side input must stay within 1 % of VDD of its level at both ends of the window, or the bench stops too. This check is needed because no edge of cohard_ao21_1 toggles an output, so an edge whose source ngspice did not alter would read a quiet output and pass. A cell with no held edge, such as cohard_inv_1 or cohard_xor2_1, stops the bench too, because a bench that judged nothing must not print a figure.
 
 | Command | What it does |
 |---|---|
