@@ -14,7 +14,8 @@ source [file join $cohard::hazard_report::project char qcrit_report.tcl]
 # Take the file, bench and commit readers from the critical-charge report
 namespace eval cohard::hazard_report {
     namespace import ::cohard::qcrit::read_file ::cohard::qcrit::shown \
-        ::cohard::qcrit::read_benches ::cohard::qcrit::commit
+        ::cohard::qcrit::read_benches ::cohard::qcrit::commit \
+        ::cohard::qcrit::bench_runs
 }
 
 # Read one hazard.tsv into a list of row dicts, stopping on the first garbled line
@@ -106,18 +107,10 @@ proc cohard::hazard_report::printed_worst {path rows} {
 proc cohard::hazard_report::collect {toml runs {progress 0}} {
     variable corners
     set cells {}
-    foreach bench [read_benches $toml hazard 1] {
-        set cell [dict get $bench cell]
-        set folder [file join $runs [dict get $bench bench]]
-        if {![file isdirectory $folder]} {
-            error "run folder $folder of $cell is missing"
-        }
+    foreach run [bench_runs $toml $runs $corners hazard 1] {
+        set cell [dict get $run cell]
         set by_corner [dict create]
-        foreach corner $corners {
-            set corner_folder [file join $folder $corner]
-            if {![file isdirectory $corner_folder]} {
-                error "corner folder $corner_folder of $cell is missing"
-            }
+        dict for {corner corner_folder} [dict get $run folders] {
             set rows [read_table [file join $corner_folder hazard.tsv]]
             printed_worst [file join $corner_folder command.log] $rows
             dict set by_corner $corner $rows
@@ -135,7 +128,7 @@ proc cohard::hazard_report::collect {toml runs {progress 0}} {
                 error "$cell: the held edges at $first differ from those at $corner"
             }
         }
-        lappend cells [dict create cell $cell bench [dict get $bench bench] corners $by_corner]
+        lappend cells [dict create cell $cell bench [dict get $run bench] corners $by_corner]
     }
     return $cells
 }

@@ -7,7 +7,7 @@ namespace eval cohard::qcrit {
     variable corners {typ_1p20V_25C slow_1p08V_125C}
     variable target 20
     variable header [join {node vector volts strike result} \t]
-    namespace export read_file shown read_benches commit
+    namespace export read_file shown read_benches commit bench_runs
 }
 
 # Read a whole file, naming it when it cannot be read
@@ -204,22 +204,36 @@ proc cohard::qcrit::nodes {rows} {
     return $summaries
 }
 
-# Read every cell and corner; returns a list of dicts {cell NAME corners {CORNER {NODE SUMMARY}}}
-proc cohard::qcrit::collect {toml runs {progress 0}} {
-    variable corners
-    set cells {}
-    foreach bench [read_benches $toml] {
+# Run folder of every bench at every corner: {cell NAME bench NAME folders {CORNER FOLDER ...}}
+proc cohard::qcrit::bench_runs {toml runs corners {prefix qcrit} {need_cell 0}} {
+    set result {}
+    foreach bench [read_benches $toml $prefix $need_cell] {
         set cell [dict get $bench cell]
         set folder [file join $runs [dict get $bench bench]]
         if {![file isdirectory $folder]} {
             error "run folder $folder of $cell is missing"
         }
-        set by_corner [dict create]
+        set folders [dict create]
         foreach corner $corners {
             set corner_folder [file join $folder $corner]
             if {![file isdirectory $corner_folder]} {
                 error "corner folder $corner_folder of $cell is missing"
             }
+            dict set folders $corner $corner_folder
+        }
+        lappend result [dict create cell $cell bench [dict get $bench bench] folders $folders]
+    }
+    return $result
+}
+
+# Read every cell and corner; returns a list of dicts {cell NAME corners {CORNER {NODE SUMMARY}}}
+proc cohard::qcrit::collect {toml runs {progress 0}} {
+    variable corners
+    set cells {}
+    foreach run [bench_runs $toml $runs $corners] {
+        set cell [dict get $run cell]
+        set by_corner [dict create]
+        dict for {corner corner_folder} [dict get $run folders] {
             set path [file join $corner_folder qcrit.tsv]
             set rows [read_table $path]
             set summaries [nodes $rows]
