@@ -42,11 +42,12 @@ measurement of the landed ``cohard_fa_1`` made apart from the project's
 benches, with two decks of its own, and rows M6 and M7 the part of the plan's
 review of the consensus carry that concerns held outputs, whose reviewer
 simulated the schematics in decks of its own. None of those decks is kept in
-the project. Rows N1 to N10 come from the fresh review of this change, whose
-reviewer saw only the issue text, the plan and the change as described, and
-rebuilt and simulated the project in a copy of its own, with decks that are
-not kept in the project. Where a part is not built yet, the row names the row of
-``signoff/pending`` that keeps it open.
+the project. Rows N1 to N10 come from the fresh review of the 52-site
+consensus carry of ``cohard_fa_1``, whose reviewer saw only the issue text,
+the plan and the change as described, and rebuilt and simulated the project
+in a copy of its own, with decks that are not kept in the project. Row D1
+comes from a review of the user documents of 59a01bf. Where a part is not
+built yet, the row names the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -1409,4 +1410,12 @@ not kept in the project. Where a part is not built yet, the row names the row of
      - low
      - The bench rounds the printed figure up, towards the larger excursion.
      - The rounding cases of ``tests/hazard.tcl`` (10.0004 % and 9.9996 %).
+     - built
+   * - D1
+     - Wrong kit inverter size.
+     - ``doc/floorplans.md`` gave ``sg13g2_inv_1`` 0.96 um, not the LEF's
+       1.44 um.
+     - low
+     - The size is now the kit's LEF size.
+     - Every kit cell size in ``README.md`` and ``doc/`` read against the LEF.
      - built
