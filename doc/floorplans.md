@@ -89,7 +89,7 @@ The chosen widths are those of the runs final, c3 and c4, and the cells are draw
 | NMOS | B S G D G S B | VSS VSS A Y A VSS VSS | 2 x 0.62 um = 1.24 um (1.68 x 0.74 um) |
 | PMOS | B S G D G S B | VDD VDD A Y A VDD VDD | 2 x 1.08 um = 2.16 um (1.93 x 1.12 um) |
 
-The single inverter finger is split in two, so the output Y is joined by two transistors in each band and the strings end on taps, as in the multi-finger GGNMOS floorplans of the layout-parameter study (Influence of layout parameters on snapback characteristic for a gate-grounded NMOS device in 0.13-um silicide CMOS technology, sections 3.5 and 4.4). The widths come from the sizing round above (run final). In the `signoff run` of a58a918, which drew these widths, the extracted cell holds 20.5 fC with Y high and 21.5 fC with Y low at the slow corner, and 31 fC and 34.5 fC at tt; the run of 97331f2 in `reports/qcrit.md` gives the same 31 fC and 20.5 fC with Y high. The cell stays 5 sites (2.40 um x 5.46 um = 13.10 um2, 2.4 times sg13g2_inv_1, which is 1.44 um x 3.78 um = 5.44 um2 by the kit's LEF). The drain column of Y lies on the centre of site 2 (1.20 um). The gate contacts and the vertical wire of A lie at 0.48 um, left of the left source column, so A runs 460 nm from Y across the channel. At 0.72 um, as first drawn, the two wires stood 220 nm apart, and the extraction gave 0.46 fF from A to Y, against 0.23 fF now.
+The single inverter finger is split in two, so the output Y is joined by two transistors in each band and the strings end on taps, as in the multi-finger GGNMOS floorplans of the layout-parameter study (Influence of layout parameters on snapback characteristic for a gate-grounded NMOS device in 0.13-um silicide CMOS technology, sections 3.5 and 4.4). The widths come from the sizing round above (run final). In the `signoff run` of a58a918, which drew these widths, the extracted cell holds 20.5 fC with Y high and 21.5 fC with Y low at the slow corner, and 31 fC and 34.5 fC at tt. The cell stays 5 sites (2.40 um x 5.46 um = 13.10 um2, 2.4 times sg13g2_inv_1, which is 1.44 um x 3.78 um = 5.44 um2 by the kit's LEF). The drain column of Y lies on the centre of site 2 (1.20 um). The gate contacts and the vertical wire of A lie at 0.48 um, left of the left source column, so A runs 460 nm from Y across the channel. At 0.72 um, as first drawn, the two wires stood 220 nm apart, and the extraction gave 0.46 fF from A to Y, against 0.23 fF now.
 
 Paper check against the library limits:
 
